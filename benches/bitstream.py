@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+PERIOD = 1 / 256e6
+COLUMNS = ("v(dout)", "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)",
+           "v(vdd)", "v(vrefp_s)", "v(vrefn_s)", "i(vdd)", "i(vrp)", "i(vrm)")
+
+
+class WaveError(Exception):
+    pass
+
+
+def read_waves(path):
+    if not os.path.isfile(path):
+        raise WaveError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise WaveError(f"{path}: first line is not a wrdata header")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise WaveError(f"{path}: {error}") from None
+    if data.shape[1] != len(header):
+        raise WaveError(f"{path}: {data.shape[1]} columns under {len(header)} names")
+    if len(data) < 2 or np.any(np.diff(data[:, 0]) < 0):
+        raise WaveError(f"{path}: time column is short or not increasing")
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise WaveError(f"{path}: missing {', '.join(missing)}")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def sample_bits(time, dout, first_edge, count, threshold):
+    """Bit k is decided on rising edge k and held from the next falling edge, so read it one
+    period after its edge, just before it can change again."""
+    instants = first_edge + PERIOD * (np.arange(count) + 1) - 0.05 * PERIOD
+    if instants[-1] > time[-1]:
+        raise WaveError(f"{count} bits need {instants[-1] * 1e9:.1f} ns, the run ends at {time[-1] * 1e9:.1f} ns")
+    return np.where(np.interp(instants, time, dout) > threshold, 1.0, -1.0)
+
+
+def dc_error_pct(bits, level):
+    return 100 * abs(np.mean(bits) - level)
+
+
+def tone_amplitude(bits, cycles):
+    """Amplitude of a tone with a whole number of cycles in the record, rectangular window."""
+    phase = 2 * np.pi * cycles * np.arange(len(bits)) / len(bits)
+    return 2 * abs(np.sum(bits * np.exp(-1j * phase))) / len(bits)
+
+
+def settle_time(time, start, inside):
+    """Time from start until inside stays true to the end of the record; None if it never does."""
+    after = time >= start
+    if not inside[after][-1]:
+        return None
+    outside = np.nonzero(after & ~inside)[0]
+    if len(outside) == 0:
+        return 0.0
+    return time[outside[-1] + 1] - start
+
+
+def mean_over(time, values, start, stop):
+    window = (time >= start) & (time <= stop)
+    return np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def swing_figures(waves, start, stop, vcm):
+    time = waves["time"]
+    window = (time >= start) & (time <= stop)
+    figures = {}
+    for name in ("y1", "y2"):
+        positive = waves[f"v(xdut.{name}p)"][window]
+        negative = waves[f"v(xdut.{name}n)"][window]
+        for side, values in (("p", positive), ("n", negative)):
+            figures[f"{name}{side}_peak_mv"] = 1e3 * np.max(np.abs(values - vcm))
+            figures[f"{name}{side}_rms_mv"] = 1e3 * np.sqrt(np.mean((values - vcm) ** 2))
+        figures[f"{name}_diff_rms_mv"] = 1e3 * np.sqrt(np.mean((positive - negative) ** 2))
+        figures[f"{name}_cm_error_mv"] = 1e3 * (np.mean(positive + negative) / 2 - vcm)
+    return figures
+
+
+def power_mw(waves, start, stop):
+    """Supply power plus what the two references deliver."""
+    time = waves["time"]
+    supply = -waves["v(vdd)"] * waves["i(vdd)"]
+    references = np.abs(waves["v(vrefp_s)"] * waves["i(vrp)"]) + np.abs(waves["v(vrefn_s)"] * waves["i(vrm)"])
+    return 1e3 * mean_over(time, supply, start, stop), 1e3 * mean_over(time, references, start, stop)
+
+
+def dc_figures(waves, vdd):
+    settle, count, level = 32, 256, 0.25
+    time = waves["time"]
+    bits = sample_bits(time, waves["v(dout)"], 0.0, settle + count, vdd / 2)[settle:]
+    start, stop = settle * PERIOD, (settle + count) * PERIOD
+    supply, references = power_mw(waves, start, stop)
+    figures = {"mean": np.mean(bits), "mean_error_pct_fs": dc_error_pct(bits, level),
+               "power_mw": supply + references, "supply_power_mw": supply, "reference_power_mw": references}
+    figures.update(swing_figures(waves, start, stop, vdd / 2))
+    return figures
+
+
+def tone_figures(waves, vdd):
+    settle, count, cycles, amplitude = 64, 512, 2, 0.5
+    time = waves["time"]
+    bits = sample_bits(time, waves["v(dout)"], 0.0, settle + count, vdd / 2)[settle:]
+    gain = 20 * np.log10(tone_amplitude(bits, cycles) / amplitude)
+    figures = {"gain_db": gain, "gain_error_db": abs(gain)}
+    figures.update(swing_figures(waves, settle * PERIOD, (settle + count) * PERIOD, vdd / 2))
+    return figures
+
+
+def start_figures(waves, vdd, ramp=1e-6):
+    time = waves["time"]
+    vcm = vdd / 2
+    inside = np.ones(len(time), dtype=bool)
+    for name, swing in (("y1", 0.18), ("y2", 0.25)):
+        positive = waves[f"v(xdut.{name}p)"]
+        negative = waves[f"v(xdut.{name}n)"]
+        inside &= np.abs((positive + negative) / 2 - vcm) <= 0.060
+        inside &= np.abs(positive - negative) / 2 <= swing
+    settle = settle_time(time, ramp, inside)
+    figures = {"settled": 0.0 if settle is None else 1.0}
+    # never settled: report the whole window, a lower bound that fails the row
+    figures["settle_ns"] = 1e9 * (time[-1] - ramp if settle is None else settle)
+    figures.update(swing_figures(waves, time[-1] - 256 * PERIOD, time[-1], vcm))
+    return figures
+
+
+MODES = {"dc": dc_figures, "tone": tone_figures, "start": start_figures}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        print(f"usage: bitstream.py {'|'.join(MODES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
+    if vdd is None:
+        print("bitstream.py: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 2
+    try:
+        waves = read_waves(os.path.join(folder, "waves.txt"))
+        figures = MODES[argv[1]](waves, vdd)
+    except WaveError as error:
+        print(f"bitstream.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

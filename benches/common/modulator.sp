@@ -1,0 +1,19 @@
+* farloop with its bench references and load, shared by the modulator benches
+* the references and the input common mode follow vdd, so they ramp with it at start-up
+
+ecm vcm 0 vdd 0 0.5
+erp vrefp_e 0 vdd 0 {0.5 + 0.4/vdd}
+vrp vrefp_e vrefp_s 0
+rrp vrefp_s vrefp 20
+erm vrefn_e 0 vdd 0 {0.5 - 0.4/vdd}
+vrm vrefn_e vrefn_s 0
+rrm vrefn_s vrefn 20
+
+xdut vinp vinn vrefp vrefn clk b1_0 b1_1 b1_2 b1_3 b2_0 b2_1 b2_2 b2_3 dout vdd 0 farloop
+xload dout doutb 0 0 vdd vdd sky130_fd_sc_hd__inv_1
+
+.include benches/common/trim.sp
+
+.control
+save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vdd) v(vrefp_s) v(vrefn_s) i(vdd) i(vrp) i(vrm)
+.endc

@@ -1,0 +1,74 @@
+first integrator, differential loop gain of ota1 with its real loads
+.include cells/top/integrator1.spice
+.include benches/common/trim.sp
+
+vdd vdd 0 {vdd}
+ecm vcm 0 vdd 0 0.5
+
+* references and a static dac, as in the modulator
+erp vrefp_e 0 vdd 0 {0.5 + 0.4/vdd}
+rrp vrefp_e vrefp 20
+erm vrefn_e 0 vdd 0 {0.5 - 0.4/vdd}
+rrm vrefn_e vrefn 20
+xdac vdd 0 vrefp vrefn dacp dacn vgn vgp vdd 0 dac
+
+* inputs through 100 ohm; the differential dc is closed through edm so that the static dac
+* current does not rail the integrator, and nothing of it is left above 1 hz
+edm dmo 0 y1p y1n 1
+rdm dmo dmf 1g
+cdm dmf 0 1
+einp vinp_s vcm dmf 0 -500
+einn vinn_s vcm dmf 0 500
+rinp vinp_s vinp 100
+rinn vinn_s vinn 100
+
+xint1 vinp vinn vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd 0 integrator1
+
+* r_2 into ota2's virtual ground, r_s1 into the summer
+xr2p y1p vcm 0 sky130_fd_pr__res_high_po w=1 l=183.26
+xr2n y1n vcm 0 sky130_fd_pr__res_high_po w=1 l=183.26
+xrs1p y1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
+xrs1n y1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
+
+* differential probes at the outputs and at the virtual grounds
+iyp 0 y1p dc 0 ac 0
+iyn 0 y1n dc 0 ac 0
+igp 0 vgp dc 0 ac 0
+ign 0 vgn dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let out_cm_error_mv = 1000*((v(y1p) + v(y1n))/2 - v(vcm))
+let vg_cm_error_mv = 1000*((v(vgp) + v(vgn))/2 - v(vcm))
+let out_diff_mv = 1000*(v(y1p) - v(y1n))
+echo "out_cm_error_mv = $&out_cm_error_mv"
+echo "vg_cm_error_mv = $&vg_cm_error_mv"
+echo "out_diff_mv = $&out_diff_mv"
+
+* loop gain as the product of the two node-to-node transfers, each taken with the loop closed
+alter iyp ac = 0.5
+alter iyn ac = -0.5
+ac dec 40 1e3 10e9
+let hfb = (v(vgp) - v(vgn))/(v(y1p) - v(y1n))
+set first = $curplot
+alter iyp ac = 0
+alter iyn ac = 0
+alter igp ac = 0.5
+alter ign ac = -0.5
+ac dec 40 1e3 10e9
+let hfwd = (v(y1p) - v(y1n))/(v(vgp) - v(vgn))
+let t = -{$first}.hfb*hfwd
+let t_db = db(t)
+let t_deg = 180*cph(t)/pi
+let a_db = db(hfwd)
+meas ac gain_db find a_db at=1e3
+meas ac loop_peak_db max t_db
+meas ac ugf_hz when t_db=0 fall=last
+meas ac phase_deg find t_deg when t_db=0 fall=last
+let pm_deg = 180 + phase_deg
+let ugf_mhz = ugf_hz/1e6
+echo "ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,26 @@
+.include cells/top/integrator1.spice
+.include cells/top/integrator2.spice
+
+.subckt farloop vinp vinn vrefp vrefn clk b1_0 b1_1 b1_2 b1_3 b2_0 b2_1 b2_2 b2_3 dout vdd vss
+
+* loop filter
+xint1 vinp vinn vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd vss integrator1
+xint2 y1p y1n y2p y2n b2_0 b2_1 b2_2 b2_3 vdd vss integrator2
+xsum y1p y1n y2p y2n dacp dacn sump sumn vss summer
+
+* quantizer, decides on the rising edge and moves the dac half a cycle later
+xcmp sump sumn clkq q qb vdd vss comparator
+xret clk q qb d db clkq dout vdd vss retimer
+
+* feedback, crossed so that a high bit pulls y1 down
+xdac d db vrefp vrefn dacp dacn vgn vgp vdd vss dac
+
+* wire loads
+cw_sump sump vss 5f
+cw_sumn sumn vss 5f
+cw_dacp dacp vss 10f
+cw_dacn dacn vss 10f
+cw_q q vss 2f
+cw_qb qb vss 2f
+cw_clkq clkq vss 10f
+.ends farloop

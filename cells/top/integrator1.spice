@@ -1,0 +1,18 @@
+.subckt integrator1 vinp vinn vgp vgn y1p y1n b0 b1 b2 b3 vdd vss
+
+* input resistors
+xrinp vinp vgp vss sky130_fd_pr__res_high_po w=1 l=91.04 $ 30 kohm, set by the noise split
+xrinn vinn vgn vss sky130_fd_pr__res_high_po w=1 l=91.04
+
+* integrating capacitors, r_in*c1 = t/g1 = 15.6 ns
+xc1p vgp y1n b0 b1 b2 b3 vdd vss bank1
+xc1n vgn y1p b0 b1 b2 b3 vdd vss bank1
+
+xota vgp vgn y1p y1n vdd vss ota1
+
+* wire loads
+cw_vgp vgp vss 8f
+cw_vgn vgn vss 8f
+cw_y1p y1p vss 10f
+cw_y1n y1n vss 10f
+.ends integrator1

@@ -1,0 +1,18 @@
+.subckt integrator2 y1p y1n y2p y2n b0 b1 b2 b3 vdd vss
+
+* input resistors
+xr2p y1p vg2p vss sky130_fd_pr__res_high_po w=1 l=183.26 $ 60 kohm, light load on ota1
+xr2n y1n vg2n vss sky130_fd_pr__res_high_po w=1 l=183.26
+
+* integrating capacitors, r_2*c2 = t*g1/g2 = 12.2 ns
+xc2p vg2p y2n b0 b1 b2 b3 vdd vss bank2
+xc2n vg2n y2p b0 b1 b2 b3 vdd vss bank2
+
+xota vg2p vg2n y2p y2n vdd vss ota2
+
+* wire loads
+cw_vg2p vg2p vss 5f
+cw_vg2n vg2n vss 5f
+cw_y2p y2p vss 8f
+cw_y2n y2n vss 8f
+.ends integrator2

@@ -1,0 +1,125 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import bitstream  # noqa: E402
+
+PERIOD = bitstream.PERIOD
+VDD = 1.8
+
+
+def first_order_bits(levels):
+    state, bits = 0.0, []
+    for level in levels:
+        bit = 1.0 if state >= 0 else -1.0
+        bits.append(bit)
+        state += level - bit
+    return np.array(bits)
+
+
+def dout_wave(bits, tcq=0.2e-9, points_per_period=20):
+    """Bit k is decided on edge k*T and appears after the falling edge, at k*T + T/2 + tcq."""
+    time = np.arange(len(bits) * points_per_period + points_per_period) * PERIOD / points_per_period
+    dout = np.zeros_like(time)
+    for k, bit in enumerate(bits):
+        dout[time >= k * PERIOD + PERIOD / 2 + tcq] = VDD if bit > 0 else 0.0
+    return time, dout
+
+
+def waves_for(bits, supply_ma=1.0):
+    time, dout = dout_wave(bits)
+    flat = np.full_like(time, VDD / 2)
+    return {"time": time, "v(dout)": dout, "v(xdut.y1p)": flat + 0.05, "v(xdut.y1n)": flat - 0.05,
+            "v(xdut.y2p)": flat, "v(xdut.y2n)": flat, "v(vdd)": np.full_like(time, VDD),
+            "v(vrefp_s)": flat + 0.4, "v(vrefn_s)": flat - 0.4, "i(vdd)": np.full_like(time, -supply_ma * 1e-3),
+            "i(vrp)": np.zeros_like(time), "i(vrm)": np.zeros_like(time)}
+
+
+def write_waves(path, waves):
+    names = list(waves)
+    np.savetxt(path, np.column_stack([waves[name] for name in names]), header=" ".join(names), comments="")
+
+
+def test_bits_read_back_exactly():
+    bits = np.tile([1.0, -1.0, -1.0, 1.0, 1.0, 1.0, -1.0], 10)
+    time, dout = dout_wave(bits)
+    assert np.array_equal(bitstream.sample_bits(time, dout, 0.0, len(bits), VDD / 2), bits)
+
+
+def test_early_read_would_give_previous_bit():
+    bits = np.tile([1.0, -1.0], 20)
+    time, dout = dout_wave(bits)
+    late = bitstream.sample_bits(time, dout, 0.0, len(bits) - 1, VDD / 2)
+    early = bitstream.sample_bits(time, dout, -0.5 * PERIOD, len(bits) - 1, VDD / 2)
+    assert np.array_equal(late, bits[:-1])
+    assert np.array_equal(early[1:], bits[:-2])
+
+
+def test_dc_mean_and_sign():
+    figures = bitstream.dc_figures(waves_for(first_order_bits(np.full(400, 0.25))), VDD)
+    assert figures["mean_error_pct_fs"] < 0.5
+    swapped = bitstream.dc_figures(waves_for(first_order_bits(np.full(400, -0.25))), VDD)
+    assert swapped["mean_error_pct_fs"] == pytest.approx(50, abs=0.5)
+
+
+def test_tone_amplitude_and_factor_two():
+    n = np.arange(64 + 512)
+    full = bitstream.tone_figures(waves_for(first_order_bits(0.5 * np.sin(2 * np.pi * 2 * n / 512))), VDD)
+    half = bitstream.tone_figures(waves_for(first_order_bits(0.25 * np.sin(2 * np.pi * 2 * n / 512))), VDD)
+    assert full["gain_error_db"] < 0.3
+    assert half["gain_db"] == pytest.approx(-6.02, abs=0.3)
+
+
+def test_power_from_supply_current():
+    figures = bitstream.dc_figures(waves_for(first_order_bits(np.full(300, 0.25)), supply_ma=1.0), VDD)
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-6)
+
+
+def test_swing_of_known_offsets():
+    figures = bitstream.dc_figures(waves_for(first_order_bits(np.full(300, 0.25))), VDD)
+    assert figures["y1p_peak_mv"] == pytest.approx(50, rel=1e-6)
+    assert figures["y1_diff_rms_mv"] == pytest.approx(100, rel=1e-6)
+    assert figures["y1_cm_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_settle_time_known_and_never():
+    time = np.linspace(0, 2e-6, 2001)
+    inside = time >= 1.3e-6
+    assert bitstream.settle_time(time, 1e-6, inside) == pytest.approx(0.3e-6, abs=2e-9)
+    late_glitch = inside.copy()
+    late_glitch[1800] = False
+    assert bitstream.settle_time(time, 1e-6, late_glitch) == pytest.approx(0.801e-6, abs=2e-9)
+    assert bitstream.settle_time(time, 1e-6, time < 1.5e-6) is None
+
+
+def test_read_waves_round_trip(tmp_path):
+    waves = waves_for(first_order_bits(np.full(40, 0.25)))
+    write_waves(tmp_path / "waves.txt", waves)
+    read = bitstream.read_waves(str(tmp_path / "waves.txt"))
+    assert np.allclose(read["v(dout)"], waves["v(dout)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(bitstream.WaveError, match="no such file"):
+        bitstream.read_waves(str(tmp_path / "waves.txt"))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(bitstream.WaveError):
+        bitstream.read_waves(os.path.join(os.path.dirname(__file__), "cases", "waves_garbled.txt"))
+
+
+def test_missing_column_fails(tmp_path):
+    waves = waves_for(first_order_bits(np.full(40, 0.25)))
+    del waves["i(vdd)"]
+    write_waves(tmp_path / "waves.txt", waves)
+    with pytest.raises(bitstream.WaveError, match="i\\(vdd\\)"):
+        bitstream.read_waves(str(tmp_path / "waves.txt"))
+
+
+def test_short_run_fails():
+    with pytest.raises(bitstream.WaveError, match="the run ends"):
+        bitstream.dc_figures(waves_for(first_order_bits(np.full(100, 0.25))), VDD)
