@@ -49,24 +49,37 @@ echo "vg_cm_error_mv = $&vg_cm_error_mv"
 echo "out_diff_mv = $&out_diff_mv"
 echo "vctrl_v = $&vctrl_v"
 
-* loop gain as the product of the two node-to-node transfers, each taken with the loop closed
+* loop gain as the return ratio of the ota's transconductance. two injections, at the outputs
+* and at the virtual grounds, give the admittance matrix of half a between xint2.vg2p and y2n; the
+* passive coupling (c1, gate-drain capacitance) is reciprocal, so the ota's share is y21 - y12
 alter iyp ac = 0.5
 alter iyn ac = -0.5
 ac dec 40 1e3 10e9
-let hfb = (v(xint2.vg2p) - v(xint2.vg2n))/(v(y2p) - v(y2n))
+let z12 = v(xint2.vg2p)/(-0.5)
+let z22 = v(y2n)/(-0.5)
 set first = $curplot
 alter iyp ac = 0
 alter iyn ac = 0
 alter igp ac = 0.5
 alter ign ac = -0.5
 ac dec 40 1e3 10e9
+let z11 = v(xint2.vg2p)/0.5
+let z21 = v(y2n)/0.5
+let z12 = {$first}.z12
+let z22 = {$first}.z22
+let dz = z11*z22 - z12*z21
+let y11 = z22/dz
+let y12 = -z12/dz
+let y21 = -z21/dz
+let y22 = z11/dz
+let t = -y12*(y21 - y12)/(y11*y22 - y12*y12)
 let hfwd = (v(y2p) - v(y2n))/(v(xint2.vg2p) - v(xint2.vg2n))
-let t = -{$first}.hfb*hfwd
 let t_db = db(t)
 let t_deg = 180*cph(t)/pi
 let a_db = db(hfwd)
 meas ac gain_db find a_db at=1e3
 meas ac loop_peak_db max t_db
+* the loop gain also rises through 0 db near 0.5 mhz, where c1 starts to close the loop
 meas ac ugf_hz when t_db=0 fall=last
 meas ac phase_deg find t_deg when t_db=0 fall=last
 let pm_deg = 180 + phase_deg

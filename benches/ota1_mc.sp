@@ -4,7 +4,8 @@ ota1 mismatch sample, open-loop gain and output common mode with the ota1_ac loa
 vdd vdd 0 {vdd}
 ecm vcm 0 vdd 0 0.5
 
-* inputs through r_in and r_dac; only the differential dc is closed, through edm, so the cmfb sets the common mode
+* inputs through r_in and r_dac to vdd/2; only the differential dc is closed, through edm and
+* below 1 hz, so the cmfb and not the bench sets the common mode
 edm dmo 0 outp outn 1
 rdm dmo dmf 1g
 cdm dmf 0 1

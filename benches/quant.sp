@@ -39,9 +39,11 @@ vinn cm srcn pwl(
 + 125.1219n 2.5m 132.8344n 2.5m 132.9344n -2.5m 140.6469n -2.5m 140.7469n 2.5m 144.5531n 2.5m
 + 144.6531n -2.5m 152.3656n -2.5m 152.4656n 2.5m)
 
-* summer output impedance, about 25 kohm per side
+* summer output, about 25 kohm per side with its compensation capacitance (tau = 4 ns)
 xsrp srcp inp vss sky130_fd_pr__res_high_po w=1 l=75.68
 xsrn srcn inn vss sky130_fd_pr__res_high_po w=1 l=75.68
+xcsp srcp inp sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
+xcsn srcn inn sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
 
 * quantizer
 xcomp inp inn clk q qb vdd vss comparator
@@ -60,7 +62,7 @@ xload dout vss vss vddl vddl doutb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(clk) v(q) v(qb) v(d) v(db) v(dacp) v(dacn) i(vsup) v(vdd)
+save v(inp) v(inn) v(srcp) v(srcn) v(clk) v(q) v(qb) v(d) v(db) v(dacp) v(dacn) i(vsup) v(vdd)
 tran 10p 161n
 
 * the pattern's bits, compared at rising edge k and seen at the dac after falling edge k
@@ -78,6 +80,7 @@ let errors = 0
 let transitions = 0
 let up = 0
 let tcqsum = 0
+let delaysum = 0
 let tcqup = 0
 let tcqmax = 0
 let tdecmax = 0
@@ -110,6 +113,7 @@ while k < 40
     let pair = abs(tplus - tminus)
     let transitions = transitions + 1
     let tcqsum = tcqsum + tcq
+    let delaysum = delaysum + tcross - tclkrise
     let tcqmax = tcqmax + (tcq - tcqmax)*(tcq gt tcqmax)
     let tdecmax = tdecmax + (tdec - tdecmax)*(tdec gt tdecmax)
     let pairmax = pairmax + (pair - pairmax)*(pair gt pairmax)
@@ -121,23 +125,35 @@ while k < 40
   let k = k + 1
 end
 
-* supply current over 36 whole cycles
 let from = first + 2*period
 let to = first + 38*period
+
+* differential kickback seen at the comparator inputs
+let kick = abs(v(inp) - v(inn) - v(srcp) + v(srcn))
+meas tran kickback max kick from=$&from to=$&to
+
+* supply current over 36 whole cycles
 meas tran isupply avg i(vsup) from=$&from to=$&to
 
-let tcq_ns = tcqsum/transitions*1e9
+echo "errors = $&errors"
+echo "transitions = $&transitions"
+
+* the guards keep a broken run printing its errors
+let down = transitions - up
+let tcq_ns = 1e9*tcqsum/(transitions + (transitions eq 0))
 let tcq_max_ns = tcqmax*1e9
+let loop_delay_ns = 1e9*delaysum/(transitions + (transitions eq 0))
 let tdec_ns = tdecmax*1e9
-let updown = abs(tcqup/up - (tcqsum - tcqup)/(transitions - up))
+let updown = abs(tcqup/(up + (up eq 0)) - (tcqsum - tcqup)/(down + (down eq 0)))
 let dac_skew_ps = 1e12*(pairmax + (updown - pairmax)*(updown gt pairmax))
 let current_ua = -isupply*1e6
-echo "transitions = $&transitions"
-echo "errors = $&errors"
 echo "tcq_ns = $&tcq_ns"
 echo "tcq_max_ns = $&tcq_max_ns"
+echo "loop_delay_ns = $&loop_delay_ns"
 echo "tdec_ns = $&tdec_ns"
 echo "dac_skew_ps = $&dac_skew_ps"
 echo "current_ua = $&current_ua"
+let kickback_mv = kickback*1e3
+echo "kickback_mv = $&kickback_mv"
 .endc
 .end

@@ -2,12 +2,12 @@
 * the wells stay on vdd and vss, which gives both switches the same body bias because the references are centred on vdd/2
 
 * switches to the references
-xpp dacp db vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ lvt keeps the on-resistance within 20% of the nfet's from slow_cold to fast_hot
+xpp dacp db vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ lvt holds the on-resistance within 20% of the nfet's at every corner
 xpn dacp db vrefn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ about 480 ohm against 30 kohm and the attenuator
-xnp dacn d vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xnn dacn d vrefn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58
+xnp dacn d vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matches xpp
+xnn dacn d vrefn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ matches xpn
 
 * r_dac
-xrp dacp outp vss sky130_fd_pr__res_high_po w=1 l=91.04 $ 30 kohm
-xrn dacn outn vss sky130_fd_pr__res_high_po w=1 l=91.04
+xrp dacp outp vss sky130_fd_pr__res_high_po w=1 l=91.04 $ 30 kohm, noise budget and full scale
+xrn dacn outn vss sky130_fd_pr__res_high_po w=1 l=91.04 $ matches xrp
 .ends dac

@@ -1,7 +1,7 @@
 .subckt ota1 inp inn outp outn vdd vss
 
 * half a, inp to outn
-xman11 outn inp an11 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 1.26 ms per side at slow_cold, four in series for gain
+xman11 outn inp an11 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 1.38 ms per side at slow_cold against 1.2 needed, four in series for gain
 xman12 an11 inp an12 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xman13 an12 inp an13 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xman14 an13 inp vbot vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -69,8 +69,8 @@ xmbp43 bp42 inn bp43 vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35
 xmbp44 bp43 inn vtop vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * shared header and footer, driven by the cmfb
-xhead vtop vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ drops about 20 mv at slow_cold, limits current at tt and fast_hot
-xfoot vbot vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same strength as the header at mid-supply control
+xhead vtop vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about 20 mv drop at slow_cold
+xfoot vbot vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 70 mv drop at slow_cold, where the cmfb holds its gate near 0.67 v
 
 * output common-mode sense
 xrsp outp vcms vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kohm, ten times the dc load so the gain loses under 1 db
@@ -93,6 +93,6 @@ xcoutn vctrl mir vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=
 xcoutp vctrl mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dominant pole, with a zero against the output common-mode pole
-xrz vctrl vz vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm
+xrz vctrl vz vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, phase lead at the common-mode crossing
 xcc vz vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pf
 .ends ota1

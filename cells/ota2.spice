@@ -1,7 +1,7 @@
 .subckt ota2 inp inn outp outn vdd vss
 
 * half a, inp to outn
-xman11 outn inp an11 vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 0.6 ms per side at slow_cold, half of ota1
+xman11 outn inp an11 vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 0.65 ms per side at slow_cold against 0.6 needed
 xman12 an11 inp an12 vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xman13 an12 inp an13 vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xman14 an13 inp vbot vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -69,8 +69,8 @@ xmbp43 bp42 inn bp43 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 
 xmbp44 bp43 inn vtop vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * shared header and footer, driven by the cmfb
-xhead vtop vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ half of ota1, same drop at slow_cold
-xfoot vbot vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same strength as the header at mid-supply control
+xhead vtop vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ half of ota1, about 20 mv drop at slow_cold
+xfoot vbot vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half of ota1
 
 * output common-mode sense
 xrsp outp vcms vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kohm, four times r_s2
@@ -93,6 +93,6 @@ xcoutn vctrl mir vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=
 xcoutp vctrl mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dominant pole, with a zero against the output common-mode pole
-xrz vctrl vz vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm
+xrz vctrl vz vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, phase lead at the common-mode crossing
 xcc vz vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf
 .ends ota2

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how much it matters, what was changed, and the test or run that now covers it. Findings R1 to R9 came from that review. D1 to D3 came from a second reading of the plan, made without simulation, and were then checked here with the shortest run that shows each one.
+
+Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` on the schematic unless stated otherwise. Figures that depend on a run are given in the datasheet table of the README with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At tt and -6 dBFS the summer node's capacitance to ground lags every branch by about 1.8 times the compensation constant. With a1 = 2 and k0 = 0.875 the direct path acts too weak, SQNR falls to 58 dB and both integrators swing three times too far.
+     - blocks sndr and the swing
+     - The coefficients are derived in the budget from the lag that a summer run measures. The summer keeps every branch near 100 kOhm at minimum width and compensated to 4 ns, and feeds the direct path through an attenuator (D2), so the measured lag is small (tau'/tau about 1.09 at every corner).
+     - summer_lag (row summer_direct_path), then ``python3 -m budget`` on the collected block figures. The model that would confirm SNDR is not built yet.
+   * - R2
+     - At slow_cold and fast_hot a transistor run at the typical bank code against a trimmed model disagrees by a third on first-integrator swing, and at fast_hot the states swing two to three times the scaling.
+     - blocks agreement, threatens startup
+     - Every modulator bench runs the trim search first and uses its codes. The search runs in the same deck, so it shares the corner and the mismatch sample.
+     - mod_dc, mod_tone and mod_start print the codes and the peak and RMS of y1 and y2 per side. The agreement bench is not built yet.
+   * - R3
+     - At tt OTA1 at 28 dB and OTA2 at 22 dB put the leakage poles inside the band and cost about 2 dB, and the in-loop bandwidth about 0.9 dB more. Resistor noise at 85 C with R high is 74 uVrms, over its line.
+     - costs margin
+     - OTA2 is held to 28 dB like OTA1, the budget allows 2 dB for gain, bandwidth and trim, and the thermal line is evaluated at 85 C with R high.
+     - Budget test of eps1 = 0.020 and eps2 = 0.025 (costs 1.9 dB in its loop simulation). int2_loop prints OTA2's gain. int1_noise at fast_hot. int1_noise at ss, 1.62 V, 85 C with R high is a crossing run not made yet.
+   * - R4
+     - With the matrix ratio centred at slow_cold, the lvt pfet's larger temperature coefficient puts the trip point, and a CMFB referenced to a replica of it, 110 to 260 mV above mid-supply at tt and fast_hot.
+     - blocks startup and ota1_mismatch
+     - The ratio is centred at tt, and the CMFB compares the sensed output common mode with VDD/2 from a resistor divider through a matched inverter pair, so the trip point does not set the common mode.
+     - The matrix-half trip-point runs (OTA matrix half note), ota1_ac and ota1_cmfb printing the output common mode, and mod_start.
+   * - R5
+     - At slow_cold an inverter-pair CMFB that returns current through resistors into the virtual grounds reaches 45 degrees only over about 10 mV of range, and a low-gain version adds up to 88% to the first integrator's resistor noise power.
+     - blocks ota1_cmfb_pm, ota1_mismatch, dc_mean
+     - The CMFB drives a header and footer shared by both matrix halves, so no CMFB current or noise enters the virtual grounds. A MIM capacitor with a series resistor sets its dominant pole and a zero (CMFB phase margin note).
+     - ota1_cmfb and ota2_cmfb at every corner, int1_noise with the CMFB in place.
+   * - R6
+     - An OTA AC bench that closes a DC path from each output to its input self-biases the OTA at its own trip point, so the gain and phase rows pass while the common mode fails.
+     - hides failures of several rows
+     - The OTA and integrator benches hold the inputs' common mode through R_in and R_dac at VDD/2 and close only a differential DC path.
+     - ota1_ac prints the output common-mode error and the CMFB control node beside the gain.
+   * - R7
+     - At slow_cold an OTA sized for 2.5 mS at tt keeps 0.8 to 1.45 mS, and the C1-loaded unity-gain frequency falls under 300 MHz. Sizing for that at slow_cold instead raises tt power to 3.3 to 5.9 mW.
+     - blocks ota1_gbw or power
+     - gm is sized at slow_cold with its trimmed C1, and the header and footer hold the current down at tt and fast_hot.
+     - ota1_ac at slow_cold prints gm, gain and GBW. mod_dc prints power at tt.
+   * - R8
+     - A four-by-four matrix has about 0.9 pF of gate capacitance per side, so beta1 is near 0.36 and the in-loop unity-gain frequency is about 364 MHz at tt and 210 MHz at slow_cold. The C1-loaded GBW row never sees it.
+     - costs about 1 dB
+     - Input capacitance targets of 0.5 to 0.9 pF, the in-loop unity-gain frequency as a design target, and the in-loop pole in the coefficient derivation.
+     - ota1_ac prints the input capacitance, int1_loop and int2_loop print the in-loop unity-gain frequency, and the budget reads it.
+   * - R9
+     - At ss, 1.62 V, 85 C with R and C high the bank must reach 0.76 of nominal, and at ff, 1.98 V, -40 C with R and C low it must reach 1.35 to 1.42. The planned 0.78 to 1.33 misses both.
+     - costs margin
+     - The banks span 0.72 to 1.44 of nominal in 16 codes. The step is 4.8% of nominal, so the residual at the low end can reach 3.3%, more than the 2.5% planned.
+     - The trim bench at both crossings prints the code and the residual. The low-end residual stays on the pending list.
+   * - D1
+     - The model's OTAs are linear, so a first integrator with third-order distortion of -58 dBc would leave the model at 64.6 dB while the circuit falls to about 57 dB, and the HD3 row would pass.
+     - would hide a failure of sndr and hd3_stretch
+     - The model is not built yet. It must take each OTA's large-signal curve (output current against input and output voltage) from block runs at the corner, and a test must drive it with a known cubic term.
+     - On the pending list until the model lands.
+   * - D2
+     - A 700 kOhm direct-path resistor at minimum width puts tens of fF of body capacitance on the summer node and is a distributed line, so the direct path arrives late and does not share the other branches' lag.
+     - costs the excess-loop-delay compensation
+     - Held for the plan. The DAC swing is divided by 7 in a 30 + 10 + 30 kOhm attenuator and the branch resistor is 95.7 kOhm, and every long summer resistor is simulated as four sections (summer direct path note).
+     - summer_lag, row summer_direct_path: the direct path's response at fs/2 matches the first integrator's within 10% at every corner.
+   * - D3
+     - A trim search at each corner's own temperature hides the drift of a part whose static code was chosen at room temperature. With the resistor's coefficient and the step, the error reaches about 6.5%.
+     - understates the RC error quoted
+     - Held for the plan. Every search now chooses its codes at 27 C and holds them at the corner's temperature, in the modulator benches too. The bank switches were changed to lvt so that they still conduct at slow_cold (bank switch note).
+     - trim, rows rc1_held and rc2_held at 6.5%. The model will take the same held codes.
