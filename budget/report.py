@@ -59,7 +59,7 @@ def values_table(corner, figures, path, typical=None):
 
     # loop timing
     lines.append("loop timing")
-    lines.append(row("DAC delay td", f"{timing.delay:.3f} T (0.5 T + {figures['quant.tcq_ns']:.2f} ns)"))
+    lines.append(row("DAC delay td", f"{timing.delay:.3f} T ({figures['quant.loop_delay_ns']:.3f} ns from the clock edge)"))
     lines.append(row("summer lag tau'/tau", f"{timing.tau_prime / timing.tau:.3f} "
                      f"(tau {design.SUMMER_TAU * 1e9:.1f} ns)"))
     lines.append(row("in-loop unity gain, int1 / int2", f"{figures['int1_loop.ugf_mhz']:.0f} / "

@@ -10,7 +10,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 
 # figure and the direction in which it hurts the loop
 FIGURES = {
-    "quant.tcq_ns": "max",
+    "quant.loop_delay_ns": "max",
     "summer_lag.tau_prime_over_tau": "max",
     "int1_loop.ugf_mhz": "min",
     "int2_loop.ugf_mhz": "min",
@@ -95,7 +95,7 @@ def loop_from_figures(figures, period=design.PERIOD):
     if tau_prime < tau:
         raise BlockResultError("summer lag ratio tau'/tau must be at least 1")
     return Loop(
-        delay=0.5 + figures["quant.tcq_ns"] / period_ns,
+        delay=figures["quant.loop_delay_ns"] / period_ns,
         tau=tau,
         tau_prime=tau_prime,
         ugf1=2 * math.pi * figures["int1_loop.ugf_mhz"] * 1e6 * period,

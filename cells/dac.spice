@@ -7,7 +7,9 @@ xpn dacp db vrefn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.72 as=0.72 p
 xnp dacn d vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matches xpp
 xnn dacn d vrefn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ matches xpn
 
-* r_dac
-xrp dacp outp vss sky130_fd_pr__res_high_po w=1 l=91.04 $ 30 kohm, noise budget and full scale
-xrn dacn outn vss sky130_fd_pr__res_high_po w=1 l=91.04 $ matches xrp
+* r_dac, 30 kohm with the switch
+* the switch also carries the summer attenuator's current, about 0.86 times the r_dac current, so it
+* counts as 820 ohm in series and the resistor is shortened by that to keep the dac gain equal to r_in's
+xrp dacp outp vss sky130_fd_pr__res_high_po w=1 l=88.53 $ 29.18 kohm
+xrn dacn outn vss sky130_fd_pr__res_high_po w=1 l=88.53 $ matches xrp
 .ends dac

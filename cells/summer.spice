@@ -1,5 +1,5 @@
 .subckt summer y1p y1n y2p y2n dacp dacn sump sumn vss
-* weights g_s1 : g_s2 : g_0 = a1/g1 : a2/g2 : k0 = 11.2 : 12.5 : 1.6, every branch compensated to tau = 4 ns
+* weights g_s1 : g_s2 : g_0 = a1/g1 : a2/g2 : k0 = 9.46 : 12.45 : 1.28 (budget at tt), every branch compensated to tau = 4 ns
 * long branches are split in four so the body capacitance is spread along them as drawn
 
 * first integrator, r_s1 = 100 kohm
@@ -14,17 +14,17 @@ xr1n3 r1n2 r1n3 vss sky130_fd_pr__res_high_po w=0.35 l=24.10
 xr1n4 r1n3 sumn vss sky130_fd_pr__res_high_po w=0.35 l=24.10
 xc1n y1n sumn sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
-* second integrator, r_s2 = 89.6 kohm
-xr2p1 y2p r2p1 vss sky130_fd_pr__res_high_po w=0.35 l=21.49 $ 22.4 kohm quarter
-xr2p2 r2p1 r2p2 vss sky130_fd_pr__res_high_po w=0.35 l=21.49
-xr2p3 r2p2 r2p3 vss sky130_fd_pr__res_high_po w=0.35 l=21.49
-xr2p4 r2p3 sump vss sky130_fd_pr__res_high_po w=0.35 l=21.49
-xc2p y2p sump sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57 $ 44.6 fF, 4 ns / 89.6 kohm
-xr2n1 y2n r2n1 vss sky130_fd_pr__res_high_po w=0.35 l=21.49
-xr2n2 r2n1 r2n2 vss sky130_fd_pr__res_high_po w=0.35 l=21.49
-xr2n3 r2n2 r2n3 vss sky130_fd_pr__res_high_po w=0.35 l=21.49
-xr2n4 r2n3 sumn vss sky130_fd_pr__res_high_po w=0.35 l=21.49
-xc2n y2n sumn sky130_fd_pr__cap_mim_m3_1 w=4.57 l=4.57
+* second integrator, r_s2 = 76.0 kohm
+xr2p1 y2p r2p1 vss sky130_fd_pr__res_high_po w=0.35 l=18.08 $ 19.0 kohm quarter
+xr2p2 r2p1 r2p2 vss sky130_fd_pr__res_high_po w=0.35 l=18.08
+xr2p3 r2p2 r2p3 vss sky130_fd_pr__res_high_po w=0.35 l=18.08
+xr2p4 r2p3 sump vss sky130_fd_pr__res_high_po w=0.35 l=18.08
+xc2p y2p sump sky130_fd_pr__cap_mim_m3_1 w=4.98 l=4.98 $ 52.6 fF, 4 ns / 76.0 kohm
+xr2n1 y2n r2n1 vss sky130_fd_pr__res_high_po w=0.35 l=18.08
+xr2n2 r2n1 r2n2 vss sky130_fd_pr__res_high_po w=0.35 l=18.08
+xr2n3 r2n2 r2n3 vss sky130_fd_pr__res_high_po w=0.35 l=18.08
+xr2n4 r2n3 sumn vss sky130_fd_pr__res_high_po w=0.35 l=18.08
+xc2n y2n sumn sky130_fd_pr__cap_mim_m3_1 w=4.98 l=4.98
 
 * direct path attenuator across the dac levels, 1/7 per side
 * a 700 kohm resistor from the dac would put about 75 fF of body on the sum node and arrive too late,
@@ -33,15 +33,15 @@ xrap dacp tapp vss sky130_fd_pr__res_high_po w=0.35 l=29.11 $ 30 kohm, 11 ua fro
 xrb tapp tapn vss sky130_fd_pr__res_high_po w=0.35 l=9.06 $ 10 kohm, (10/2)/(30+10/2) = 1/7 per side
 xran dacn tapn vss sky130_fd_pr__res_high_po w=0.35 l=29.11
 
-* direct path, crossed so that a high bit lowers sump - sumn; 95.7 kohm plus the 4.3 kohm tap
-xr0p1 tapp r0p1 vss sky130_fd_pr__res_high_po w=0.35 l=23.02 $ 23.9 kohm quarter
-xr0p2 r0p1 r0p2 vss sky130_fd_pr__res_high_po w=0.35 l=23.02
-xr0p3 r0p2 r0p3 vss sky130_fd_pr__res_high_po w=0.35 l=23.02
-xr0p4 r0p3 sumn vss sky130_fd_pr__res_high_po w=0.35 l=23.02
-xc0p tapp sumn sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45 $ 42 fF, sized on summer_lag so the direct path's ratio at fs/2 matches the first integrator's
-xr0n1 tapn r0n1 vss sky130_fd_pr__res_high_po w=0.35 l=23.02
-xr0n2 r0n1 r0n2 vss sky130_fd_pr__res_high_po w=0.35 l=23.02
-xr0n3 r0n2 r0n3 vss sky130_fd_pr__res_high_po w=0.35 l=23.02
-xr0n4 r0n3 sump vss sky130_fd_pr__res_high_po w=0.35 l=23.02
-xc0n tapn sump sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+* direct path, crossed so that a high bit lowers sump - sumn; 101.2 kohm plus the 4.3 kohm tap
+xr0p1 tapp r0p1 vss sky130_fd_pr__res_high_po w=0.35 l=24.40 $ 25.3 kohm quarter
+xr0p2 r0p1 r0p2 vss sky130_fd_pr__res_high_po w=0.35 l=24.40
+xr0p3 r0p2 r0p3 vss sky130_fd_pr__res_high_po w=0.35 l=24.40
+xr0p4 r0p3 sumn vss sky130_fd_pr__res_high_po w=0.35 l=24.40
+xc0p tapp sumn sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF, sized on summer_lag so the direct path's ratio at fs/2 matches the first integrator's
+xr0n1 tapn r0n1 vss sky130_fd_pr__res_high_po w=0.35 l=24.40
+xr0n2 r0n1 r0n2 vss sky130_fd_pr__res_high_po w=0.35 l=24.40
+xr0n3 r0n2 r0n3 vss sky130_fd_pr__res_high_po w=0.35 l=24.40
+xr0n4 r0n3 sump vss sky130_fd_pr__res_high_po w=0.35 l=24.40
+xc0n tapn sump sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 .ends summer

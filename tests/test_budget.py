@@ -143,7 +143,7 @@ def test_shipped_corner_files_parse():
 
 def test_loop_from_figures():
     timing = results.loop_from_figures(results.read_corner("tt"))
-    assert timing.delay == pytest.approx(0.5 + 0.3 / PERIOD_NS)
+    assert timing.delay == pytest.approx(2.253 / PERIOD_NS)
     assert timing.ugf1 == pytest.approx(2 * math.pi * 250 / 256)
     assert timing.tau_prime / timing.tau == pytest.approx(1.275)
 
@@ -161,8 +161,8 @@ def test_worst_corner_minimum_either_order(values):
 def test_worst_corner_from_files(case, worst):
     (corner, value), _ = results.worst_figure("int1_loop.ugf_mhz", CASES / case)
     assert (corner, value) == (worst, 150.0)
-    (corner, value), _ = results.worst_figure("quant.tcq_ns", CASES / case)
-    assert (corner, value) == (worst, 0.30)
+    (corner, value), _ = results.worst_figure("quant.loop_delay_ns", CASES / case)
+    assert (corner, value) == (worst, 2.253)
 
 
 def test_missing_file_fails():

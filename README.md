@@ -1,0 +1,84 @@
+# farloop
+
+farloop is a second-order, single-bit, continuous-time sigma-delta modulator for the baseband of a Bluetooth Low Energy receiver on SKY130. It is clocked at 256 MHz and digitizes a 2 MHz channel (OSR 64) from a ±0.8 V differential full scale, set by an external reference pair centred on VDD/2, over 1.62 to 1.98 V and -40 to 85 C. Both integrators are active-RC on an inverter-based pseudo-differential OTA: each half is a four-by-four series-parallel matrix of lvt inverters, and an inverter-pair CMFB holds the output common mode at VDD/2 through a header and footer shared by both halves.
+
+```
+ vin --R_in--+--[OTA1, C1 bank]-- y1 --R_2--+--[OTA2, C2 bank]-- y2
+             |                              |                     |
+ DAC --R_dac-+                   y1 --R_s1--+--- summer --R_s2----+
+  ^                     DAC /7 --R_0--------+        |
+  |                                        StrongARM + SR latch (clk rise)
+  +------------- retiming flip-flop (clk fall) <-----+-----> dout
+```
+
+The loop is a cascade of integrators with feedforward. A compensated resistive summer adds the two integrator outputs and a direct path from the DAC that compensates the half-cycle excess loop delay. The comparator decides on the rising clock edge and a flip-flop retimes the bit on the falling edge, so the NRZ DAC switches half a period after each decision whatever the comparator's metastability. Both integrating capacitors are 4-bit MIM banks on static pins, trimmed for RC spread.
+
+## Results
+
+RESULTS_TABLE
+
+## Quick start
+
+The project needs ngspice 45, the SKY130 PDK under `PDK_ROOT`, Python 3.11 and the `signoff` command, the project's sign-off tool, which must be on the path. Set up the Python packages and run the modulator at the typical corner with
+
+    make setup mod_tone
+
+and run the tests with
+
+    make test
+
+`make BENCH CORNER=slow_cold` runs any other bench at another corner, and `make budget` prints the error budget and the values the cells are sized to.
+
+## Sign-off
+
+`signoff run signoff/farloop.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. A row not yet met, and every part not built yet, stands in `signoff/pending` with its best figure and reason, and the run then ends in SIGNOFF OPEN. CI (`.ci/run`) installs what it uses, runs the tests and then `signoff run` on every configuration in `signoff/`.
+
+| corner | process | VDD | temperature | R and C |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | nominal |
+| slow_cold | ss | 1.62 V | -40 C | high |
+| fast_hot | ff | 1.98 V | 85 C | low |
+
+## Blocks
+
+Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The parents in `cells/top/` carry the estimated wire loads (`cw_*`).
+
+| cell | contents | ports |
+|---|---|---|
+| ota1 | two 4x4 lvt inverter matrices, shared header and footer, inverter-pair CMFB with MIM compensation | inp inn outp outn vdd vss |
+| ota2 | as ota1 at half the widths | inp inn outp outn vdd vss |
+| bank1, bank2 | fixed MIM plus four binary MIM units behind transmission gates, 0.72 to 1.44 of nominal | top bot b0 b1 b2 b3 vdd vss |
+| summer | compensated divider of the two integrator outputs and the direct path, DAC attenuator | y1p y1n y2p y2n dacp dacn sump sumn vss |
+| comparator | StrongARM latch, SR NAND latch | inp inn clk q qb vdd vss |
+| retimer | clock buffer, falling-edge flip-flops, DAC drivers | clkin q qb d db clk dout vdd vss |
+| dac | lvt switches to vrefp and vrefn, R_dac per side | d db vrefp vrefn dacp dacn outp outn vdd vss |
+| integrator1, integrator2 | R_in or R_2, bank, OTA | see `cells/top/` |
+| farloop | the whole modulator | vinp vinn vrefp vrefn clk b1_0..b1_3 b2_0..b2_3 dout vdd vss |
+
+| element | per side | set by |
+|---|---|---|
+| R_in, R_dac | 30 kOhm | noise split, full scale |
+| C1 | 0.52 pF nominal | R_in C1 = T/g1, g1 = 0.25 |
+| R_2 | 60 kOhm | OTA1 load |
+| C2 | 0.20 pF nominal | R_2 C2 = T g1/g2, g2 = 0.08 |
+| R_s1, R_s2, direct branch | 100, 76 and 101 kOhm | a1/g1 : a2/g2 : k0 = 9.46 : 12.45 : 1.28 |
+| direct-path attenuator | 30 + 10 + 30 kOhm across dacp and dacn | divides the DAC swing by 7 per side |
+
+## Bank trim
+
+The bank bits are static pins. Every modulator bench first runs a trim search on replicas of R_in with bank1 and R_2 with bank2, in the same deck and the same mismatch sample, at 27 C. It keeps the code whose R*C is nearest its target and holds it at the corner's temperature, as a trimmed part would. The benches print the codes, the residual at 27 C and the RC error at the corner's temperature. The 16 codes step by 4.8% of nominal, so the residual at 27 C is at most 2.4% above a bank factor of 1 and up to 3.3% at the low end of the range.
+
+## Error budget
+
+`python3 -m budget` derives the NRZ loop coefficients from the modified Z-transform with the measured loop delay, summer lag and in-loop unity-gain frequencies, splits the first integrator's noise, sets the minimum OTA gain from integrator leakage and reserves the jitter allowance. It reads the block figures in `budget/blocks/`, which `python3 -m budget.collect` regenerates from the block benches.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells | leaf subcircuits, and the parents in cells/top |
+| benches | ngspice decks, one per row group, and their post scripts |
+| budget | the error budget |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | the design review, and a note for each design failure met |
+| tests | pytest tests, with the inputs they write in tests/cases |
