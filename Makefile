@@ -6,7 +6,7 @@ SPICE_BENCHES := mod_dc mod_tone mod_start ota1_ac ota1_cmfb ota2_cmfb int1_loop
 # benches' post scripts run python3 from the same path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup budget test signoff ota1_mc $(SPICE_BENCHES)
+.PHONY: setup budget test signoff crossings ota1_mc $(SPICE_BENCHES)
 
 setup: $(VENV)/installed
 
@@ -30,3 +30,7 @@ $(SPICE_BENCHES): setup
 # its row is stated at the slow corner only
 ota1_mc: setup
 	signoff sim $(CONFIG) $@ --corner slow_cold --samples 40
+
+# once, outside CI, before the corners count as closed
+crossings: setup
+	crossings/run

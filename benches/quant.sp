@@ -138,20 +138,22 @@ meas tran isupply avg i(vsup) from=$&from to=$&to
 echo "errors = $&errors"
 echo "transitions = $&transitions"
 
-* the guards keep a broken run printing its errors
-let down = transitions - up
-let tcq_ns = 1e9*tcqsum/(transitions + (transitions eq 0))
-let tcq_max_ns = tcqmax*1e9
-let loop_delay_ns = 1e9*delaysum/(transitions + (transitions eq 0))
-let tdec_ns = tdecmax*1e9
-let updown = abs(tcqup/(up + (up eq 0)) - (tcqsum - tcqup)/(down + (down eq 0)))
-let dac_skew_ps = 1e12*(pairmax + (updown - pairmax)*(updown gt pairmax))
+* timing only from decisions that moved the dac; a run with none prints no timing, so nothing reads a zero
+if transitions gt 0
+  let down = transitions - up
+  let tcq_ns = 1e9*tcqsum/transitions
+  let tcq_max_ns = tcqmax*1e9
+  let loop_delay_ns = 1e9*delaysum/transitions
+  let tdec_ns = tdecmax*1e9
+  let updown = abs(tcqup/(up + (up eq 0)) - (tcqsum - tcqup)/(down + (down eq 0)))
+  let dac_skew_ps = 1e12*(pairmax + (updown - pairmax)*(updown gt pairmax))
+  echo "tcq_ns = $&tcq_ns"
+  echo "tcq_max_ns = $&tcq_max_ns"
+  echo "loop_delay_ns = $&loop_delay_ns"
+  echo "tdec_ns = $&tdec_ns"
+  echo "dac_skew_ps = $&dac_skew_ps"
+end
 let current_ua = -isupply*1e6
-echo "tcq_ns = $&tcq_ns"
-echo "tcq_max_ns = $&tcq_max_ns"
-echo "loop_delay_ns = $&loop_delay_ns"
-echo "tdec_ns = $&tdec_ns"
-echo "dac_skew_ps = $&dac_skew_ps"
 echo "current_ua = $&current_ua"
 let kickback_mv = kickback*1e3
 echo "kickback_mv = $&kickback_mv"
