@@ -15,7 +15,51 @@ The loop is a cascade of integrators with feedforward. A compensated resistive s
 
 ## Results
 
-RESULTS_TABLE
+All transistor figures below come from one `signoff run signoff/farloop.toml` on the schematic netlists, with junction areas and estimated wire loads, made on 2026-12-21 at the commit that added this table. Nothing is drawn or extracted yet, and the loop model is not built, so the model rows are not measured.
+
+| row | limit | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|
+| SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | not measured | not measured | not measured | model (not built) |
+| bitstream mean error, +0.25 FS DC | at most 3% FS | 0.78 | 0.78 | 0.78 | schematic |
+| -6 dBFS 1 MHz tone gain error | at most 0.5 dB | 0.002 | | | schematic |
+| power, 1.8 V, 27 C | at most 2.4 mW | 1.70 | | | schematic |
+| OTA1 DC gain, loaded | at least 28 dB | 30.9 | 30.8 | 29.0 | schematic |
+| OTA1 unity-gain frequency, loaded | at least 300 MHz | 651 | 387 | 648 | schematic |
+| OTA1 CMFB phase margin | at least 45 deg | 68.4 | 64.9 | 71.8 | schematic |
+| first-integrator noise, 10 kHz to 2 MHz (.noise estimate) | at most 120 uVrms | 66.6 | 61.5 | 68.8 | schematic |
+| OTA1 mismatch, gain and output common mode, 40 samples | at least 39 of 40 | | 40 of 40 | | schematic |
+| first-integrator loop phase margin | at least 45 deg | 88.0 | 91.4 | 88.2 | schematic |
+| second-integrator loop phase margin | at least 45 deg | 88.4 | 91.1 | 88.7 | schematic |
+| OTA2 CMFB phase margin | at least 45 deg | 90.2 | 60.2 | 90.5 | schematic |
+| start-up after a 1 us supply ramp | at most 1000 ns | 150 | 203 | 118 | schematic |
+| quantizer errors on a ±5 mV pattern | 0 | 0 | 0 | 0 | schematic |
+| model and transistors, first-integrator RMS swing | within 10% | not measured | not measured | not measured | model (not built) |
+
+The project's own rows from the same run:
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| summer direct path against the first-integrator path at fs/2 | 0.9 to 1.1 | 0.995 | 0.990 | 0.997 |
+| R_in*C1 error with the code chosen at 27 C | within 6.5% | +0.7 | -5.8 | +4.7 |
+| R_2*C2 error with the code chosen at 27 C | within 6.5% | +0.5 | -4.9 | +3.5 |
+
+Other figures of that run: the trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. Settled, the first integrator swings about ±125 mV per side at tt and ±190 mV at slow_cold (mod_start), against ±180 mV planned up to -2 dBFS. OTA1 draws 0.54 mA and OTA2 0.30 mA at tt, and the whole modulator 3.2 mW at fast_hot. The mean error is one bit in 256 at every corner.
+
+![integrator states and bitstream spectrum at tt](doc/plots/mod_tone_tt.png)
+
+The plot is made by `doc/plots/plot_tone.py` from the waves of a `make mod_tone` run at tt (schematic). Its 512-sample spectrum shows the noise shaping, and is far too short for an SNDR figure.
+
+| bench | CPU time at tt |
+|---|---|
+| mod_tone | 7.2 min |
+| mod_start | 8.2 min |
+| mod_dc | 4.6 min |
+| ota1_mc | 5.3 s per sample, 40 samples |
+| quant | 20 s |
+| ota1_ac, ota1_cmfb, int1_loop, int1_noise, int2_loop, ota2_cmfb | 6 to 15 s each |
+| summer_lag, trim | 2 s each |
+
+These are `signoff sim` user times, bank trim and model loading included, taken while other simulations shared the machine.
 
 ## Quick start
 
