@@ -112,6 +112,10 @@ Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason
 
 The bank bits are static pins. Every modulator bench first runs a trim search on replicas of R_in with bank1 and R_2 with bank2, in the same deck and the same mismatch sample, at 27 C. It keeps the code whose R*C is nearest its target and holds it at the corner's temperature, as a trimmed part would. The benches print the codes, the residual at 27 C and the RC error at the corner's temperature. The 16 codes step by 4.8% of nominal, so the residual at 27 C is at most 2.4% above a bank factor of 1 and up to 3.3% at the low end of the range.
 
+## Crossings
+
+`make crossings` runs each block's shortest bench, and mod_dc, once at the five crossings of process, supply, temperature and passives that the corners leave out (ss at 1.62 V and 85 C with R and C high, ff at 1.98 V and -40 C with R and C low, ff at 1.62 V and 85 C, ss at 1.62 V and -40 C with R and C low, ff at 1.98 V and 85 C with R and C high). It is not part of CI, and its last record is `crossings/results.txt`, written by the script. In that record every row holds at every crossing. The closest are OTA1's gain, 28.6 dB at ff, 1.62 V, 85 C, and the held RC error, +5.2% at the same crossing. Power is printed there too (3.2 mW at ff, 1.98 V, -40 C), although its row is stated at 1.8 V and 27 C only.
+
 ## Error budget
 
 `python3 -m budget` derives the NRZ loop coefficients from the modified Z-transform with the measured loop delay, summer lag and in-loop unity-gain frequencies, splits the first integrator's noise, sets the minimum OTA gain from integrator leakage and reserves the jitter allowance. It reads the block figures in `budget/blocks/`, which `python3 -m budget.collect` regenerates from the block benches.
