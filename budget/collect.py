@@ -25,11 +25,12 @@ def printed_figures(log):
 
 
 def run_bench(bench, corner):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    out = Path("build") / "collect" / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise CollectError(f"{' '.join(command)} exited with {done.returncode}: {done.stderr.strip()}")
-    log = ROOT / "build" / "signoff" / f"farloop.sim.{bench}" / "spec" / bench / corner / "run.log"
+    log = ROOT / out / "spec" / bench / corner / "run.log"
     if not log.is_file():
         raise CollectError(f"{bench} at {corner} left no {log}")
     return printed_figures(log)
