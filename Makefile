@@ -6,7 +6,7 @@ SPICE_BENCHES := mod_dc mod_tone mod_start ota1_ac ota1_cmfb ota2_cmfb int1_loop
 # benches' post scripts run python3 from the same path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup budget test signoff crossings ota1_mc $(SPICE_BENCHES)
+.PHONY: setup layout wiring budget test signoff crossings ota1_mc $(SPICE_BENCHES)
 
 setup: $(VENV)/installed
 
@@ -15,22 +15,30 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
+layout: setup
+	python3 layout/ota1.py build/gds/ota1.gds
+
+# lvs match and extraction, then each output's share of the wiring capacitance
+wiring: layout
+	signoff extract signoff/ota1.toml ota1
+	python3 layout/wiring.py build/extracted/ota1.spice outp outn
+
 budget: setup
 	python3 -m budget --corner $(CORNER)
 
 test: setup
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
-$(SPICE_BENCHES): setup
+$(SPICE_BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # its row is stated at the slow corner only
-ota1_mc: setup
+ota1_mc: setup layout
 	signoff sim $(CONFIG) $@ --corner slow_cold --samples 40
 
 # once, outside CI, before the corners count as closed
-crossings: setup
+crossings: setup layout
 	crossings/run

@@ -21,8 +21,8 @@ vmdp vcm rdacp 0
 vmdn vcm rdacn 0
 xrdacp rdacp inp 0 sky130_fd_pr__res_high_po w=1 l=91.04
 xrdacn rdacn inn 0 sky130_fd_pr__res_high_po w=1 l=91.04
-cw_inp inp 0 8f
-cw_inn inn 0 8f
+cw_inp inp 0 4f
+cw_inn inn 0 4f
 
 xdut inp inn outp outn vdd 0 ota1
 
@@ -35,8 +35,8 @@ xr2p outp vcm 0 sky130_fd_pr__res_high_po w=1 l=183.26
 xr2n outn vcm 0 sky130_fd_pr__res_high_po w=1 l=183.26
 xrs1p outp vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
 xrs1n outn vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
-cw_outp outp 0 10f
-cw_outn outn 0 10f
+cw_outp outp 0 5f
+cw_outn outn 0 5f
 
 * output short for gm and c_in, 1 ff in normal runs
 vmsp outp shp 0

@@ -10,9 +10,9 @@ xc1n vgn y1p b0 b1 b2 b3 vdd vss bank1
 
 xota vgp vgn y1p y1n vdd vss ota1
 
-* wire loads
-cw_vgp vgp vss 8f
-cw_vgn vgn vss 8f
-cw_y1p y1p vss 10f
-cw_y1n y1n vss 10f
+* wire loads between the blocks; ota1's own wiring is in its extraction
+cw_vgp vgp vss 4f
+cw_vgn vgn vss 4f
+cw_y1p y1p vss 5f
+cw_y1n y1n vss 5f
 .ends integrator1

@@ -1,0 +1,666 @@
+import os
+import sys
+
+try:
+    import klayout.db as kdb
+except ImportError:
+    sys.exit("layout: the klayout python module is missing; run 'make setup' or use $PYTHON_EXE")
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "rpm": (86, 20), "polyres": (66, 13),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = kdb.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {}
+
+    def layer(self, name, table=LAYERS):
+        key = table[name]
+        if key not in self.index:
+            self.index[key] = self.layout.layer(*key)
+        return self.index[key]
+
+    def box(self, name, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        shape = kdb.DBox(x0, y0, x1, y1)
+        self.cell.shapes(self.layer(name)).insert(shape)
+        return shape
+
+    def label(self, metal, text, x, y, x0, y0, x1, y1):
+        self.cell.shapes(self.layer(metal, LABELS)).insert(kdb.DText(text, snap(x), snap(y)))
+        self.cell.shapes(self.layer(metal, PINS)).insert(kdb.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+
+    def cuts(self, name, x0, y0, x1, y1, size, space):
+        # as many cuts as fit, centred in the box
+        nx = max(1, int((x1 - x0 + space + 1e-9) // (size + space)))
+        ny = max(1, int((y1 - y0 + space + 1e-9) // (size + space)))
+        span_x = nx * size + (nx - 1) * space
+        span_y = ny * size + (ny - 1) * space
+        left = snap((x0 + x1 - span_x) / 2)
+        bottom = snap((y0 + y1 - span_y) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x = left + i * (size + space)
+                y = bottom + j * (size + space)
+                self.box(name, x, y, x + size, y + size)
+
+    def write(self, path):
+        self.layout.write(path)
+
+
+# device geometry (um)
+CONTACT = 0.29      # licon 0.17 with 0.06 of diffusion each side
+INNER = 0.21        # poly spacing between gates of one string, no contact
+STRAP_GAP = 0.2     # diffusion edge to gate strap
+STRAP = 0.33        # licon 0.17 with 0.08 of poly each side
+RING = 0.29         # tap ring width
+
+
+def diff_contacts(cv, xc, y0, y1):
+    cv.cuts("licon", xc - 0.085, y0 + 0.06, xc + 0.085, y1 - 0.06, 0.17, 0.17)
+    cv.box("li", xc - 0.085, y0 - 0.02, xc + 0.085, y1 + 0.02)
+    cv.cuts("mcon", xc - 0.085, y0 + 0.1, xc + 0.085, y1 - 0.1, 0.17, 0.19)
+    cv.box("met1", xc - 0.13, y0, xc + 0.13, y1)
+
+
+def poly_contact(cv, xc, yc):
+    cv.box("licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+    cv.box("li", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
+    cv.box("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+    cv.box("met1", xc - 0.13, yc - 0.165, xc + 0.13, yc + 0.165)
+
+
+def via1(cv, xc, yc):
+    cv.box("via1", xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
+    cv.box("met1", xc - 0.13, yc - 0.16, xc + 0.13, yc + 0.16)
+    cv.box("met2", xc - 0.16, yc - 0.13, xc + 0.16, yc + 0.13)
+
+
+def via2(cv, xc, yc):
+    cv.box("via2", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
+    cv.box("met2", xc - 0.185, yc - 0.14, xc + 0.185, yc + 0.14)
+    cv.box("met3", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
+
+
+def via3(cv, xc, yc):
+    cv.box("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
+    cv.box("met3", xc - 0.19, yc - 0.16, xc + 0.19, yc + 0.16)
+    cv.box("met4", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
+
+
+def mos_row(cv, x0, y0, width, length, groups, strap_side):
+    """One diffusion of series strings, groups[k] gates between contacts k and k+1."""
+    y1 = y0 + width
+    cv.box("diff", x0, y0, x0 + row_length(groups, length), y1)
+    if strap_side == "top":
+        strap_y0, strap_y1 = y1 + STRAP_GAP, y1 + STRAP_GAP + STRAP
+        gate_y0, gate_y1 = y0 - 0.13, strap_y1
+    else:
+        strap_y0, strap_y1 = y0 - STRAP_GAP - STRAP, y0 - STRAP_GAP
+        gate_y0, gate_y1 = strap_y0, y1 + 0.13
+
+    contacts, spans = [], []
+    x = x0
+    for count in groups + [None]:
+        contacts.append(x + CONTACT / 2)
+        diff_contacts(cv, x + CONTACT / 2, y0, y1)
+        x += CONTACT
+        if count is None:
+            break
+        left = x
+        for gate in range(count):
+            cv.box("poly", x, gate_y0, x + length, gate_y1)
+            x += length + (INNER if gate < count - 1 else 0)
+        spans.append((left, x))
+    strap_yc = (strap_y0 + strap_y1) / 2
+    return contacts, spans, strap_yc, (strap_y0, strap_y1)
+
+
+def row_length(groups, length):
+    gates = sum(groups)
+    return (len(groups) + 1) * CONTACT + gates * length + (gates - len(groups)) * INNER
+
+
+def strap(cv, x0, x1, strap_y, contact_x):
+    cv.box("poly", x0, strap_y[0], x1, strap_y[1])
+    yc = (strap_y[0] + strap_y[1]) / 2
+    for xc in contact_x:
+        poly_contact(cv, xc, yc)
+
+
+def tap_ring(cv, kind, x0, y0, x1, y1):
+    implant = "psdm" if kind == "p" else "nsdm"
+    sides = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
+             (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]
+    for sx0, sy0, sx1, sy1 in sides:
+        cv.box("tap", sx0, sy0, sx1, sy1)
+        cv.box("li", sx0, sy0, sx1, sy1)
+    cv.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + RING + 0.125)
+    cv.box(implant, x0 - 0.125, y1 - RING - 0.125, x1 + 0.125, y1 + 0.125)
+    cv.box(implant, x0 - 0.125, y0 - 0.125, x0 + RING + 0.125, y1 + 0.125)
+    cv.box(implant, x1 - RING - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+
+    # licons along each side, clear of the corners
+    inset = 0.06
+    cv.cuts("licon", x0 + RING + 0.1, y0 + inset, x1 - RING - 0.1, y0 + RING - inset, 0.17, 0.34)
+    cv.cuts("licon", x0 + RING + 0.1, y1 - RING + inset, x1 - RING - 0.1, y1 - inset, 0.17, 0.34)
+    cv.cuts("licon", x0 + inset, y0 + RING + 0.1, x0 + RING - inset, y1 - RING - 0.1, 0.17, 0.34)
+    cv.cuts("licon", x1 - RING + inset, y0 + RING + 0.1, x1 - inset, y1 - RING - 0.1, 0.17, 0.34)
+
+
+# matrix: four strings of four series devices per half, n and p rows
+N_WIDTH, P_WIDTH, LENGTH = 7.0, 15.0, 0.35
+FOOT_WIDTH, HEAD_WIDTH = 10.0, 10.0
+STRINGS = "aabbbbaa"                     # common centroid in pairs, so both halves share every gradient
+HALF_NET = {"a": "inp", "b": "inn"}
+DRAIN_NET = {"a": "outn", "b": "outp"}
+DUMMY_GAP = 0.075                        # poly to diffusion
+CLEAR = 0.6                              # devices to tap ring
+
+
+def matrix(cv, x_matrix, y_bottom):
+    groups = [4] * len(STRINGS)
+    length = row_length(groups, LENGTH)
+    foot_groups, head_groups = [1, 1], [1, 1, 1, 1]
+    foot_len = row_length(foot_groups, LENGTH)
+    head_len = row_length(head_groups, LENGTH)
+    side = 2 * DUMMY_GAP + LENGTH
+
+    # header and footer split between the row ends, so both halves see the same source path
+    left = x_matrix - side - head_len
+    right = x_matrix + length + side + head_len
+    ring_x0, ring_x1 = left - CLEAR - RING, right + CLEAR + RING
+
+    # n block: matrix row and footers, tops aligned, straps above
+    n_ring_y0 = y_bottom
+    y_top_n = n_ring_y0 + RING + CLEAR + FOOT_WIDTH
+    n_contacts, n_spans, n_strap_yc, n_strap = mos_row(
+        cv, x_matrix, y_top_n - N_WIDTH, N_WIDTH, LENGTH, groups, "top")
+    foot_left = x_matrix - side - foot_len
+    foot_right = x_matrix + length + side
+    fl_contacts, fl_spans, _, _ = mos_row(
+        cv, foot_left, y_top_n - FOOT_WIDTH, FOOT_WIDTH, LENGTH, foot_groups, "top")
+    fr_contacts, fr_spans, _, _ = mos_row(
+        cv, foot_right, y_top_n - FOOT_WIDTH, FOOT_WIDTH, LENGTH, foot_groups, "top")
+    n_ring_y1 = n_strap[1] + 0.4 + RING
+
+    # each block in its own ring, so no device is far from its tap and substrate noise is collected
+    tap_ring(cv, "p", ring_x0, n_ring_y0, ring_x1, n_ring_y1)
+
+    # p block: matrix row and headers, bottoms aligned, straps below
+    nwell_y0 = n_ring_y1 + 0.4
+    p_ring_y0 = nwell_y0 + 0.18
+    y_bottom_p = p_ring_y0 + RING + 0.4 + STRAP + STRAP_GAP
+    p_contacts, p_spans, p_strap_yc, p_strap = mos_row(
+        cv, x_matrix, y_bottom_p, P_WIDTH, LENGTH, groups, "bottom")
+    head_left = x_matrix - side - head_len
+    head_right = x_matrix + length + side
+    hl_contacts, hl_spans, _, _ = mos_row(
+        cv, head_left, y_bottom_p, HEAD_WIDTH, LENGTH, head_groups, "bottom")
+    hr_contacts, hr_spans, _, _ = mos_row(
+        cv, head_right, y_bottom_p, HEAD_WIDTH, LENGTH, head_groups, "bottom")
+    p_ring_y1 = y_bottom_p + P_WIDTH + CLEAR + RING
+    tap_ring(cv, "n", ring_x0, p_ring_y0, ring_x1, p_ring_y1)
+    cv.box("nwell", ring_x0 - 0.18, nwell_y0, ring_x1 + 0.18, p_ring_y1 + 0.18)
+
+    # implants and threshold adjust over each block
+    n_dev = (left - 0.05, y_top_n - FOOT_WIDTH, right + 0.05, y_top_n)
+    p_dev = (left - 0.05, y_bottom_p, right + 0.05, y_bottom_p + P_WIDTH)
+    cv.box("nsdm", n_dev[0] - 0.125, n_dev[1] - 0.125, n_dev[2] + 0.125, n_dev[3] + 0.125)
+    cv.box("psdm", p_dev[0] - 0.125, p_dev[1] - 0.125, p_dev[2] + 0.125, p_dev[3] + 0.125)
+    for dev in (n_dev, p_dev):
+        cv.box("lvtn", dev[0] - 0.18, dev[1] - 0.18, dev[2] + 0.18, dev[3] + 0.18)
+
+    # dummy gates at the row ends, so the end strings etch like the inner ones; on field, so no device
+    for x in (x_matrix - DUMMY_GAP - LENGTH, x_matrix + length + DUMMY_GAP):
+        cv.box("poly", x, y_top_n - N_WIDTH - 0.13, x + LENGTH, y_top_n + 0.13)
+        cv.box("poly", x, y_bottom_p - 0.13, x + LENGTH, y_bottom_p + P_WIDTH + 0.13)
+
+    # gate straps, one per string in the matrix, one per header or footer
+    npc_n = (n_strap_yc - 0.185, n_strap_yc + 0.185)
+    npc_p = (p_strap_yc - 0.185, p_strap_yc + 0.185)
+    cv.box("npc", left - 0.1, npc_n[0], right + 0.1, npc_n[1])
+    cv.box("npc", left - 0.1, npc_p[0], right + 0.1, npc_p[1])
+    centres = []
+    for (x0, x1), (px0, px1) in zip(n_spans, p_spans):
+        xc = (x0 + x1) / 2
+        centres.append(xc)
+        strap(cv, x0, x1, n_strap, [xc])
+        strap(cv, px0, px1, p_strap, [xc])
+    foot_centres, head_centres = [], []
+    for spans, strap_y, out in ((fl_spans, n_strap, foot_centres), (fr_spans, n_strap, foot_centres),
+                                (hl_spans, p_strap, head_centres), (hr_spans, p_strap, head_centres)):
+        xc = (spans[0][0] + spans[-1][1]) / 2
+        out.append(xc)
+        strap(cv, spans[0][0], spans[-1][1], strap_y, [xc])
+
+    # gap buses between the blocks, met2
+    bus = {}
+    gap_y = [n_strap_yc + 0.5, n_strap_yc + 1.2, n_strap_yc + 1.9]
+    for net, yc in zip(("inp", "inn", "vctrl"), gap_y):
+        bus[net] = yc
+        cv.box("met2", ring_x0, yc - 0.2, ring_x1, yc + 0.2)
+
+    # string gates: one met1 stub joins the n and p straps and drops a via on its half's bus
+    for xc, half in zip(centres, STRINGS):
+        cv.box("met1", xc - 0.13, n_strap_yc, xc + 0.13, p_strap_yc)
+        via1(cv, xc, bus[HALF_NET[half]])
+    for xc in foot_centres:
+        cv.box("met1", xc - 0.13, n_strap_yc, xc + 0.13, bus["vctrl"] + 0.16)
+        via1(cv, xc, bus["vctrl"])
+    for xc in head_centres:
+        cv.box("met1", xc - 0.13, bus["vctrl"] - 0.16, xc + 0.13, p_strap_yc)
+        via1(cv, xc, bus["vctrl"])
+
+    # row buses, met2: vbot over the n row, vtop and the outputs over the p row
+    # both outputs run the full width, so their wiring capacitance is the same
+    yn_mid = y_top_n - N_WIDTH / 2
+    bus["vbot"] = yn_mid
+    cv.box("met2", foot_left, yn_mid - 0.3, foot_right + foot_len, yn_mid + 0.3)
+    bus["vtop"] = y_bottom_p + 2.5
+    bus["outn"] = y_bottom_p + 6.0
+    bus["outp"] = y_bottom_p + 8.0
+    for net in ("vtop", "outn", "outp"):
+        cv.box("met2", head_left, bus[net] - 0.3, ring_x1, bus[net] + 0.3)
+
+    # matrix contacts: vbot and vtop at every other column, outputs joined n to p in met1
+    for k, (xn, xp) in enumerate(zip(n_contacts, p_contacts)):
+        if k % 2 == 0:
+            via1(cv, xn, bus["vbot"])
+            via1(cv, xp, bus["vtop"])
+        else:
+            net = DRAIN_NET[STRINGS[k]]
+            cv.box("met1", xn - 0.13, y_top_n - 0.5, xp + 0.13, y_bottom_p + 0.5)
+            via1(cv, xp, bus[net])
+
+    # footer and header: sources to the rails, drains to vbot and vtop
+    rails = {"vss": (n_ring_y0, n_ring_y0 + RING + 0.3), "vdd": (p_ring_y1 - RING - 0.3, p_ring_y1)}
+    cv.box("met1", ring_x0, rails["vss"][0], ring_x1, rails["vss"][1])
+    cv.box("met1", ring_x0, rails["vdd"][0], ring_x1, rails["vdd"][1])
+    cv.cuts("mcon", ring_x0 + 0.4, n_ring_y0 + 0.06, ring_x1 - 0.4, n_ring_y0 + RING - 0.06, 0.17, 0.19)
+    cv.cuts("mcon", ring_x0 + 0.4, p_ring_y1 - RING + 0.06, ring_x1 - 0.4, p_ring_y1 - 0.06, 0.17, 0.19)
+    for contacts in (fl_contacts, fr_contacts):
+        for k, xc in enumerate(contacts):
+            if k % 2 == 0:
+                cv.box("met1", xc - 0.13, rails["vss"][0], xc + 0.13, y_top_n - FOOT_WIDTH)
+            else:
+                via1(cv, xc, bus["vbot"])
+    for contacts in (hl_contacts, hr_contacts):
+        for k, xc in enumerate(contacts):
+            if k % 2 == 0:
+                cv.box("met1", xc - 0.13, y_bottom_p + HEAD_WIDTH, xc + 0.13, rails["vdd"][1])
+            else:
+                via1(cv, xc, bus["vtop"])
+
+    return {"bus": bus, "rails": rails, "box": (ring_x0, n_ring_y0, ring_x1, p_ring_y1 + 0.18)}
+
+
+# common-mode feedback: reference, sense, mirror and output inverters side by side in one
+# orientation, so a gradient moves the pair's trip points alike and they still cancel
+CMFB_ORDER = ("reference", "sense", "mirror", "output")
+CMFB_N, CMFB_P, CMFB_L = 1.0, 2.0, 1.0
+CMFB_PITCH = 2 * CONTACT + CMFB_L + 0.6
+
+
+def cmfb(cv, x0, y0):
+    n_y0 = y0 + RING + CLEAR
+    n_y1 = n_y0 + CMFB_N
+    mid = n_y1 + 0.7
+    p_y0 = mid + 0.7
+    p_y1 = p_y0 + CMFB_P
+    top = p_y1 + CLEAR + RING
+    first = x0 + RING + CLEAR
+    x1 = first + 4 * CMFB_PITCH - 0.6 + CLEAR + RING
+
+    # taps: substrate below and at the lower sides, well above and at the upper sides
+    for xa in (x0, x1 - RING):
+        cv.box("tap", xa, y0, xa + RING, mid - 0.4)
+        cv.box("li", xa, y0, xa + RING, mid - 0.4)
+        cv.cuts("licon", xa + 0.06, y0 + RING + 0.1, xa + RING - 0.06, mid - 0.55, 0.17, 0.34)
+        cv.box("psdm", xa - 0.125, y0 - 0.125, xa + RING + 0.125, mid - 0.4 + 0.125)
+        cv.box("tap", xa, mid + 0.3, xa + RING, top)
+        cv.box("li", xa, mid + 0.3, xa + RING, top)
+        cv.cuts("licon", xa + 0.06, mid + 0.45, xa + RING - 0.06, top - RING - 0.1, 0.17, 0.34)
+        cv.box("nsdm", xa - 0.125, mid + 0.3 - 0.125, xa + RING + 0.125, top + 0.125)
+    for ya, implant in ((y0, "psdm"), (top - RING, "nsdm")):
+        cv.box("tap", x0, ya, x1, ya + RING)
+        cv.box("li", x0, ya, x1, ya + RING)
+        cv.cuts("licon", x0 + RING + 0.1, ya + 0.06, x1 - RING - 0.1, ya + RING - 0.06, 0.17, 0.34)
+        cv.box(implant, x0 - 0.125, ya - 0.125, x1 + 0.125, ya + RING + 0.125)
+    cv.box("nwell", x0 - 0.18, mid, x1 + 0.18, top + 0.18)
+
+    # rails over the strips
+    rails = {"vss": (y0, y0 + RING + 0.3), "vdd": (top - RING - 0.3, top)}
+    for net, (ra, rb) in rails.items():
+        cv.box("met1", x0, ra, x1, rb)
+    cv.cuts("mcon", x0 + 0.4, y0 + 0.06, x1 - 0.4, y0 + RING - 0.06, 0.17, 0.19)
+    cv.cuts("mcon", x0 + 0.4, top - RING + 0.06, x1 - 0.4, top - 0.06, 0.17, 0.19)
+
+    last = first + 4 * CMFB_PITCH - 0.6
+    cv.box("nsdm", first - 0.125, n_y0 - 0.125, last + 0.125, n_y1 + 0.125)
+    cv.box("psdm", first - 0.125, p_y0 - 0.125, last + 0.125, p_y1 + 0.125)
+    cv.box("lvtn", first - 0.18, n_y0 - 0.18, last + 0.18, p_y1 + 0.18)
+    cv.box("npc", first, mid - 0.185, last, mid + 0.185)
+
+    points = {}
+    for k, name in enumerate(CMFB_ORDER):
+        xs = first + k * CMFB_PITCH
+        source, gate, drain = xs + CONTACT / 2, xs + CONTACT + CMFB_L / 2, xs + CONTACT + CMFB_L + CONTACT / 2
+        for ya, yb in ((n_y0, n_y1), (p_y0, p_y1)):
+            cv.box("diff", xs, ya, xs + 2 * CONTACT + CMFB_L, yb)
+            diff_contacts(cv, source, ya, yb)
+            diff_contacts(cv, drain, ya, yb)
+        cv.box("poly", xs + CONTACT, n_y0 - 0.13, xs + CONTACT + CMFB_L, p_y1 + 0.13)
+        poly_contact(cv, gate, mid)
+        cv.box("met1", source - 0.13, rails["vss"][0], source + 0.13, n_y1)
+        cv.box("met1", source - 0.13, p_y0, source + 0.13, rails["vdd"][1])
+        cv.box("met1", drain - 0.13, n_y0, drain + 0.13, p_y1)
+        points[name] = {"gate": (gate, mid), "drain": drain}
+    points["drain_output"] = points["output"]["drain"]
+
+    # mir: sense drain, mirror gate and drain, output gate, adjacent in x so one met1 line joins them
+    cv.box("met1", points["sense"]["drain"] - 0.13, mid - 0.145, points["output"]["gate"][0], mid + 0.145)
+
+    # vctrl over the p row, from the reference and output drains
+    vctrl_y = (p_y0 + p_y1) / 2
+    for name in ("reference", "output"):
+        via1(cv, points[name]["drain"], vctrl_y)
+    points["vctrl_y"] = vctrl_y
+    points["box"] = (x0, y0, x1, top + 0.18)
+    points["rails"] = rails
+    return points
+
+
+# passives: res_high_po bars at 0.35 um and cap_mim_m3_1
+BAR = 0.35
+BAR_PITCH = 0.56        # poly.2 between bars and li.3 between their heads
+SLOT = (0.19, 2.0)      # precision resistor contact slot
+HEAD = SLOT[1] + 0.08   # poly past poly.res, which is the l that Magic extracts
+RPM_MARGIN = 0.2
+NPC_MARGIN = 0.095
+BAR_TO_TAP = 0.6        # Magic's poly.9 wants 0.48
+RES_TAP = 0.34
+LINK = 0.29             # met1 link over an mcon
+LINK_SPACE = 0.14
+CAP_MARGIN = 0.2        # met3 around capm
+CAP_VIA_MARGIN = 0.26   # capm to via3, as Magic's own generator draws it
+CAP_TAB = 1.1           # bottom plate terminal beside capm
+CAP_TAB_SPACE = 0.5     # capm.11
+
+VIAS = [("li", "mcon", "met1", 0.17, 0.19, 0.06), ("met1", "via1", "met2", 0.15, 0.17, 0.085),
+        ("met2", "via2", "met3", 0.2, 0.2, 0.085), ("met3", "via3", "met4", 0.2, 0.2, 0.09)]
+
+
+def cut_area(cv, layer, area, size, space, margin):
+    counts, starts = [], []
+    for low, high in ((area.left, area.right), (area.bottom, area.top)):
+        room = high - low - 2 * margin
+        count = int((room + space) / (size + space) + 1e-9)
+        if count < 1:
+            raise ValueError(f"no {layer} cut fits in {area}")
+        counts.append(count)
+        starts.append(low + margin + snap((room - count * size - (count - 1) * space) / 2))
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            x, y = starts[0] + i * (size + space), starts[1] + j * (size + space)
+            cv.box(layer, x, y, x + size, y + size)
+    ends = [start + count * size + (count - 1) * space for start, count in zip(starts, counts)]
+    return kdb.DBox(starts[0], starts[1], *ends)
+
+
+def via_stack(cv, area, bottom, top):
+    names = [low for low, *_ in VIAS] + [VIAS[-1][2]]
+    shape = cv.box(bottom, area.left, area.bottom, area.right, area.top)
+    for low, cut, high, size, space, margin in VIAS[names.index(bottom):names.index(top)]:
+        cut_area(cv, cut, area, size, space, margin)
+        shape = cv.box(high, area.left, area.bottom, area.right, area.top)
+    return shape
+
+
+def res_bar(cv, x, y, length):
+    half, slot = BAR / 2, SLOT[0] / 2
+    cv.box("poly", x - half, y - HEAD, x + half, y + length + HEAD)
+    cv.box("polyres", x - half, y, x + half, y + length)
+    cv.box("licon", x - slot, y - SLOT[1], x + slot, y)
+    cv.box("licon", x - slot, y + length, x + slot, y + length + SLOT[1])
+    return (cv.box("li", x - half, y - HEAD, x + half, y + 0.08),
+            cv.box("li", x - half, y + length - 0.08, x + half, y + length + HEAD))
+
+
+def link_band(head, end, band):
+    step = band * (LINK + LINK_SPACE)
+    if end == "bottom":
+        return head.bottom + step, head.bottom + step + LINK
+    return head.top - step - LINK, head.top - step
+
+
+def res_array(cv, x, y, bar_length, order):
+    """Resistor bars in a substrate tap ring, one letter of order per bar, '.' for a dummy.
+
+    A resistor's bars are joined in series in the order they stand, by met1 links alternating
+    between top and bottom heads, on one of two bands by the resistor's rank. Its pads "a" and
+    "b" are over its first and last heads.
+    """
+    bar_length = snap(bar_length)
+    margin = 0.125 + RES_TAP + BAR_TO_TAP
+    left, bottom = x + margin, y + margin + HEAD
+    centres = [snap(left + BAR / 2 + n * BAR_PITCH) for n in range(len(order))]
+    heads = [res_bar(cv, centre, bottom, bar_length) for centre in centres]
+    poly = kdb.DBox(left, bottom - HEAD, centres[-1] + BAR / 2, bottom + bar_length + HEAD)
+    for layer, grow in (("rpm", RPM_MARGIN), ("npc", NPC_MARGIN)):
+        cv.box(layer, poly.left - grow, poly.bottom - grow, poly.right + grow, poly.top + grow)
+
+    letters = sorted({letter for letter in order if letter != "."}, key=order.index)
+    taken = {"bottom": [], "top": []}
+    found = {}
+    for rank, letter in enumerate(letters):
+        band = rank % 2
+        places = [n for n, each in enumerate(order) if each == letter]
+        for step, (one, other) in enumerate(zip(places, places[1:])):
+            end = "top" if step % 2 == 0 else "bottom"
+            taken[end].append((one, other, {band}, letter))
+            low, high = link_band(heads[one][1 if end == "top" else 0], end, band)
+            for n in (one, other):
+                cv.box("mcon", centres[n] - 0.085, (low + high) / 2 - 0.085, centres[n] + 0.085, (low + high) / 2 + 0.085)
+            cv.box("met1", centres[one] - LINK / 2, low, centres[other] + LINK / 2, high)
+        last_end = "bottom" if len(places) % 2 == 0 else "top"
+        pads = {}
+        for key, n, end in (("a", places[0], "bottom"), ("b", places[-1], last_end)):
+            taken[end].append((n, n, {0, 1}, letter))
+            head = heads[n][1 if end == "top" else 0]
+            for each in (0, 1):
+                low, high = link_band(head, end, each)
+                cv.box("mcon", centres[n] - 0.085, (low + high) / 2 - 0.085, centres[n] + 0.085, (low + high) / 2 + 0.085)
+            pads[key] = cv.box("met1", centres[n] - LINK / 2, head.bottom, centres[n] + LINK / 2, head.top)
+        found[letter] = pads
+
+    # two resistors may share a band only where their links do not overlap
+    for end, spans in taken.items():
+        for n, (first, last, bands, letter) in enumerate(spans):
+            for other_first, other_last, other_bands, other in spans[n + 1:]:
+                if letter != other and bands & other_bands and first <= other_last and other_first <= last:
+                    raise ValueError(f"{letter} and {other} cross at the {end} heads")
+
+    outer = kdb.DBox(x, y, poly.right + margin, poly.top + margin)
+    cv.box("psdm", outer.left, outer.bottom, outer.right, outer.top)
+    inner = outer.enlarged(-0.125, -0.125)
+    found["ring"] = res_ring(cv, inner)
+    for n, letter in enumerate(order):
+        if letter == ".":
+            low, high = heads[n]
+            cv.box("li", low.left, inner.bottom, low.right, low.top)
+            cv.box("li", high.left, high.bottom, high.right, inner.top)
+    found["bbox"] = outer
+    found["centres"] = centres
+    return found
+
+
+def res_ring(cv, outer):
+    sides = []
+    for x0, y0, x1, y1 in ((outer.left, outer.bottom, outer.right, outer.bottom + RES_TAP),
+                           (outer.left, outer.top - RES_TAP, outer.right, outer.top),
+                           (outer.left, outer.bottom + RES_TAP, outer.left + RES_TAP, outer.top - RES_TAP),
+                           (outer.right - RES_TAP, outer.bottom + RES_TAP, outer.right, outer.top - RES_TAP)):
+        cv.box("tap", x0, y0, x1, y1)
+        area = kdb.DBox(x0, y0, x1, y1)
+        if area.width() > area.height():
+            area = area.enlarged(-RES_TAP, 0)
+        cut_area(cv, "licon", area, 0.17, 0.34, 0.085)
+        sides.append(cv.box("li", x0, y0, x1, y1))
+    return sides
+
+
+def resistors(cv, x, y):
+    # abba and cddc give each matched pair one centroid, so a gradient along the row moves both alike
+    found = res_array(cv, x, y, 25, "." + "ABBA" * 8 + "." + "CDDC" * 2 + "." + "EE" + ".")
+    a, b, c, d, e = (found[letter] for letter in "ABCDE")
+    pads = {"outp": a["a"], "outn": b["a"], "vdd": c["a"], "vctrl": e["a"], "vz": e["b"]}
+    for net, one, other in (("vcms", a["b"], b["b"]), ("vref", c["b"], d["b"])):
+        pads[net] = cv.box("met1", min(one.left, other.left), one.bottom, max(one.right, other.right), one.top)
+
+    # divider's low end straight to the ring
+    side, pad = found["ring"][0], d["a"]
+    cv.box("met1", pad.left, side.bottom, pad.right, pad.top)
+    via_stack(cv, kdb.DBox(pad.left, side.bottom, pad.right, side.top), "li", "met1")
+    return pads | {"ring": found["ring"], "bbox": found["bbox"]}
+
+
+def mim_cap(cv, x, y, w, l):
+    capm = cv.box("capm", x + CAP_MARGIN, y + CAP_MARGIN, x + CAP_MARGIN + w, y + CAP_MARGIN + l)
+    right = capm.right + CAP_TAB_SPACE + CAP_TAB
+    plate = cv.box("met3", x, y, right, capm.top + CAP_MARGIN)
+    vias = cut_area(cv, "via3", capm.enlarged(-CAP_VIA_MARGIN, -CAP_VIA_MARGIN), 0.2, 0.2, 0)
+    top = cv.box("met4", vias.left - 0.065, vias.bottom - 0.065, vias.right + 0.065, vias.top + 0.065)
+    tab = kdb.DBox(capm.right + CAP_TAB_SPACE, y, right, plate.top)
+    return {"top": top, "bottom": tab, "capm": capm, "bbox": plate}
+
+
+def mim_pair(cv, x, y, w, l):
+    # one met3 plate for the shared bottom, or capm.2b asks 1.2 um between plates
+    one = mim_cap(cv, x, y, w, l)
+    other = mim_cap(cv, one["bbox"].right, y, w, l)
+    return {"top": [one["top"], other["top"]], "bottom": [one["bottom"], other["bottom"]],
+            "bbox": one["bbox"] + other["bbox"]}
+
+
+def build(path):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    cv = Canvas("ota1")
+    core = matrix(cv, 5.0, 0.0)
+    ring_x0, _, ring_x1, core_top = core["box"]
+    bus = core["bus"]
+    fb = cmfb(cv, ring_x1 + 1.0, 0.0)
+    fb_x0, _, fb_x1, fb_top = fb["box"]
+
+    # channel between the cmfb and the resistors: met3 drops into met3 tracks below everything
+    drop = {"vref": fb["reference"]["gate"][0], "vcms": fb["sense"]["gate"][0], "vdd": fb_x1 - 0.5,
+            "vctrl": fb_x1 + 0.5, "outn": fb_x1 + 2.8, "outp": fb_x1 + 3.6}
+    track = {"outp": -1.0, "outn": -1.7, "vctrl": -2.4, "vdd": -3.1, "vcms": -3.8, "vref": -4.5}
+    vz_y = -5.4
+    res = resistors(cv, fb_x1 + 4.4, 0.0)
+
+    # supplies: vss rails joined across to the resistor ring, the cmfb's vdd rail strapped to the matrix's
+    vss = core["rails"]["vss"]
+    vdd = core["rails"]["vdd"]
+    cv.box("met1", ring_x1, vss[0], fb_x0, vss[1])
+    ring_left = res["ring"][2]
+    cv.box("met1", fb_x1, vss[0], ring_left.right, vss[1])
+    via_stack(cv, kdb.DBox(ring_left.left, ring_left.bottom, ring_left.right, ring_left.bottom + 4.0), "li", "met1")
+    strap_x = ring_x1 + 0.5
+    cv.box("met1", strap_x - 0.2, fb["rails"]["vdd"][0], strap_x + 0.2, vdd[1])
+    cv.box("met1", strap_x - 0.2, fb["rails"]["vdd"][0], fb_x0 + 0.3, fb["rails"]["vdd"][1])
+    cv.box("met1", ring_x1 - 0.3, vdd[0], strap_x + 0.2, vdd[1])
+
+    # vctrl: cmfb bus over its p row, jogged up to the matrix gap bus and out to its drop
+    jog_x = ring_x1 + 0.5
+    cv.box("met2", jog_x - 0.2, fb["vctrl_y"] - 0.2, drop["vctrl"] + 0.2, fb["vctrl_y"] + 0.2)
+    cv.box("met2", jog_x - 0.2, fb["vctrl_y"] - 0.2, jog_x + 0.2, bus["vctrl"] + 0.2)
+    cv.box("met2", ring_x1 - 0.1, bus["vctrl"] - 0.2, jog_x + 0.2, bus["vctrl"] + 0.2)
+
+    # drops: where each net enters its met3 column
+    gate_y = fb["reference"]["gate"][1]
+    tops = {"vref": gate_y, "vcms": gate_y, "vdd": sum(fb["rails"]["vdd"]) / 2, "vctrl": fb["vctrl_y"],
+            "outn": bus["outn"], "outp": bus["outp"]}
+    for net in ("vref", "vcms"):
+        via1(cv, drop[net], gate_y)
+        via2(cv, drop[net], gate_y)
+    via1(cv, drop["vdd"], tops["vdd"])
+    via2(cv, drop["vdd"], tops["vdd"])
+    via2(cv, drop["vctrl"], tops["vctrl"])
+    for net in ("outn", "outp"):
+        cv.box("met2", ring_x1 - 0.1, bus[net] - 0.3, drop[net] + 0.2, bus[net] + 0.3)
+        via2(cv, drop[net], bus[net])
+    for net, x in drop.items():
+        cv.box("met3", x - 0.15, track[net] - 0.15, x + 0.15, tops[net] + 0.15)
+
+    # tracks to the resistor pads, each pad's met1 run down to its track
+    for net, y in track.items():
+        pad = res[net]
+        x = pad.center().x
+        cv.box("met3", drop[net] - 0.15, y - 0.15, x + 0.165, y + 0.15)
+        cv.box("met1", pad.left, y - 0.16, pad.right, pad.top)
+        via1(cv, x, y)
+        via2(cv, x, y)
+
+    # sense capacitors above the cmfb, on one vcms plate tied down to the sense gate's column
+    caps = mim_pair(cv, fb_x0 + 0.5, fb_top + 1.5, 4, 4)
+    plate = caps["bbox"]
+    cv.box("met3", drop["vcms"] - 0.15, gate_y, drop["vcms"] + 0.15, plate.bottom + 0.5)
+    left_top, right_top = caps["top"]
+    cv.box("met4", right_top.left, right_top.bottom, drop["outn"] + 0.165, right_top.top)
+    via3(cv, drop["outn"], right_top.center().y)
+    high = plate.top + 0.6
+    cv.box("met4", left_top.left, left_top.bottom, left_top.right, high + 0.3)
+    cv.box("met4", left_top.left, high - 0.3, drop["outp"] + 0.165, high + 0.3)
+    via3(cv, drop["outp"], high)
+
+    # compensation capacitor over the matrix: vss plate, top plate down and across to rz
+    big = mim_cap(cv, ring_x0 - 2.2, 0.8, 28, 28)
+    tab = big["bottom"]
+    stack_x = (tab.left + tab.right) / 2
+    cv.box("met3", tab.left, vss[0] + 0.05, tab.right, tab.bottom + 0.5)
+    via1(cv, stack_x, (vss[0] + vss[1]) / 2)
+    via2(cv, stack_x, (vss[0] + vss[1]) / 2)
+    top = big["top"]
+    vz_x = res["vz"].center().x
+    cv.box("met4", top.left, vz_y - 0.3, top.left + 2.0, top.bottom + 0.5)
+    cv.box("met4", top.left, vz_y - 0.3, vz_x + 0.3, vz_y + 0.3)
+    pad = res["vz"]
+    cv.box("met1", pad.left, vz_y - 0.16, pad.right, pad.top)
+    via1(cv, vz_x, vz_y)
+    via2(cv, vz_x, vz_y)
+    via3(cv, vz_x, vz_y)
+    cv.box("met3", vz_x - 0.25, vz_y - 0.25, vz_x + 0.25, vz_y + 0.25)
+
+    # ports
+    for net in ("inp", "inn"):
+        cv.label("met2", net, ring_x0 + 0.2, bus[net], ring_x0, bus[net] - 0.2, ring_x0 + 0.4, bus[net] + 0.2)
+    for net in ("outp", "outn"):
+        cv.label("met2", net, ring_x1 - 0.3, bus[net], ring_x1 - 0.6, bus[net] - 0.3, ring_x1, bus[net] + 0.3)
+    cv.label("met2", "vctrl", jog_x, bus["vctrl"], jog_x - 0.2, bus["vctrl"] - 0.2, jog_x + 0.2, bus["vctrl"] + 0.2)
+    cv.label("met1", "vss", ring_x0 + 1.0, (vss[0] + vss[1]) / 2, ring_x0 + 0.5, vss[0], ring_x0 + 1.5, vss[1])
+    cv.label("met1", "vdd", ring_x0 + 1.0, (vdd[0] + vdd[1]) / 2, ring_x0 + 0.5, vdd[0], ring_x0 + 1.5, vdd[1])
+
+    cv.write(path)
+    return cv
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota1.gds")
