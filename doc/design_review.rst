@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how much it matters, what was changed, and the test or run that now covers it. Findings R1 to R9 came from that review. D1 to D3 came from a second reading of the plan, made without simulation, and were then checked here with the shortest run that shows each one.
+The plan was reviewed once before any design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how much it matters, what was changed, and the test or run that now covers it. Findings R1 to R9 came from that review. D1 to D3 came from a second reading of the plan, made without simulation, and were then checked here with the shortest run that shows each one. L1 to L3 were found in the runs of the first circuit, and P1 to P4 while OTA1 was drawn and extracted.
 
 Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` on the schematic unless stated otherwise. Figures that depend on a run are given in the datasheet table of the README with the run that made them.
 
@@ -57,8 +57,8 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
    * - R9
      - At ss, 1.62 V, 85 C with R and C high the bank must reach 0.76 of nominal, and at ff, 1.98 V, -40 C with R and C low it must reach 1.35 to 1.42. The planned 0.78 to 1.33 misses both.
      - costs margin
-     - The banks span 0.72 to 1.44 of nominal in 16 codes. The step is 4.8% of nominal, so the residual at the low end can reach 3.3%, more than the 2.5% planned.
-     - The trim bench at both crossings prints the code and the residual. The low-end residual stays on the pending list.
+     - The banks span 0.72 to 1.44 of nominal in 16 codes. The step is 4.8% of nominal, so the residual at the low end can reach 3.3% (L1).
+     - The trim bench at both crossings prints the code and the residual.
    * - D1
      - The model's OTAs are linear, so a first integrator with third-order distortion of -58 dBc would leave the model at 64.6 dB while the circuit falls to about 57 dB, and the HD3 row would pass.
      - would hide a failure of sndr and hd3_stretch
@@ -74,3 +74,38 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
      - understates the RC error quoted
      - Held for the plan. Every search now chooses its codes at 27 C and holds them at the corner's temperature, in the modulator benches too. The bank switches were changed to lvt so that they still conduct at slow_cold (bank switch note).
      - trim, rows rc1_held and rc2_held at 6.5%. The model will take the same held codes.
+   * - L1
+     - At every corner the trim leaves a residual that no 4-bit binary bank over a 2:1 span can hold to the planned 2.5%. At the low end of the range (code 1) it is 2.6 to 3.3%.
+     - plan error, costs nothing measurable
+     - The plan now states 2.4% above a bank factor of 1, 3.3% at the low end at 27 C, and 6.5% with the code held at the corner. The project no longer lists the low-end residual as open.
+     - trim at every corner and crossing, rows rc1_held and rc2_held.
+   * - L2
+     - The plan's jitter allowance (85 uVrms) is not what its own formula gives (79 uVrms, 71.1 dB).
+     - none
+     - The plan shows the formula and keeps 85 uVrms as its allowance.
+     - ``python3 -m budget`` prints the formula's value.
+   * - L3
+     - Does the loop as built reach its budget at tt, slow_cold and fast_hot, and does OTA1's distortion threaten the SNDR row (D1)?
+     - checked, sound
+     - None needed. Transistor runs of 8192 cycles at -6 dBFS and 531.25 kHz, without device noise or jitter, gave 72.3, 67.8 and 69.5 dB of SNDR and an HD3 of -79.7, -76.6 and -74.2 dBc. They were made outside this repository, on the schematic, and are recorded in the plan's design review (Later findings).
+     - The model against a long transistor run at the same corners, once both exist.
+   * - P1
+     - Extracted at tt, OTA1's CMFB loop loses 7 degrees of phase margin against the schematic (61 against 68). The control node carries 30 fF of wiring on top of the header and footer gates, and with the 50 kOhm zero resistor this pole sits just above the common-mode crossing.
+     - costs margin, row met
+     - None needed. The margin is 61, 65 and 65 degrees at tt, slow_cold and fast_hot on the extracted netlist, against a row of 45.
+     - ota1_cmfb at every corner, extracted.
+   * - P2
+     - OTA1's own wiring is 26 fF on each input and 32 fF on each output once drawn, against the 8 and 10 fF estimated for whole nets in the schematic.
+     - costs about 1% of GBW
+     - The estimated loads now stand for the wiring between blocks only (4 fF on each virtual ground, 5 fF on each output). The two halves' wiring differs by 0.5%.
+     - ``make wiring`` prints each output's share. ota1_ac and int1_loop on the extracted netlist at every corner.
+   * - P3
+     - A row of the OTA1 configuration whose bench holds undrawn cells (the banks) is judged only as met on the schematic, even though OTA1 is simulated extracted in it.
+     - keeps one row open
+     - None while the banks are not drawn. The row stays on the pending list with its extracted figures.
+     - ``signoff run signoff/ota1.toml``.
+   * - P4
+     - A slip in the drawing, such as a matrix string with three gates, changes the circuit that is built while the schematic stays right.
+     - would build a different OTA
+     - A planted layout fault draws one string of half b with three gates. LVS must fail on it.
+     - Fault matrix_string_three_gates in the OTA1 configuration.
