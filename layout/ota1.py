@@ -87,22 +87,19 @@ def poly_contact(cv, xc, yc):
     cv.box("met1", xc - 0.13, yc - 0.165, xc + 0.13, yc + 0.165)
 
 
-def via1(cv, xc, yc):
-    cv.box("via1", xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
-    cv.box("met1", xc - 0.13, yc - 0.16, xc + 0.13, yc + 0.16)
-    cv.box("met2", xc - 0.16, yc - 0.13, xc + 0.16, yc + 0.13)
+# cut, its half size, and the half widths (x, y) of the metals below and above it
+VIA_LEVELS = {
+    1: ("via1", 0.075, "met1", (0.13, 0.16), "met2", (0.16, 0.13)),
+    2: ("via2", 0.1, "met2", (0.185, 0.14), "met3", (0.165, 0.165)),
+    3: ("via3", 0.1, "met3", (0.19, 0.16), "met4", (0.165, 0.165)),
+}
 
 
-def via2(cv, xc, yc):
-    cv.box("via2", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
-    cv.box("met2", xc - 0.185, yc - 0.14, xc + 0.185, yc + 0.14)
-    cv.box("met3", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
-
-
-def via3(cv, xc, yc):
-    cv.box("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
-    cv.box("met3", xc - 0.19, yc - 0.16, xc + 0.19, yc + 0.16)
-    cv.box("met4", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
+def via(cv, level, xc, yc):
+    cut, half, lower, (lx, ly), upper, (ux, uy) = VIA_LEVELS[level]
+    cv.box(cut, xc - half, yc - half, xc + half, yc + half)
+    cv.box(lower, xc - lx, yc - ly, xc + lx, yc + ly)
+    cv.box(upper, xc - ux, yc - uy, xc + ux, yc + uy)
 
 
 def mos_row(cv, x0, y0, width, length, groups, strap_side):
@@ -261,13 +258,13 @@ def matrix(cv, x_matrix, y_bottom):
     # string gates: one met1 stub joins the n and p straps and drops a via on its half's bus
     for xc, half in zip(centres, STRINGS):
         cv.box("met1", xc - 0.13, n_strap_yc, xc + 0.13, p_strap_yc)
-        via1(cv, xc, bus[HALF_NET[half]])
+        via(cv, 1, xc, bus[HALF_NET[half]])
     for xc in foot_centres:
         cv.box("met1", xc - 0.13, n_strap_yc, xc + 0.13, bus["vctrl"] + 0.16)
-        via1(cv, xc, bus["vctrl"])
+        via(cv, 1, xc, bus["vctrl"])
     for xc in head_centres:
         cv.box("met1", xc - 0.13, bus["vctrl"] - 0.16, xc + 0.13, p_strap_yc)
-        via1(cv, xc, bus["vctrl"])
+        via(cv, 1, xc, bus["vctrl"])
 
     # row buses, met2: vbot over the n row, vtop and the outputs over the p row
     # both outputs run the full width, so their wiring capacitance is the same
@@ -283,12 +280,12 @@ def matrix(cv, x_matrix, y_bottom):
     # matrix contacts: vbot and vtop at every other column, outputs joined n to p in met1
     for k, (xn, xp) in enumerate(zip(n_contacts, p_contacts)):
         if k % 2 == 0:
-            via1(cv, xn, bus["vbot"])
-            via1(cv, xp, bus["vtop"])
+            via(cv, 1, xn, bus["vbot"])
+            via(cv, 1, xp, bus["vtop"])
         else:
             net = DRAIN_NET[STRINGS[k]]
             cv.box("met1", xn - 0.13, y_top_n - 0.5, xp + 0.13, y_bottom_p + 0.5)
-            via1(cv, xp, bus[net])
+            via(cv, 1, xp, bus[net])
 
     # footer and header: sources to the rails, drains to vbot and vtop
     rails = {"vss": (n_ring_y0, n_ring_y0 + RING + 0.3), "vdd": (p_ring_y1 - RING - 0.3, p_ring_y1)}
@@ -301,13 +298,13 @@ def matrix(cv, x_matrix, y_bottom):
             if k % 2 == 0:
                 cv.box("met1", xc - 0.13, rails["vss"][0], xc + 0.13, y_top_n - FOOT_WIDTH)
             else:
-                via1(cv, xc, bus["vbot"])
+                via(cv, 1, xc, bus["vbot"])
     for contacts in (hl_contacts, hr_contacts):
         for k, xc in enumerate(contacts):
             if k % 2 == 0:
                 cv.box("met1", xc - 0.13, y_bottom_p + HEAD_WIDTH, xc + 0.13, rails["vdd"][1])
             else:
-                via1(cv, xc, bus["vtop"])
+                via(cv, 1, xc, bus["vtop"])
 
     return {"bus": bus, "rails": rails, "box": (ring_x0, n_ring_y0, ring_x1, p_ring_y1 + 0.18)}
 
@@ -381,7 +378,7 @@ def cmfb(cv, x0, y0):
     # vctrl over the p row, from the reference and output drains
     vctrl_y = (p_y0 + p_y1) / 2
     for name in ("reference", "output"):
-        via1(cv, points[name]["drain"], vctrl_y)
+        via(cv, 1, points[name]["drain"], vctrl_y)
     points["vctrl_y"] = vctrl_y
     points["box"] = (x0, y0, x1, top + 0.18)
     points["rails"] = rails
@@ -599,14 +596,14 @@ def build(path):
     tops = {"vref": gate_y, "vcms": gate_y, "vdd": sum(fb["rails"]["vdd"]) / 2, "vctrl": fb["vctrl_y"],
             "outn": bus["outn"], "outp": bus["outp"]}
     for net in ("vref", "vcms"):
-        via1(cv, drop[net], gate_y)
-        via2(cv, drop[net], gate_y)
-    via1(cv, drop["vdd"], tops["vdd"])
-    via2(cv, drop["vdd"], tops["vdd"])
-    via2(cv, drop["vctrl"], tops["vctrl"])
+        via(cv, 1, drop[net], gate_y)
+        via(cv, 2, drop[net], gate_y)
+    via(cv, 1, drop["vdd"], tops["vdd"])
+    via(cv, 2, drop["vdd"], tops["vdd"])
+    via(cv, 2, drop["vctrl"], tops["vctrl"])
     for net in ("outn", "outp"):
         cv.box("met2", ring_x1 - 0.1, bus[net] - 0.3, drop[net] + 0.2, bus[net] + 0.3)
-        via2(cv, drop[net], bus[net])
+        via(cv, 2, drop[net], bus[net])
     for net, x in drop.items():
         cv.box("met3", x - 0.15, track[net] - 0.15, x + 0.15, tops[net] + 0.15)
 
@@ -616,8 +613,8 @@ def build(path):
         x = pad.center().x
         cv.box("met3", drop[net] - 0.15, y - 0.15, x + 0.165, y + 0.15)
         cv.box("met1", pad.left, y - 0.16, pad.right, pad.top)
-        via1(cv, x, y)
-        via2(cv, x, y)
+        via(cv, 1, x, y)
+        via(cv, 2, x, y)
 
     # sense capacitors above the cmfb, on one vcms plate tied down to the sense gate's column
     caps = mim_pair(cv, fb_x0 + 0.5, fb_top + 1.5, 4, 4)
@@ -625,28 +622,28 @@ def build(path):
     cv.box("met3", drop["vcms"] - 0.15, gate_y, drop["vcms"] + 0.15, plate.bottom + 0.5)
     left_top, right_top = caps["top"]
     cv.box("met4", right_top.left, right_top.bottom, drop["outn"] + 0.165, right_top.top)
-    via3(cv, drop["outn"], right_top.center().y)
+    via(cv, 3, drop["outn"], right_top.center().y)
     high = plate.top + 0.6
     cv.box("met4", left_top.left, left_top.bottom, left_top.right, high + 0.3)
     cv.box("met4", left_top.left, high - 0.3, drop["outp"] + 0.165, high + 0.3)
-    via3(cv, drop["outp"], high)
+    via(cv, 3, drop["outp"], high)
 
     # compensation capacitor over the matrix: vss plate, top plate down and across to rz
     big = mim_cap(cv, ring_x0 - 2.2, 0.8, 28, 28)
     tab = big["bottom"]
     stack_x = (tab.left + tab.right) / 2
     cv.box("met3", tab.left, vss[0] + 0.05, tab.right, tab.bottom + 0.5)
-    via1(cv, stack_x, (vss[0] + vss[1]) / 2)
-    via2(cv, stack_x, (vss[0] + vss[1]) / 2)
+    via(cv, 1, stack_x, (vss[0] + vss[1]) / 2)
+    via(cv, 2, stack_x, (vss[0] + vss[1]) / 2)
     top = big["top"]
     vz_x = res["vz"].center().x
     cv.box("met4", top.left, vz_y - 0.3, top.left + 2.0, top.bottom + 0.5)
     cv.box("met4", top.left, vz_y - 0.3, vz_x + 0.3, vz_y + 0.3)
     pad = res["vz"]
     cv.box("met1", pad.left, vz_y - 0.16, pad.right, pad.top)
-    via1(cv, vz_x, vz_y)
-    via2(cv, vz_x, vz_y)
-    via3(cv, vz_x, vz_y)
+    via(cv, 1, vz_x, vz_y)
+    via(cv, 2, vz_x, vz_y)
+    via(cv, 3, vz_x, vz_y)
     cv.box("met3", vz_x - 0.25, vz_y - 0.25, vz_x + 0.25, vz_y + 0.25)
 
     # ports
