@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how much it matters, what was changed, and the test or run that now covers it. Findings R1 to R9 came from that review. D1 to D3 came from a second reading of the plan, made without simulation, and were then checked here with the shortest run that shows each one. L1 to L3 were found in the runs of the first circuit, and P1 to P4 while OTA1 was drawn and extracted.
+The plan was reviewed once before any design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how much it matters, what was changed, and the test or run that now covers it. Findings R1 to R9 came from that review. D1 to D3 came from a second reading of the plan, made without simulation, and were then checked here with the shortest run that shows each one. L1 to L3 were found in the runs of the first circuit, and P1 to P5 while OTA1 was drawn and extracted.
 
 Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` on the schematic unless stated otherwise. Figures that depend on a run are given in the datasheet table of the README with the run that made them.
 
@@ -109,3 +109,8 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
      - would build a different OTA
      - A planted layout fault draws one string of half b with three gates. LVS must fail on it.
      - Fault matrix_string_three_gates in the OTA1 configuration.
+   * - P5
+     - At ss, 1.62 V, 85 C with R and C high, mod_dc starts from an operating point with both integrators at the rails. With OTA1 extracted the loop needs one more overshoot to recover and settles near cycle 44 instead of 32, so the window's first cycles count a recovering loop. The mean error is 2.34% FS against 0.78% with the schematic OTA1 in the same deck.
+     - costs margin on dc_mean at one crossing
+     - None yet. The row holds with 0.66% FS of margin there. Faster overload recovery (a clamp on the integrators) would be a change of the loop, left for a later review.
+     - mod_dc at the crossings (``make crossings``), and the same deck with ``--schematic``.

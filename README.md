@@ -15,25 +15,40 @@ The loop is a cascade of integrators with feedforward. A compensated resistive s
 
 ## Results
 
-All transistor figures below come from one `signoff run signoff/farloop.toml` on the schematic netlists, with junction areas and estimated wire loads, made on 2026-12-21 at the commit that added this table. Nothing is drawn or extracted yet, and the loop model is not built, so the model rows are not measured.
+The figures below come from one `signoff run signoff/farloop.toml -j 6` on the working tree of 2026-12-22 that this table was committed with. OTA1 is simulated from its extracted layout in every bench that holds it, and every other block from its schematic netlist, with junction areas and the estimated wire loads between blocks. signoff labels these rows "met on the schematic" because each bench still holds schematic blocks. The loop model is not built, so the model rows are not measured.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
 | SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | not measured | not measured | not measured | model (not built) |
-| bitstream mean error, +0.25 FS DC | at most 3% FS | 0.78 | 0.78 | 0.78 | schematic |
-| -6 dBFS 1 MHz tone gain error | at most 0.5 dB | 0.002 | | | schematic |
-| power, 1.8 V, 27 C | at most 2.4 mW | 1.70 | | | schematic |
-| OTA1 DC gain, loaded | at least 28 dB | 30.9 | 30.8 | 29.0 | schematic |
-| OTA1 unity-gain frequency, loaded | at least 300 MHz | 651 | 387 | 648 | schematic |
-| OTA1 CMFB phase margin | at least 45 deg | 68.4 | 64.9 | 71.8 | schematic |
-| first-integrator noise, 10 kHz to 2 MHz (.noise estimate) | at most 120 uVrms | 66.6 | 61.5 | 68.8 | schematic |
-| OTA1 mismatch, gain and output common mode, 40 samples | at least 39 of 40 | | 40 of 40 | | schematic |
-| first-integrator loop phase margin | at least 45 deg | 88.0 | 91.4 | 88.2 | schematic |
+| bitstream mean error, +0.25 FS DC | at most 3% FS | 0.78 | 0.78 | 0.78 | transistors |
+| -6 dBFS 1 MHz tone gain error | at most 0.5 dB | 0.14 | | | transistors |
+| power, 1.8 V, 27 C | at most 2.4 mW | 1.70 | | | transistors |
+| OTA1 DC gain, loaded | at least 28 dB | 30.95 | 30.78 | 29.00 | extracted |
+| OTA1 unity-gain frequency, loaded | at least 300 MHz | 647 | 385 | 643 | extracted |
+| OTA1 CMFB phase margin | at least 45 deg | 61.3 | 64.9 | 64.7 | extracted |
+| first-integrator noise, 10 kHz to 2 MHz (.noise estimate) | at most 120 uVrms | 66.7 | 61.5 | 68.8 | extracted |
+| OTA1 mismatch, gain and output common mode, 40 samples | at least 39 of 40 | | 40 of 40 | | extracted |
+| first-integrator loop phase margin | at least 45 deg | 87.9 | 91.5 | 88.1 | extracted |
 | second-integrator loop phase margin | at least 45 deg | 88.4 | 91.1 | 88.7 | schematic |
-| OTA2 CMFB phase margin | at least 45 deg | 90.2 | 60.2 | 90.5 | schematic |
-| start-up after a 1 us supply ramp | at most 1000 ns | 150 | 203 | 118 | schematic |
+| OTA2 CMFB phase margin | at least 45 deg | 90.3 | 60.2 | 90.6 | schematic |
+| start-up after a 1 us supply ramp | at most 1000 ns | 150 | 165 | 118 | transistors |
 | quantizer errors on a ±5 mV pattern | 0 | 0 | 0 | 0 | schematic |
 | model and transistors, first-integrator RMS swing | within 10% | not measured | not measured | not measured | model (not built) |
+
+"Transistors" marks the modulator benches, which hold the extracted OTA1 and every other block as schematic.
+
+OTA1's rows on its schematic and on its extracted layout, from `signoff sim signoff/farloop.toml ota1_ac ota1_cmfb int1_loop int1_noise --corner tt,slow_cold,fast_hot`, once with `--schematic` and once without, on the same working tree and the same estimated loads between blocks:
+
+| row | tt schematic | tt extracted | slow_cold schematic | slow_cold extracted | fast_hot schematic | fast_hot extracted |
+|---|---|---|---|---|---|---|
+| OTA1 DC gain (dB) | 30.94 | 30.95 | 30.77 | 30.78 | 28.99 | 29.00 |
+| OTA1 unity-gain frequency (MHz) | 656 | 647 | 391 | 385 | 653 | 643 |
+| OTA1 CMFB phase margin (deg) | 68.2 | 61.3 | 65.1 | 64.9 | 71.7 | 64.7 |
+| first-integrator noise (uVrms) | 66.6 | 66.7 | 61.5 | 61.5 | 68.8 | 68.8 |
+| first-integrator in-loop unity gain (MHz) | 418 | 396 | 252 | 238 | 499 | 472 |
+| OTA1 input capacitance per side (fF) | 707 | 736 | 585 | 614 | 743 | 772 |
+
+The gain moves by 0.01 dB and the unity-gain frequency by 1.5%. The CMFB loses up to 7 degrees, because the 30 fF of wiring on its control node adds to the header and footer gates behind the 50 kOhm zero resistor. The input wiring (26 fF per side) lowers the first integrator's in-loop unity gain by about 5%, which the budget reads from the regenerated block figures.
 
 The project's own rows from the same run:
 
@@ -43,11 +58,11 @@ The project's own rows from the same run:
 | R_in*C1 error with the code chosen at 27 C | within 6.5% | +0.7 | -5.8 | +4.7 |
 | R_2*C2 error with the code chosen at 27 C | within 6.5% | +0.5 | -4.9 | +3.5 |
 
-Other figures of that run: the trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. Settled, the first integrator swings about ±125 mV per side at tt and ±190 mV at slow_cold (mod_start), against ±180 mV planned up to -2 dBFS. OTA1 draws 0.54 mA and OTA2 0.30 mA at tt, and the whole modulator 3.2 mW at fast_hot. The mean error is one bit in 256 at every corner.
+Other figures of that run: the trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. Settled, the first integrator swings about ±127 mV per side at tt and ±147 mV at slow_cold (mod_start), against ±180 mV planned up to -2 dBFS. OTA1 draws 0.54 mA and OTA2 0.30 mA at tt, and the whole modulator 3.2 mW at fast_hot. The mean error is one bit in 256 at every corner. The run took 7.2 minutes of wall time and 33 CPU-minutes with six jobs.
 
 ![integrator states and bitstream spectrum at tt](doc/plots/mod_tone_tt.png)
 
-The plot is made by `doc/plots/plot_tone.py` from the waves of a `make mod_tone` run at tt (schematic). Its 512-sample spectrum shows the noise shaping, and is far too short for an SNDR figure.
+The plot is made by `doc/plots/plot_tone.py` from the waves of a `make mod_tone` run at tt, made before OTA1 was drawn (schematic). Its 512-sample spectrum shows the noise shaping, and is far too short for an SNDR figure.
 
 | bench | CPU time at tt |
 |---|---|
@@ -59,7 +74,7 @@ The plot is made by `doc/plots/plot_tone.py` from the waves of a `make mod_tone`
 | ota1_ac, ota1_cmfb, int1_loop, int1_noise, int2_loop, ota2_cmfb | 6 to 15 s each |
 | summer_lag, trim | 2 s each |
 
-These are `signoff sim` user times, bank trim and model loading included, taken while other simulations shared the machine.
+These are `signoff sim` user times, bank trim and model loading included, taken before OTA1 was drawn while other simulations shared the machine.
 
 ## Quick start
 
@@ -71,11 +86,18 @@ and run the tests with
 
     make test
 
-`make BENCH CORNER=slow_cold` runs any other bench at another corner, and `make budget` prints the error budget and the values the cells are sized to.
+`make BENCH CORNER=slow_cold` runs any other bench at another corner, and `make budget` prints the error budget and the values the cells are sized to. Every bench target first runs `make layout`, which draws OTA1 into `build/gds/ota1.gds`, because the benches simulate its extraction.
 
 ## Sign-off
 
-`signoff run signoff/farloop.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. A row not yet met, and every part not built yet, stands in `signoff/pending` with its best figure and reason, and the run then ends in SIGNOFF OPEN. CI (`.ci/run`) installs what it uses, runs the tests and then `signoff run` on every configuration in `signoff/`.
+`signoff run signoff/farloop.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. A row not yet met, and every part not built yet, stands in `signoff/pending` with its best figure and reason, and the run then ends in SIGNOFF OPEN. CI (`.ci/run`) installs what it uses, draws the layout, runs the tests and then `signoff run` on every configuration in `signoff/`.
+
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, OTA1 extracted, and the two planted circuit faults |
+| signoff/ota1.toml | analog | OTA1's layout: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the gain row on the extracted netlist, and the planted layout fault |
+
+The OTA1 configuration's gain row stays open. Its bench loads OTA1 with bank1 and bank2, which are not drawn, and signoff then holds the row as met on the schematic only, although OTA1 itself is simulated extracted there (30.95, 30.78 and 29.00 dB).
 
 | corner | process | VDD | temperature | R and C |
 |---|---|---|---|---|
@@ -85,7 +107,7 @@ and run the tests with
 
 ## Blocks
 
-Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The parents in `cells/top/` carry the estimated wire loads (`cw_*`).
+Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The parents in `cells/top/` carry the estimated wire loads between blocks (`cw_*`). OTA1's own wiring comes from its extraction.
 
 | cell | contents | ports |
 |---|---|---|
@@ -108,13 +130,31 @@ Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason
 | R_s1, R_s2, direct branch | 100, 76 and 101 kOhm | a1/g1 : a2/g2 : k0 = 9.46 : 12.45 : 1.28 |
 | direct-path attenuator | 30 + 10 + 30 kOhm across dacp and dacn | divides the DAC swing by 7 per side |
 
+## OTA1 layout
+
+![OTA1 layout](doc/plots/ota1_layout.png)
+
+OTA1 with its CMFB is drawn by `layout/ota1.py`, one klayout.db script, which `make layout` runs into `build/gds/ota1.gds`. The picture is made from that file by `doc/plots/plot_layout.py`. The matrix sits at the left under the 1.6 pF compensation capacitor, with the CMFB inverters and the two sense capacitors in the middle and the five resistors at the right. Met3 tracks along the bottom edge carry the resistor connections.
+
+| item | value |
+|---|---|
+| size and area (bounding box) | 72.5 by 37.0 um, 2682 um² |
+| wiring capacitance, whole cell | 377 fF |
+| wiring capacitance, outp and outn | 31.95 and 31.77 fF (0.5% apart) |
+| wiring capacitance, inp and inn | 25.9 and 26.6 fF |
+| devices | 64 matrix devices, header and footer in 12 fingers, 8 CMFB devices, 46 resistor bars (4 dummies), 3 MIM capacitors |
+
+The figures are from `signoff run signoff/ota1.toml` and `make wiring`, which extracts the layout and prints each output's share. The two matrix halves are interleaved string by string in pairs (a a b b b b a a) in both the n row and the p row, so both halves share one centroid. Each string is one diffusion with four gates and no inner contact. Dummy gates stand at the row ends, and the header and footer are split between the two ends. The four CMFB inverters stand side by side in one orientation, and the sense resistors (400 kOhm) and the divider resistors (100 kOhm) are interleaved bar by bar. The n devices, the p devices, the CMFB and the resistors each sit inside their own taps. Ports are labelled on metal in the top cell, together with vctrl, which the benches probe.
+
+Magic counts the met4 strap over each MIM capacitor's met3 plate in parallel with the capacitor, so the extracted compensation capacitor is about 4% larger than drawn. Each resistor bar also carries the model's end resistance, so the folded 400 kOhm sense resistors simulate about 3.6% high.
+
 ## Bank trim
 
 The bank bits are static pins. Every modulator bench first runs a trim search on replicas of R_in with bank1 and R_2 with bank2, in the same deck and the same mismatch sample, at 27 C. It keeps the code whose R*C is nearest its target and holds it at the corner's temperature, as a trimmed part would. The benches print the codes, the residual at 27 C and the RC error at the corner's temperature. The 16 codes step by 4.8% of nominal, so the residual at 27 C is at most 2.4% above a bank factor of 1 and up to 3.3% at the low end of the range.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench, and mod_dc, once at the five crossings of process, supply, temperature and passives that the corners leave out (ss at 1.62 V and 85 C with R and C high, ff at 1.98 V and -40 C with R and C low, ff at 1.62 V and 85 C, ss at 1.62 V and -40 C with R and C low, ff at 1.98 V and 85 C with R and C high). It is not part of CI, and its last record is `crossings/results.txt`, written by the script. In that record every row holds at every crossing. The closest are OTA1's gain, 28.6 dB at ff, 1.62 V, 85 C, and the held RC error, +5.2% at the same crossing. Power is printed there too (3.2 mW at ff, 1.98 V, -40 C), although its row is stated at 1.8 V and 27 C only.
+`make crossings` runs every block bench, mod_dc, mod_tone and mod_start once at the five crossings of process, supply, temperature and passives that the corners leave out (ss at 1.62 V and 85 C with R and C high, ff at 1.98 V and -40 C with R and C low, ff at 1.62 V and 85 C, ss at 1.62 V and -40 C with R and C low, ff at 1.98 V and 85 C with R and C high). It is not part of CI, and its last record is `crossings/results.txt`, written by the script on 2026-12-22 with OTA1 extracted (12 minutes of wall time, 60 CPU-minutes). In that record every row holds at every crossing. The closest are OTA1's gain, 28.58 dB at ff, 1.62 V, 85 C (extracted, and 28.58 dB on the schematic in the previous record), the held RC error, +5.2% at the same crossing, and the DC mean error, 2.34% FS at ss, 1.62 V, 85 C with R and C high. That crossing's mod_dc run recovers from its rail-clipped start about 12 cycles later than with the schematic OTA1 (0.78% FS in the same deck with `--schematic`), so its window counts a few cycles of recovery. Power is printed there too (3.2 mW at ff, 1.98 V, -40 C), although its row is stated at 1.8 V and 27 C only.
 
 ## Error budget
 
@@ -125,6 +165,7 @@ The bank bits are static pins. Every modulator bench first runs a trim search on
 | folder | contents |
 |---|---|
 | cells | leaf subcircuits, and the parents in cells/top |
+| layout | OTA1's layout script, and the wiring share of an extracted netlist |
 | benches | ngspice decks, one per row group, and their post scripts |
 | budget | the error budget |
 | signoff | the sign-off configuration, the locked limits and the pending list |
