@@ -97,6 +97,8 @@ and run the tests with
 | signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, OTA1 extracted, and the two planted circuit faults |
 | signoff/ota1.toml | analog | OTA1's layout: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the gain row on the extracted netlist, and the planted layout fault |
 
+`.ci/run` on a fresh clone of main (the commit before the one that added this sentence), with an empty HOME and eight cores, took 7.4 minutes of wall time and 34.5 CPU-minutes. Of that, the models configuration took 405 s, and the OTA1 configuration 12 s, in which DRC took 6 s, LVS 1 s and extraction 1 s.
+
 The OTA1 configuration's gain row stays open. Its bench loads OTA1 with bank1 and bank2, which are not drawn, and signoff then holds the row as met on the schematic only, although OTA1 itself is simulated extracted there (30.95, 30.78 and 29.00 dB).
 
 | corner | process | VDD | temperature | R and C |
