@@ -90,7 +90,7 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
      - None needed. Transistor runs of 8192 cycles at -6 dBFS and 531.25 kHz, without device noise or jitter, gave 72.3, 67.8 and 69.5 dB of SNDR and an HD3 of -79.7, -76.6 and -74.2 dBc. They were made outside this repository, on the schematic, and are recorded in the plan's design review (Later findings).
      - The model against a long transistor run at the same corners, once both exist.
    * - P1
-     - Extracted at tt, OTA1's CMFB loop loses 7 degrees of phase margin against the schematic (61 against 68). The control node carries 30 fF of wiring on top of the header and footer gates, and with the 50 kOhm zero resistor this pole sits just above the common-mode crossing.
+     - Extracted at tt, OTA1's CMFB loop loses 7 degrees of phase margin against the schematic (61 against 68). The sense node vcms carries 17 fF of wiring to ground, which divides the sense capacitors' feedforward (4.4 degrees when added alone to the schematic), and the control node 30 fF (2.2 degrees).
      - costs margin, row met
      - None needed. The margin is 61, 65 and 65 degrees at tt, slow_cold and fast_hot on the extracted netlist, against a row of 45.
      - ota1_cmfb at every corner, extracted.

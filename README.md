@@ -48,7 +48,7 @@ OTA1's rows on its schematic and on its extracted layout, from `signoff sim sign
 | first-integrator in-loop unity gain (MHz) | 418 | 396 | 252 | 238 | 499 | 472 |
 | OTA1 input capacitance per side (fF) | 707 | 736 | 585 | 614 | 743 | 772 |
 
-The gain moves by 0.01 dB and the unity-gain frequency by 1.5%. The CMFB loses up to 7 degrees, because the 30 fF of wiring on its control node adds to the header and footer gates behind the 50 kOhm zero resistor. The input wiring (26 fF per side) lowers the first integrator's in-loop unity gain by about 5%, which the budget reads from the regenerated block figures.
+The gain moves by 0.01 dB and the unity-gain frequency by 1.5%. The CMFB loses up to 7 degrees. Added one at a time to the schematic at tt (ota1_cmfb with a capacitor on the inner node), the 17 fF of wiring on vcms costs 4.4 degrees, because it divides the sense capacitors' feedforward, and the 30 fF on vctrl 2.2 degrees. The input wiring (26 fF per side) lowers the first integrator's in-loop unity gain by about 5%, which the budget reads from the regenerated block figures.
 
 The project's own rows from the same run:
 
