@@ -48,18 +48,7 @@ class Canvas:
         self.cell.shapes(self.layer(metal, PINS)).insert(kdb.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
 
     def cuts(self, name, x0, y0, x1, y1, size, space):
-        # as many cuts as fit, centred in the box
-        nx = max(1, int((x1 - x0 + space + 1e-9) // (size + space)))
-        ny = max(1, int((y1 - y0 + space + 1e-9) // (size + space)))
-        span_x = nx * size + (nx - 1) * space
-        span_y = ny * size + (ny - 1) * space
-        left = snap((x0 + x1 - span_x) / 2)
-        bottom = snap((y0 + y1 - span_y) / 2)
-        for i in range(nx):
-            for j in range(ny):
-                x = left + i * (size + space)
-                y = bottom + j * (size + space)
-                self.box(name, x, y, x + size, y + size)
+        return cut_area(self, name, kdb.DBox(snap(x0), snap(y0), snap(x1), snap(y1)), size, space, 0)
 
     def write(self, path):
         self.layout.write(path)
@@ -370,7 +359,6 @@ def cmfb(cv, x0, y0):
         cv.box("met1", source - 0.13, p_y0, source + 0.13, rails["vdd"][1])
         cv.box("met1", drain - 0.13, n_y0, drain + 0.13, p_y1)
         points[name] = {"gate": (gate, mid), "drain": drain}
-    points["drain_output"] = points["output"]["drain"]
 
     # mir: sense drain, mirror gate and drain, output gate, adjacent in x so one met1 line joins them
     cv.box("met1", points["sense"]["drain"] - 0.13, mid - 0.145, points["output"]["gate"][0], mid + 0.145)
@@ -505,7 +493,6 @@ def res_array(cv, x, y, bar_length, order):
             cv.box("li", low.left, inner.bottom, low.right, low.top)
             cv.box("li", high.left, high.bottom, high.right, inner.top)
     found["bbox"] = outer
-    found["centres"] = centres
     return found
 
 
@@ -561,7 +548,7 @@ def build(path):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     cv = Canvas("ota1")
     core = matrix(cv, 5.0, 0.0)
-    ring_x0, _, ring_x1, core_top = core["box"]
+    ring_x0, _, ring_x1, _ = core["box"]
     bus = core["bus"]
     fb = cmfb(cv, ring_x1 + 1.0, 0.0)
     fb_x0, _, fb_x1, fb_top = fb["box"]
