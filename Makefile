@@ -6,7 +6,7 @@ SPICE_BENCHES := mod_dc mod_tone mod_start ota1_ac ota1_cmfb ota2_cmfb int1_loop
 # benches' post scripts run python3 from the same path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout wiring budget test signoff crossings ota1_mc $(SPICE_BENCHES)
+.PHONY: setup layout wiring budget test signoff crossings ota1_mc model agree mod_long offset $(SPICE_BENCHES)
 
 setup: $(VENV)/installed
 
@@ -35,6 +35,10 @@ signoff: setup layout
 $(SPICE_BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# the loop model and its comparison with the transistors, from block runs at the corner
+model agree: setup layout
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
 # its row is stated at the slow corner only
 ota1_mc: setup layout
 	signoff sim $(CONFIG) $@ --corner slow_cold --samples 40
@@ -42,3 +46,12 @@ ota1_mc: setup layout
 # once, outside CI, before the corners count as closed
 crossings: setup layout
 	crossings/run
+
+# once a corner, outside CI: 64 + 8192 cycles on transistors (about 70 CPU-minutes at tt) beside
+# the model's noise-free run over the same cycles (its long_ figures)
+mod_long: setup layout
+	signoff sim long/farloop_long.toml mod_long model --corner $(CORNER) -j 2 --out build/long-$(CORNER)
+
+# the model's untrimmed input-referred offset over fixed mismatch samples
+offset: setup layout
+	signoff sim long/farloop_long.toml offset --corner tt --samples 20 -j 4 --out build/offset

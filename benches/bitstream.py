@@ -4,16 +4,20 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model import spectrum  # noqa: E402
+
 PERIOD = 1 / 256e6
-COLUMNS = ("v(dout)", "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)",
-           "v(vdd)", "v(vrefp_s)", "v(vrefn_s)", "i(vdd)", "i(vrp)", "i(vrm)")
+STATES = ("v(dout)", "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)")
+COLUMNS = STATES + ("v(vdd)", "v(vrefp_s)", "v(vrefn_s)", "i(vdd)", "i(vrp)", "i(vrm)")
+LONG_SETTLE, LONG_COUNT, LONG_TONE_BIN = 64, 8192, 17
 
 
 class WaveError(Exception):
     pass
 
 
-def read_waves(path):
+def read_waves(path, columns=COLUMNS):
     if not os.path.isfile(path):
         raise WaveError(f"{path}: no such file")
     with open(path) as handle:
@@ -28,7 +32,7 @@ def read_waves(path):
         raise WaveError(f"{path}: {data.shape[1]} columns under {len(header)} names")
     if len(data) < 2 or np.any(np.diff(data[:, 0]) < 0):
         raise WaveError(f"{path}: time column is short or not increasing")
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise WaveError(f"{path}: missing {', '.join(missing)}")
     return {name: data[:, index] for index, name in enumerate(header)}
@@ -131,7 +135,23 @@ def start_figures(waves, vdd, ramp=1e-6):
     return figures
 
 
-MODES = {"dc": dc_figures, "tone": tone_figures, "start": start_figures}
+def long_bits(waves, vdd, settle=LONG_SETTLE, count=LONG_COUNT):
+    return sample_bits(waves["time"], waves["v(dout)"], 0.0, settle + count, vdd / 2)[settle:]
+
+
+def long_figures(waves, vdd, settle=LONG_SETTLE, count=LONG_COUNT, tone_bin=LONG_TONE_BIN):
+    bits = long_bits(waves, vdd, settle, count)
+    try:
+        figures = {"sndr_db": spectrum.sndr_db(bits, tone_bin), "hd3_dbc": spectrum.hd3_dbc(bits, tone_bin),
+                   "mean": np.mean(bits)}
+    except spectrum.SpectrumError as error:
+        raise WaveError(str(error)) from None
+    figures.update(swing_figures(waves, settle * PERIOD, (settle + count) * PERIOD, vdd / 2))
+    return figures
+
+
+MODES = {"dc": dc_figures, "tone": tone_figures, "start": start_figures, "long": long_figures}
+MODE_COLUMNS = {"long": STATES}
 
 
 def main(argv):
@@ -144,8 +164,12 @@ def main(argv):
         print("bitstream.py: SIGNOFF_VDD is not set", file=sys.stderr)
         return 2
     try:
-        waves = read_waves(os.path.join(folder, "waves.txt"))
+        waves = read_waves(os.path.join(folder, "waves.txt"), MODE_COLUMNS.get(argv[1], COLUMNS))
         figures = MODES[argv[1]](waves, vdd)
+        if argv[1] == "long":
+            bits = long_bits(waves, vdd)
+            np.savetxt(os.path.join(folder, "bits.txt"), bits, fmt="%+d",
+                       header=f"bits {LONG_SETTLE} to {LONG_SETTLE + LONG_COUNT - 1}, tone bin {LONG_TONE_BIN}")
     except WaveError as error:
         print(f"bitstream.py: {error}", file=sys.stderr)
         return 1

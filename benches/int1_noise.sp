@@ -1,4 +1,4 @@
-first integrator, input-referred noise from 10 khz to 2 mhz, differential
+first integrator, input-referred noise from 10 khz to 2 mhz, differential, and its spectrum
 .include cells/top/integrator1.spice
 .include benches/common/trim.sp
 
@@ -42,8 +42,17 @@ let out_diff_mv = 1000*(v(y1p) - v(y1n))
 echo "out_cm_error_mv = $&out_cm_error_mv"
 echo "out_diff_mv = $&out_diff_mv"
 
-noise v(y1p,y1n) vsig dec 20 10k 2meg
+* ngspice integrates the input-referred noise with the gain at the upper end of each step, which
+* reads 3% high on an integrator at 20 points a decade; 200 keep it within 0.3%
+noise v(y1p,y1n) vsig dec 200 10k 2meg
 let vn_uvrms = 1e6*inoise_total
 echo "vn_uvrms = $&vn_uvrms"
+
+* input-referred spectrum, wide enough for the loop model to cover the band and beyond fs/2
+noise v(y1p,y1n) vsig dec 20 1k 1g
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -21,6 +21,6 @@ rinn vinn_s vinn 100
 tran 50p 1.125u
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vdd) v(vrefp_s) v(vrefn_s) i(vdd) i(vrp) i(vrm)
+wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vdd) v(vrefp_s) v(vrefn_s) i(vdd) i(vrp) i(vrm) v(xdut.vgp) v(xdut.vgn) v(xdut.xint2.vg2p) v(xdut.xint2.vg2n) v(xdut.sump) v(xdut.sumn)
 .endc
 .end

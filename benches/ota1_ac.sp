@@ -65,6 +65,10 @@ meas ac gain_db find av_db at=1e3
 meas ac gbw_hz when av_db=0
 let gbw_mhz = gbw_hz/1e6
 echo "gbw_mhz = $&gbw_mhz"
+let av_phase = 180/pi*cph(av)
+set wr_singlescale
+set wr_vecnames
+wrdata bode.txt av_db av_phase
 
 alter cshp = 1
 alter cshn = 1

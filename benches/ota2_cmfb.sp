@@ -40,6 +40,8 @@ ictl 0 xint2.xota.vctrl dc 0 ac 0
 set num_threads=1
 op
 let vctrl_v = v(xint2.xota.vctrl)
+let otas_idd_ma = -1000*i(vdd)
+echo "otas_idd_ma = $&otas_idd_ma"
 let out_cm_error_mv = 1000*((v(y2p) + v(y2n))/2 - v(vcm))
 let in_cm_error_mv = 1000*((v(xint2.vg2p) + v(xint2.vg2n))/2 - v(vcm))
 echo "vctrl_v = $&vctrl_v"

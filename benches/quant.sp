@@ -10,6 +10,11 @@ vsup vdd 0 {vdd}
 vload vddl 0 {vdd}
 vss vss 0 0
 vref cm 0 {vdd/2}
+
+* the pattern can be centred on a comparator offset (the loop model's runs under mismatch); the row runs it at zero
+.param pattern_shift = 0
+vshp cmp cm {pattern_shift/2}
+vshn cmn cm {-pattern_shift/2}
 vrp refp 0 {vdd/2+0.4}
 vrn refn 0 {vdd/2-0.4}
 rrp refp vrefp 10
@@ -20,7 +25,7 @@ vclk clksrc 0 pulse(0 {vdd} 2n 50p 50p 1.90312n 3.90625n)
 rclk clksrc clkin 50
 
 * input pattern, half of the differential value on each side, changed at each falling edge
-vinp srcp cm pwl(
+vinp srcp cmp pwl(
 + 0.0000n 2.5m 3.9281n 2.5m 4.0281n -2.5m 7.8344n -2.5m 7.9344n 2.5m 11.7406n 2.5m
 + 11.8406n -2.5m 15.6469n -2.5m 15.7469n 2.5m 23.4594n 2.5m 23.5594n -2.5m 31.2719n -2.5m
 + 31.3719n 2.5m 42.9906n 2.5m 43.0906n -2.5m 54.7094n -2.5m 54.8094n 2.5m 58.6156n 2.5m
@@ -29,7 +34,7 @@ vinp srcp cm pwl(
 + 101.6844n -2.5m 117.2094n -2.5m 117.3094n 2.5m 121.1156n 2.5m 121.2156n -2.5m 125.0219n -2.5m
 + 125.1219n 2.5m 132.8344n 2.5m 132.9344n -2.5m 140.6469n -2.5m 140.7469n 2.5m 144.5531n 2.5m
 + 144.6531n -2.5m 152.3656n -2.5m 152.4656n 2.5m)
-vinn cm srcn pwl(
+vinn cmn srcn pwl(
 + 0.0000n 2.5m 3.9281n 2.5m 4.0281n -2.5m 7.8344n -2.5m 7.9344n 2.5m 11.7406n 2.5m
 + 11.8406n -2.5m 15.6469n -2.5m 15.7469n 2.5m 23.4594n 2.5m 23.5594n -2.5m 31.2719n -2.5m
 + 31.3719n 2.5m 42.9906n 2.5m 43.0906n -2.5m 54.7094n -2.5m 54.8094n 2.5m 58.6156n 2.5m

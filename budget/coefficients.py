@@ -38,10 +38,8 @@ def target_response(count):
     return response
 
 
-def state_index(loop, with_tone=False):
+def state_index(loop):
     names = []
-    if with_tone:
-        names += ["sine", "cosine"]
     if math.isfinite(loop.ugf1):
         names.append("pole1")
     names.append("x1")
@@ -51,29 +49,22 @@ def state_index(loop, with_tone=False):
     return {name: position for position, name in enumerate(names)}
 
 
-def state_space(loop, coefficients, tone=None):
+def state_space(loop, coefficients):
     """Matrices (A, B, C, D) of the loop filter driven by the DAC level.
 
-    The DAC enters negated, as in the modulator. With tone = (amplitude,
-    omega) two oscillator states add amplitude * sin(omega t) at the first
-    integrator input; they are the first two states.
+    The DAC enters negated, as in the modulator.
     """
     if loop.tau_prime <= 0 or loop.tau < 0:
         raise ValueError("summer time constants must be positive")
     a1, a2, k0 = coefficients
-    index = state_index(loop, tone is not None)
+    index = state_index(loop)
     size = len(index)
     a = np.zeros((size, size))
     b = np.zeros(size)
 
-    # first integrator input: tone minus DAC
+    # first integrator input: minus the DAC
     drive = np.zeros(size)
     drive_dac = -1.0
-    if tone is not None:
-        amplitude, omega = tone
-        a[index["sine"], index["cosine"]] = omega
-        a[index["cosine"], index["sine"]] = -omega
-        drive[index["sine"]] = amplitude
 
     def integrator(stage, source_row, source_dac, ugf, leak):
         out = index[f"x{stage}"]

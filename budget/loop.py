@@ -4,8 +4,11 @@ from dataclasses import dataclass
 import numba
 import numpy as np
 
+from model import spectrum
+from model.loop import run
+from model.parameters import Curve, Integrator, Noise, Parameters, Quantizer, Summer
+
 from . import design
-from .coefficients import propagator, state_index, state_space
 
 LENGTH = 65536
 SETTLE = 2048
@@ -22,25 +25,18 @@ class Run:
     peak2: float
 
 
-def sqnr(bits, tone_bins=TONE_BINS, osr=design.OSR, low_bin=3):
-    """SQNR in dB of coherent tones, one record per row, Hann window.
+def sqnr(bits, tone_bins=TONE_BINS, osr=design.OSR):
+    """SQNR in dB of coherent tones, one record per row.
 
     Signal and in-band error powers are summed over the records before the
     ratio is taken.
     """
-    bits = np.atleast_2d(bits)
-    count = bits.shape[1]
-    spectra = np.abs(np.fft.rfft(bits * np.hanning(count), axis=1)) ** 2
-    edge = count // (2 * osr)
     signal = 0.0
     error = 0.0
-    for spectrum, tone_bin in zip(spectra, tone_bins):
-        signal_bins = np.arange(tone_bin - 2, tone_bin + 3)
-        band = np.zeros(len(spectrum), dtype=bool)
-        band[low_bin:edge + 1] = True
-        band[signal_bins] = False
-        signal += spectrum[signal_bins].sum()
-        error += spectrum[band].sum()
+    for record, tone_bin in zip(np.atleast_2d(bits), tone_bins, strict=True):
+        record_signal, record_error = spectrum.powers(record, tone_bin, osr)
+        signal += record_signal
+        error += record_error
     return 10 * math.log10(signal / error)
 
 
@@ -78,68 +74,61 @@ def _discrete_run(drive, keep1, keep2):
     return bits, first, second
 
 
+def linear_curve(gm):
+    """OTA table of a linear transconductor with no output conductance; bilinear
+    interpolation is exact for it."""
+    volts = np.linspace(-10.0, 10.0, 4)
+    return Curve(volts, volts, gm * volts[:, None] + 0.0 * volts[None, :])
+
+
+def _integrator(r_in, r_dac, c_int, ugf, gain):
+    if math.isinf(ugf):
+        if math.isfinite(gain):
+            raise ValueError("an ideal integrator cannot leak; give its in-loop unity-gain frequency")
+        return Integrator(r_in, r_dac, c_int, 0.0, 0.0, 0.0, None)
+
+    # with no input capacitance the in-loop unity gain is gm / c_load
+    c_load = c_int
+    gm = ugf / design.PERIOD * c_load
+    g_load = gm / gain if math.isfinite(gain) else 0.0
+    return Integrator(r_in, r_dac, c_int, 0.0, c_load, g_load, linear_curve(gm))
+
+
+def parameters(loop, coefficients, reference=design.FULL_SCALE_PEAK):
+    """The loop model's parameters for a timing and a set of coefficients, with
+    linear OTAs, the design's passives and no noise, offset or jitter."""
+    a1, a2, k0 = coefficients
+    gain1 = design.G1 * (1.0 + design.R_IN / design.R_DAC) / loop.leak1 if loop.leak1 > 0 else math.inf
+    gain2 = design.G2 / design.G1 / loop.leak2 if loop.leak2 > 0 else math.inf
+    first = _integrator(design.R_IN, design.R_DAC, design.C1, loop.ugf1, gain1)
+    second = _integrator(design.R_2, math.inf, design.C2, loop.ugf2, gain2)
+    tau = loop.tau * design.PERIOD
+    adder = Summer(a1 / (design.G1 * reference), a2 / (design.G2 * reference), k0 / reference,
+                   tau, tau, tau, loop.tau_prime * design.PERIOD)
+    silent = Noise(np.array([1.0, 1e9]), np.array([1e-30, 1e-30]), 0.0)
+    return Parameters(first, second, adder, Quantizer(loop.delay * design.PERIOD, reference=reference),
+                      silent, period=design.PERIOD)
+
+
 def continuous(loop, coefficients, level=design.TEST_LEVEL, length=LENGTH,
                tone_bins=TONE_BINS, settle=SETTLE):
-    """Continuous-time loop, exact at the sampling instants, with an NRZ DAC
-    that switches delay periods after each decision (0 <= delay < 1).
-
-    The tone is two oscillator states ahead of the loop states. The loop
-    block of the one-period transition does not depend on the tone, so the
-    tone's share of each period is computed ahead for every tone at once.
-    """
-    if not 0.0 <= loop.delay < 1.0:
-        raise ValueError(f"DAC delay {loop.delay:.3f} T is outside [0, 1)")
-    index = state_index(loop, with_tone=True)
-    total = length + settle
-    steps = np.arange(total) - settle
-    forced = []
-    for tone_bin in tone_bins:
-        omega = 2 * math.pi * tone_bin / length
-        a, b, c, d = state_space(loop, coefficients, tone=(level, omega))
-        phi_hold, gamma_hold = propagator(a, b, loop.delay)
-        phi_rest, gamma_rest = propagator(a, b, 1.0 - loop.delay)
-        phi = phi_rest @ phi_hold
-        oscillator = np.stack([np.sin(omega * steps), np.cos(omega * steps)])
-        forced.append((phi[2:, :2] @ oscillator).T)
-    forced = np.stack(forced, axis=1)
-    transition = phi[2:, 2:].T
-    gamma_old = (phi_rest @ gamma_hold)[2:]
-    gamma_new = gamma_rest[2:]
-    output = c[2:]
-
-    bits, history = _continuous_run(np.ascontiguousarray(forced), np.ascontiguousarray(transition),
-                                    gamma_old.copy(), gamma_new.copy(), output.copy(), d)
-    kept = history[settle:]
-    return _finish(bits.T[:, settle:], tone_bins, kept[:, :, index["x1"] - 2], kept[:, :, index["x2"] - 2])
-
-
-@numba.njit
-def _continuous_run(forced, transition, gamma_old, gamma_new, output, direct):
-    total, count, size = forced.shape
-    bits = np.zeros((total, count))
-    history = np.zeros((total, count, size))
-    state = np.zeros(size)
-    following = np.zeros(size)
-    for k in range(count):
-        for i in range(size):
-            state[i] = 0.0
-        previous = 1.0
-        for n in range(total):
-            level = direct * previous
-            for i in range(size):
-                level += output[i] * state[i]
-            bit = 1.0 if level >= 0.0 else -1.0
-            bits[n, k] = bit
-            for j in range(size):
-                value = forced[n, k, j] + gamma_old[j] * previous + gamma_new[j] * bit
-                for i in range(size):
-                    value += state[i] * transition[i, j]
-                following[j] = value
-            for i in range(size):
-                state[i] = following[i]
-                history[n, k, i] = following[i]
-            previous = bit
-    return bits, history
+    """The loop model with linear OTAs, one record per tone."""
+    if not 0.0 < loop.delay < 1.0:
+        raise ValueError(f"DAC delay {loop.delay:.3f} T is outside (0, 1)")
+    model = parameters(loop, coefficients)
+    amplitude = level * design.FULL_SCALE_PEAK
+    records = [run(model, cycles=length, settle=settle, amplitude=amplitude,
+                   frequency=tone_bin / (length * design.PERIOD), noise=False, jitter=False)
+               for tone_bin in tone_bins]
+    if [record.tone_bin for record in records] != list(tone_bins):
+        raise ValueError("tone bins must be odd to stay where they are")
+    bits = np.stack([record.bits for record in records])
+    scale1 = design.G1 * design.FULL_SCALE_PEAK
+    scale2 = design.G2 * design.FULL_SCALE_PEAK
+    transitions = np.count_nonzero(np.diff(bits, axis=1)) / (bits.shape[0] * (bits.shape[1] - 1))
+    return Run(sqnr(bits, tone_bins), float(transitions),
+               max(record.y1_peak for record in records) / scale1,
+               max(record.y2_peak for record in records) / scale2)
 
 
 def _finish(bits, tone_bins, first, second):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how much it matters, what was changed, and the test or run that now covers it. Findings R1 to R9 came from that review. D1 to D3 came from a second reading of the plan, made without simulation, and were then checked here with the shortest run that shows each one. L1 to L3 were found in the runs of the first circuit, and P1 to P5 while OTA1 was drawn and extracted.
+The plan was reviewed once before any design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how much it matters, what was changed, and the test or run that now covers it. Findings R1 to R9 came from that review. D1 to D3 came from a second reading of the plan, made without simulation, and were then checked here with the shortest run that shows each one. L1 to L3 were found in the runs of the first circuit, P1 to P5 while OTA1 was drawn and extracted, and M1 to M3 while the loop model was built.
 
 Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` on the schematic unless stated otherwise. Figures that depend on a run are given in the datasheet table of the README with the run that made them.
 
@@ -18,17 +18,17 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
      - At tt and -6 dBFS the summer node's capacitance to ground lags every branch by about 1.8 times the compensation constant. With a1 = 2 and k0 = 0.875 the direct path acts too weak, SQNR falls to 58 dB and both integrators swing three times too far.
      - blocks sndr and the swing
      - The coefficients are derived in the budget from the lag that a summer run measures. The summer keeps every branch near 100 kOhm at minimum width and compensated to 4 ns, and feeds the direct path through an attenuator (D2), so the measured lag is small (tau'/tau about 1.09 at every corner).
-     - summer_lag (row summer_direct_path), then ``python3 -m budget`` on the collected block figures. The model that would confirm SNDR is not built yet.
+     - summer_lag (row summer_direct_path), then ``python3 -m budget`` on the collected block figures, and the model bench, which reads each branch's weight and ratio at fs/2 from its own summer_lag run (row sndr at every corner).
    * - R2
      - At slow_cold and fast_hot a transistor run at the typical bank code against a trimmed model disagrees by a third on first-integrator swing, and at fast_hot the states swing two to three times the scaling.
      - blocks agreement, threatens startup
      - Every modulator bench runs the trim search first and uses its codes. The search runs in the same deck, so it shares the corner and the mismatch sample.
-     - mod_dc, mod_tone and mod_start print the codes and the peak and RMS of y1 and y2 per side. The agreement bench is not built yet.
+     - mod_dc, mod_tone and mod_start print the codes and the peak and RMS of y1 and y2 per side. The agree bench runs mod_dc and the model with the codes of one trim search (row agreement at every corner).
    * - R3
      - At tt OTA1 at 28 dB and OTA2 at 22 dB put the leakage poles inside the band and cost about 2 dB, and the in-loop bandwidth about 0.9 dB more. Resistor noise at 85 C with R high is 74 uVrms, over its line.
      - costs margin
      - OTA2 is held to 28 dB like OTA1, the budget allows 2 dB for gain, bandwidth and trim, and the thermal line is evaluated at 85 C with R high.
-     - Budget test of eps1 = 0.020 and eps2 = 0.025 (costs 1.9 dB in its loop simulation). int2_loop prints OTA2's gain. int1_noise at fast_hot. int1_noise at ss, 1.62 V, 85 C with R high is a crossing run not made yet.
+     - Budget test of eps1 = 0.020 and eps2 = 0.025 (costs 1.9 dB in its loop simulation). int2_loop prints OTA2's gain. int1_noise at fast_hot and at the crossings. The model takes both measured gains and in-loop unity-gain frequencies, and a test moves SQNR with a factor of 2 in gain.
    * - R4
      - With the matrix ratio centred at slow_cold, the lvt pfet's larger temperature coefficient puts the trip point, and a CMFB referenced to a replica of it, 110 to 260 mV above mid-supply at tt and fast_hot.
      - blocks startup and ota1_mismatch
@@ -62,8 +62,8 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
    * - D1
      - The model's OTAs are linear, so a first integrator with third-order distortion of -58 dBc would leave the model at 64.6 dB while the circuit falls to about 57 dB, and the HD3 row would pass.
      - would hide a failure of sndr and hd3_stretch
-     - The model is not built yet. It must take each OTA's large-signal curve (output current against input and output voltage) from block runs at the corner, and a test must drive it with a known cubic term.
-     - On the pending list until the model lands.
+     - The model takes each OTA's output current against differential input and output voltage from a DC sweep of the OTA with its CMFB at the corner (ota1_curve, ota2_curve), scaled to the measured loaded gain.
+     - A model test with a known cubic term in the OTA curve gives the third harmonic that the cubic predicts within 2 dB. Row hd3_stretch at every corner, and the long transistor runs (M3).
    * - D2
      - A 700 kOhm direct-path resistor at minimum width puts tens of fF of body capacitance on the summer node and is a distributed line, so the direct path arrives late and does not share the other branches' lag.
      - costs the excess-loop-delay compensation
@@ -73,7 +73,7 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
      - A trim search at each corner's own temperature hides the drift of a part whose static code was chosen at room temperature. With the resistor's coefficient and the step, the error reaches about 6.5%.
      - understates the RC error quoted
      - Held for the plan. Every search now chooses its codes at 27 C and holds them at the corner's temperature, in the modulator benches too. The bank switches were changed to lvt so that they still conduct at slow_cold (bank switch note).
-     - trim, rows rc1_held and rc2_held at 6.5%. The model will take the same held codes.
+     - trim, rows rc1_held and rc2_held at 6.5%. The model takes R_in*C1 and R_2*C2 with the held error of its own trim run.
    * - L1
      - At every corner the trim leaves a residual that no 4-bit binary bank over a 2:1 span can hold to the planned 2.5%. At the low end of the range (code 1) it is 2.6 to 3.3%.
      - plan error, costs nothing measurable
@@ -88,7 +88,7 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
      - Does the loop as built reach its budget at tt, slow_cold and fast_hot, and does OTA1's distortion threaten the SNDR row (D1)?
      - checked, sound
      - None needed. Transistor runs of 8192 cycles at -6 dBFS and 531.25 kHz, without device noise or jitter, gave 72.3, 67.8 and 69.5 dB of SNDR and an HD3 of -79.7, -76.6 and -74.2 dBc. They were made outside this repository, on the schematic, and are recorded in the plan's design review (Later findings).
-     - The model against a long transistor run at the same corners, once both exist.
+     - ``make mod_long`` at tt, slow_cold and fast_hot with OTA1 extracted: 68.84, 66.26 and 67.94 dB of SNDR and -74.6, -71.8 and -71.7 dBc of HD3 on transistors, against 67.11, 66.45 and 67.55 dB from the model over the same cycles (datasheet, Model against transistors).
    * - P1
      - Extracted at tt, OTA1's CMFB loop loses 7 degrees of phase margin against the schematic (61 against 68). The sense node vcms carries 17 fF of wiring to ground, which divides the sense capacitors' feedforward (4.4 degrees when added alone to the schematic), and the control node 30 fF (2.2 degrees).
      - costs margin, row met
@@ -114,3 +114,13 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
      - costs margin on dc_mean at one crossing
      - None yet. The row holds with 0.66% FS of margin there. Faster overload recovery (a clamp on the integrators) would be a change of the loop, left for a later review.
      - mod_dc at the crossings (``make crossings``), and the same deck with ``--schematic``.
+   * - M1
+     - The agree bench's transistor run starts from the operating point with the clock stopped, where both integrators sit at the rails, and rings out of it until about cycle 45. With the model started from zero, the first integrator's RMS swing over cycles 32 to 288 disagreed by 13.0% at tt and 12.4% at slow_cold.
+     - blocks agreement
+     - The model takes up the transistors' run at cycle 32, from the node voltages and the DAC bit of the same waves (model agreement note). Agreement is then 5.2, 1.9 and 3.7%.
+     - agree at every corner.
+   * - M2
+     - The first-integrator noise from .noise integrated at 20 points a decade reads 3.6% high against its own spectrum, so the noise the model adds would not be the noise the row reports.
+     - understates the noise margin by 3.6%
+     - int1_noise sweeps 200 points a decade, and the model checks the spectrum's integral against the printed figure within 2% (noise integration note).
+     - int1_noise at every corner, and the model bench's check.

@@ -1,12 +1,17 @@
 import os
+import shutil
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import bitstream  # noqa: E402
+from model import spectrum  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 PERIOD = bitstream.PERIOD
 VDD = 1.8
 
@@ -123,3 +128,85 @@ def test_missing_column_fails(tmp_path):
 def test_short_run_fails():
     with pytest.raises(bitstream.WaveError, match="the run ends"):
         bitstream.dc_figures(waves_for(first_order_bits(np.full(100, 0.25))), VDD)
+
+
+# long record
+
+def second_order_bits(levels):
+    x1 = x2 = 0.0
+    bits = []
+    for level in levels:
+        bit = 1.0 if 2 * x1 + x2 >= 0 else -1.0
+        bits.append(bit)
+        x2 += x1
+        x1 += level - bit
+    return np.array(bits)
+
+
+def long_waves(bits):
+    time, dout = dout_wave(bits, points_per_period=4)
+    y1 = VDD / 2 + 0.1 * np.sin(2 * np.pi * time / (64 * PERIOD))
+    flat = np.full_like(time, VDD / 2)
+    return {"time": time, "v(dout)": dout, "v(xdut.y1p)": y1, "v(xdut.y1n)": VDD - y1,
+            "v(xdut.y2p)": flat + 0.02, "v(xdut.y2n)": flat - 0.02}
+
+
+def long_tone_bits(count):
+    n = np.arange(count) - bitstream.LONG_SETTLE
+    return second_order_bits(0.5 * np.sin(2 * np.pi * bitstream.LONG_TONE_BIN * n / bitstream.LONG_COUNT))
+
+
+def run_long(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, "benches/bitstream.py", "long"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def test_long_mode_reads_its_own_columns(tmp_path):
+    bits = long_tone_bits(bitstream.LONG_SETTLE + bitstream.LONG_COUNT)
+    write_waves(tmp_path / "waves.txt", long_waves(bits))
+    result = run_long(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    kept = bits[bitstream.LONG_SETTLE:]
+    assert float(printed["sndr_db"]) == pytest.approx(spectrum.sndr_db(kept, 17), abs=1e-4)
+    assert float(printed["hd3_dbc"]) == pytest.approx(spectrum.hd3_dbc(kept, 17), abs=1e-4)
+    assert float(printed["sndr_db"]) > 60
+    assert float(printed["y1_diff_rms_mv"]) == pytest.approx(200 / np.sqrt(2), rel=0.01)
+    assert float(printed["y2p_peak_mv"]) == pytest.approx(20, rel=1e-6)
+    assert np.array_equal(np.loadtxt(tmp_path / "bits.txt"), kept)
+
+
+def test_long_mode_needs_the_whole_record(tmp_path):
+    write_waves(tmp_path / "waves.txt", long_waves(long_tone_bits(4000)))
+    result = run_long(tmp_path)
+    assert result.returncode == 1
+    assert "the run ends" in result.stderr
+    assert not (tmp_path / "bits.txt").exists()
+
+
+def test_long_mode_garbled_file_fails(tmp_path):
+    shutil.copy(os.path.join(os.path.dirname(__file__), "cases", "waves_long_garbled.txt"), tmp_path / "waves.txt")
+    result = run_long(tmp_path)
+    assert result.returncode == 1
+    assert "waves.txt" in result.stderr
+    assert result.stdout == ""
+
+
+def test_long_mode_missing_state_fails(tmp_path):
+    waves = long_waves(long_tone_bits(300))
+    del waves["v(xdut.y2n)"]
+    write_waves(tmp_path / "waves.txt", waves)
+    with pytest.raises(bitstream.WaveError, match="y2n"):
+        bitstream.read_waves(str(tmp_path / "waves.txt"), bitstream.STATES)
+
+
+def test_long_figures_on_a_shorter_record():
+    bits = second_order_bits(0.5 * np.sin(2 * np.pi * 9 * (np.arange(64 + 4096) - 64) / 4096))
+    figures = bitstream.long_figures(long_waves(bits), VDD, 64, 4096, 9)
+    assert figures["sndr_db"] == pytest.approx(spectrum.sndr_db(bits[64:], 9), abs=1e-9)
+
+
+def test_long_figures_of_a_stuck_output_read_low():
+    figures = bitstream.long_figures(long_waves(np.ones(64 + 4096)), VDD, 64, 4096, 9)
+    assert figures["sndr_db"] < 0

@@ -1,0 +1,139 @@
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, spectrum
+from .loop import run
+
+sys.path.insert(0, str(blocks.ROOT / "benches"))
+import bitstream  # noqa: E402
+
+FULL_SCALE = 0.8
+TONE_AMPLITUDE = 0.4
+TONE_FREQUENCY = 500e3
+CYCLES = 65536
+SEED = 1
+
+# the long transistor record, benches/mod_long.sp
+LONG_CYCLES = 8192
+LONG_SETTLE = 64
+LONG_FREQUENCY = 531.25e3
+
+# the mod_dc record, benches/mod_dc.sp
+DC_LEVEL = 0.25
+DC_SETTLE = 32
+DC_CYCLES = 256
+STATE_NODES = ("vg", "y1", "xint2.vg2", "y2", "sum")
+
+
+def figure_lines(figures):
+    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+
+
+def tone_figures(parameters, directory):
+    figures = {}
+    start = time.process_time()
+    noisy = run(parameters, cycles=CYCLES, amplitude=TONE_AMPLITUDE, frequency=TONE_FREQUENCY, seed=SEED)
+    seconds = time.process_time() - start
+    figures["sndr_db"] = spectrum.sndr_db(noisy.bits, noisy.tone_bin)
+    figures["hd3_dbc"] = spectrum.hd3_dbc(noisy.bits, noisy.tone_bin)
+    figures["tone_khz"] = noisy.tone_bin / (CYCLES * parameters.period) / 1e3
+    figures["y1_peak_mv"] = 1e3 * noisy.y1_peak
+    figures["y2_peak_mv"] = 1e3 * noisy.y2_peak
+    figures["y1_rms_mv"] = 1e3 * noisy.y1_rms
+    figures["cycles_per_s"] = (CYCLES + 1024) / seconds
+
+    quiet = run(parameters, cycles=CYCLES, amplitude=TONE_AMPLITUDE, frequency=TONE_FREQUENCY,
+                noise=False, jitter=False)
+    figures["sqnr_db"] = spectrum.sndr_db(quiet.bits, quiet.tone_bin)
+    figures["sqnr_hd3_dbc"] = spectrum.hd3_dbc(quiet.bits, quiet.tone_bin)
+
+    # the same cycles and tone as the long transistor record, which starts its sine at time zero
+    omega = 2 * math.pi * LONG_FREQUENCY
+    long = run(parameters, cycles=LONG_CYCLES, settle=LONG_SETTLE, amplitude=TONE_AMPLITUDE,
+               frequency=LONG_FREQUENCY, noise=False, jitter=False,
+               phase=omega * LONG_SETTLE * parameters.period)
+    figures["long_sndr_db"] = spectrum.sndr_db(long.bits, long.tone_bin)
+    figures["long_hd3_dbc"] = spectrum.hd3_dbc(long.bits, long.tone_bin)
+
+    np.savez_compressed(directory / "model.npz", bits=noisy.bits, tone_bin=noisy.tone_bin,
+                        y1=noisy.y1, y2=noisy.y2, corner=os.environ.get("SIGNOFF_CORNER", ""))
+    return figures
+
+
+def offset_figures(parameters):
+    """Input-referred offset: the bitstream mean with no input, noise and jitter off."""
+    record = run(parameters, cycles=CYCLES, noise=False, jitter=False)
+    return {"input_offset_mv": 1e3 * FULL_SCALE * float(np.mean(record.bits))}
+
+
+def transistor_swing(waves, start, stop):
+    """Differential RMS of y1 over [start, stop], time-weighted, from the mod_dc waves."""
+    time_points = waves["time"]
+    inside = (time_points >= start) & (time_points <= stop)
+    times = time_points[inside]
+    y1 = waves["v(xdut.y1p)"][inside] - waves["v(xdut.y1n)"][inside]
+    return math.sqrt(np.trapezoid(y1 ** 2, times) / (times[-1] - times[0]))
+
+
+def agree_figures(parameters, runner):
+    runner.run("mod_dc", required=())
+    columns = bitstream.COLUMNS + tuple(f"v(xdut.{node}{side})" for node in STATE_NODES for side in "pn")
+    waves = bitstream.read_waves(runner.directory / "mod_dc" / "waves.txt", columns)
+    period = parameters.period
+    start, stop = DC_SETTLE * period, (DC_SETTLE + DC_CYCLES) * period
+    transistors = transistor_swing(waves, start, stop)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    bits = bitstream.sample_bits(waves["time"], waves["v(dout)"], 0.0, DC_SETTLE + DC_CYCLES, vdd / 2)
+
+    # the model takes up the transistors' run where the settling ends, from its node voltages at
+    # that edge and the bit its DAC then holds, because its recovery from the rail-clipped
+    # operating point is not the model's to match
+    edge = DC_SETTLE * period
+    voltages = [float(np.interp(edge, waves["time"], waves[f"v(xdut.{node}p)"] - waves[f"v(xdut.{node}n)"]))
+                for node in STATE_NODES]
+    record = run(parameters, cycles=DC_CYCLES, settle=0, dc=DC_LEVEL * FULL_SCALE,
+                 noise=False, jitter=False, start=(voltages, bits[DC_SETTLE - 1]))
+    return {
+        "int1_rms_transistors_mv": 1e3 * transistors,
+        "int1_rms_model_mv": 1e3 * record.y1_rms,
+        "int1_rms_error_pct": 100 * abs(record.y1_rms - transistors) / transistors,
+        "mean_transistors": float(np.mean(bits[DC_SETTLE:])),
+        "mean_model": float(np.mean(record.bits)),
+        "start_y1_mv": 1e3 * voltages[1],
+        "start_y2_mv": 1e3 * voltages[3],
+    }
+
+
+def main(argv):
+    modes = ("model", "agree", "offset")
+    if len(argv) != 2 or argv[1] not in modes:
+        print(f"usage: python3 -m model.bench {'|'.join(modes)}", file=sys.stderr)
+        return 2
+    try:
+        parameters, runner = blocks.run_blocks()
+        blocks.save_parameters(parameters, runner.directory / "parameters.json")
+        if argv[1] == "model":
+            figures = tone_figures(parameters, Path(runner.directory))
+        elif argv[1] == "agree":
+            figures = agree_figures(parameters, runner)
+        else:
+            figures = offset_figures(parameters)
+    except (blocks.BlockError, bitstream.WaveError, spectrum.SpectrumError, ValueError) as error:
+        print(f"model.bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model.bench: {name} is not finite", file=sys.stderr)
+            return 1
+    print(figure_lines(figures))
+    print(blocks.report(parameters, runner))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

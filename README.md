@@ -15,27 +15,29 @@ The loop is a cascade of integrators with feedforward. A compensated resistive s
 
 ## Results
 
-The figures below come from one `signoff run signoff/farloop.toml -j 6` on the working tree of 2026-12-22 that this table was committed with. OTA1 is simulated from its extracted layout in every bench that holds it, and every other block from its schematic netlist, with junction areas and the estimated wire loads between blocks. signoff labels these rows "met on the schematic" because each bench still holds schematic blocks. The loop model is not built, so the model rows are not measured.
+The figures below come from one `signoff run signoff/farloop.toml -j 4` on the working tree of 2026-12-22 that this table was committed with, which ended in SIGNOFF PASS (18 of 18 rows, 3 of 3 planted faults). OTA1 is simulated from its extracted layout in every bench that holds it, and every other block from its schematic netlist, with junction areas and the estimated wire loads between blocks. signoff labels these rows "met on the schematic" because each bench still holds schematic blocks. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | not measured | not measured | not measured | model (not built) |
+| SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | 65.09 | 64.12 | 65.28 | model |
+| SNDR at tt (stretch) | at least 66 dB | 65.09 | | | model |
+| HD3, -6 dBFS near 500 kHz (stretch) | at most -70 dBc | -77.8 | -75.9 | -76.2 | model |
 | bitstream mean error, +0.25 FS DC | at most 3% FS | 0.78 | 0.78 | 0.78 | transistors |
 | -6 dBFS 1 MHz tone gain error | at most 0.5 dB | 0.14 | | | transistors |
 | power, 1.8 V, 27 C | at most 2.4 mW | 1.70 | | | transistors |
 | OTA1 DC gain, loaded | at least 28 dB | 30.95 | 30.78 | 29.00 | extracted |
 | OTA1 unity-gain frequency, loaded | at least 300 MHz | 647 | 385 | 643 | extracted |
 | OTA1 CMFB phase margin | at least 45 deg | 61.3 | 64.9 | 64.7 | extracted |
-| first-integrator noise, 10 kHz to 2 MHz (.noise estimate) | at most 120 uVrms | 66.7 | 61.5 | 68.8 | extracted |
+| first-integrator noise, 10 kHz to 2 MHz (.noise estimate) | at most 120 uVrms | 64.4 | 59.5 | 66.7 | extracted |
 | OTA1 mismatch, gain and output common mode, 40 samples | at least 39 of 40 | | 40 of 40 | | extracted |
 | first-integrator loop phase margin | at least 45 deg | 87.9 | 91.5 | 88.1 | extracted |
 | second-integrator loop phase margin | at least 45 deg | 88.4 | 91.1 | 88.7 | schematic |
 | OTA2 CMFB phase margin | at least 45 deg | 90.3 | 60.2 | 90.6 | schematic |
 | start-up after a 1 us supply ramp | at most 1000 ns | 150 | 165 | 118 | transistors |
 | quantizer errors on a ±5 mV pattern | 0 | 0 | 0 | 0 | schematic |
-| model and transistors, first-integrator RMS swing | within 10% | not measured | not measured | not measured | model (not built) |
+| model and transistors, first-integrator RMS swing | within 10% | 5.2 | 1.9 | 3.7 | model and transistors |
 
-"Transistors" marks the modulator benches, which hold the extracted OTA1 and every other block as schematic.
+"Transistors" marks the modulator benches, which hold the extracted OTA1 and every other block as schematic. The stretch SNDR row at tt is missed by 0.9 dB, and stretch rows gate nothing. The first-integrator noise is integrated at 200 points a decade since the loop model was added, which reads about 3.5% lower than the 20 points a decade of the earlier records (noise integration note).
 
 OTA1's rows on its schematic and on its extracted layout, from `signoff sim signoff/farloop.toml ota1_ac ota1_cmfb int1_loop int1_noise --corner tt,slow_cold,fast_hot`, once with `--schematic` and once without, on the same working tree and the same estimated loads between blocks:
 
@@ -44,7 +46,7 @@ OTA1's rows on its schematic and on its extracted layout, from `signoff sim sign
 | OTA1 DC gain (dB) | 30.94 | 30.95 | 30.77 | 30.78 | 28.99 | 29.00 |
 | OTA1 unity-gain frequency (MHz) | 656 | 647 | 391 | 385 | 653 | 643 |
 | OTA1 CMFB phase margin (deg) | 68.2 | 61.3 | 65.1 | 64.9 | 71.7 | 64.7 |
-| first-integrator noise (uVrms) | 66.6 | 66.7 | 61.5 | 61.5 | 68.8 | 68.8 |
+| first-integrator noise, 20 points a decade (uVrms) | 66.6 | 66.7 | 61.5 | 61.5 | 68.8 | 68.8 |
 | first-integrator in-loop unity gain (MHz) | 418 | 396 | 252 | 238 | 499 | 472 |
 | OTA1 input capacitance per side (fF) | 707 | 736 | 585 | 614 | 743 | 772 |
 
@@ -58,7 +60,7 @@ The project's own rows from the same run:
 | R_in*C1 error with the code chosen at 27 C | within 6.5% | +0.7 | -5.8 | +4.7 |
 | R_2*C2 error with the code chosen at 27 C | within 6.5% | +0.5 | -4.9 | +3.5 |
 
-Other figures of that run: the trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. Settled, the first integrator swings about ±127 mV per side at tt and ±147 mV at slow_cold (mod_start), against ±180 mV planned up to -2 dBFS. OTA1 draws 0.54 mA and OTA2 0.30 mA at tt, and the whole modulator 3.2 mW at fast_hot. The mean error is one bit in 256 at every corner. The run took 7.2 minutes of wall time and 33 CPU-minutes with six jobs.
+Other figures of that run: the trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. Settled, the first integrator swings about ±127 mV per side at tt and ±147 mV at slow_cold (mod_start), against ±180 mV planned up to -2 dBFS. OTA1 draws 0.54 mA and OTA2 0.30 mA at tt, and the whole modulator 3.17 mW at fast_hot. The mean error is one bit in 256 at every corner. The run took 24 minutes of wall time with four jobs (17 for the rows and 7 for the faults), while three long transistor runs shared the machine.
 
 ![integrator states and bitstream spectrum at tt](doc/plots/mod_tone_tt.png)
 
@@ -73,8 +75,23 @@ The plot is made by `doc/plots/plot_tone.py` from the waves of a `make mod_tone`
 | quant | 20 s |
 | ota1_ac, ota1_cmfb, int1_loop, int1_noise, int2_loop, ota2_cmfb | 6 to 15 s each |
 | summer_lag, trim | 2 s each |
+| model | 2.3 min, of which the loop 10 s |
+| agree | 7 min, of which mod_dc 5 min |
 
-These are `signoff sim` user times, bank trim and model loading included, taken before OTA1 was drawn while other simulations shared the machine.
+These are `signoff sim` user times, bank trim and model loading included. The transistor benches were timed before OTA1 was drawn, and the model and agree benches in the signoff run above, each while other simulations shared the machine.
+
+## Loop model
+
+SNDR is judged on a model of the loop in `model/` (numpy and numba), whose parameters come from block simulations at the same corner. The model bench runs ten block decks through signoff's header and netlist: the trim search, OTA1's AC bench, both OTAs' output current against differential input and output voltage (with their CMFBs working), both integrators' loop gains, the summer's weights and lag, the quantizer's loop delay, the comparator's offset and hysteresis, and the first integrator's .noise spectrum. It then steps the loop at 64 fixed sub-steps a clock period, with each OTA's measured curve, gain and in-loop unity-gain frequency, the held RC errors, the summer's weights and lag, the DAC delay, 2 ps rms of clock jitter and the first integrator's noise, over 65536 cycles with a -6 dBFS tone near 500 kHz (seed 1). The agree bench runs mod_dc on transistors and the model over the same 256 cycles and compares the first integrator's RMS swing. The budget's own loop simulation (`python3 -m budget`) is the same model with linear OTAs.
+
+| target | what it runs |
+|---|---|
+| `make model` | the model bench at CORNER |
+| `make agree` | the agreement bench at CORNER |
+| `make mod_long CORNER=...` | 64 + 8192 cycles on transistors (about 70 CPU-minutes) beside the model's noise-free run over the same cycles, outside CI |
+| `make offset` | the model's untrimmed input-referred offset over 20 fixed-seed mismatch samples at tt, outside CI |
+
+The long transistor runs agree with the model's SNDR within 2 dB at every corner (68.84 against 67.11 dB at tt, 66.26 against 66.45 at slow_cold, 67.94 against 67.55 at fast_hot), as the datasheet details. A planted fault in the summer's direct-path attenuator (summer_attenuator_tenfold) takes the model's SNDR to 53.7 to 58.7 dB, and the sndr row catches it at every corner.
 
 ## Quick start
 
@@ -94,7 +111,7 @@ and run the tests with
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, OTA1 extracted, and the two planted circuit faults |
+| signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, OTA1 extracted, and the three planted circuit faults |
 | signoff/ota1.toml | analog | OTA1's layout: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the gain row on the extracted netlist, and the planted layout fault |
 
 `.ci/run` on a fresh clone of main (the commit before the one that added this sentence), with an empty HOME and eight cores, took 7.4 minutes of wall time and 34.5 CPU-minutes. Of that, the models configuration took 405 s, and the OTA1 configuration 12 s, in which DRC took 6 s, LVS 1 s and extraction 1 s.
@@ -170,6 +187,8 @@ The bank bits are static pins. Every modulator bench first runs a trim search on
 | layout | OTA1's layout script, and the wiring share of an extracted netlist |
 | benches | ngspice decks, one per row group, and their post scripts |
 | budget | the error budget |
+| model | the loop model, its block runs and its two benches |
+| long | the configuration of the runs outside CI (mod_long, offset) |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the design review, and a note for each design failure met |
+| doc | the datasheet, the design review, and a note for each design failure met |
 | tests | pytest tests, with the inputs they write in tests/cases |

@@ -1,0 +1,152 @@
+# farloop datasheet
+
+farloop is a second-order, single-bit, continuous-time sigma-delta modulator for the baseband of a Bluetooth Low Energy receiver on SKY130. It is clocked at 256 MHz and digitizes a 2 MHz channel (OSR 64) from a ±0.8 V differential full scale. The loop is a cascade of two active-RC integrators with feedforward into a passive summer, a StrongARM comparator with an SR latch, a half-cycle retiming flip-flop and a resistive NRZ DAC. Both integrators are built on inverter-based pseudo-differential OTAs, each half a four-by-four series-parallel matrix of lvt inverters with an inverter-pair CMFB. The integrating capacitors are 4-bit MIM banks on static pins, which are set once for RC spread.
+
+Every figure below names its source. "Model" is the loop model in `model/`, whose parameters come from block simulations at the same corner. "Transistors" is the whole modulator in ngspice with OTA1 from its extracted layout and every other block from its schematic, with junction areas and estimated wire loads between blocks. "Extracted" is a block bench that holds OTA1's extraction, and "schematic" one that holds none.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vinp, vinn | input | common mode VDD/2, ±0.4 V per side at full scale | differential input, 30 kOhm per side into the first virtual ground |
+| vrefp, vrefn | input | VDD/2 + 0.4 V and VDD/2 - 0.4 V | DAC references, full scale is vrefp - vrefn |
+| clk | input | 0 to VDD, 256 MHz | the comparator decides on the rising edge, the DAC moves on the falling edge |
+| b1_0 to b1_3, b2_0 to b2_3 | input, static | VDD or VSS | bank codes of the first and second integrating capacitors |
+| dout | output | 0 to VDD | bitstream, high for +1, changes about 0.2 ns after the falling clock edge |
+| vdd, vss | supply | 1.62 to 1.98 V | one supply for every block |
+
+## Operating conditions
+
+| item | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| clock | 256 MHz, 2 ps rms white jitter allowed, edges of about 50 ps |
+| references | 0.8 V apart, centred on VDD/2, about 20 Ohm source resistance each |
+| input | ±0.8 V differential peak full scale, common mode VDD/2, 100 Ohm source per side |
+| dout load | one sky130_fd_sc_hd__inv_1 |
+| bank codes | chosen once at 27 C, see Trim |
+
+The benches drive the clock from 50 Ohm with 50 ps edges, each input through 100 Ohm, and each reference through 20 Ohm.
+
+## Performance
+
+| row | limit | unit | tt | slow_cold | fast_hot | source | worst margin |
+|---|---|---|---|---|---|---|---|
+| sndr | at least 62 | dB | 65.09 | 64.12 | 65.28 | model | +2.12 (slow_cold) |
+| sndr_typical_stretch (stretch) | at least 66 | dB | 65.09 |  |  | model | -0.911 (tt) |
+| hd3_stretch (stretch) | at most -70 | dBc | -77.81 | -75.89 | -76.22 | model | +5.89 (slow_cold) |
+| dc_mean | at most 3 | % FS | 0.7812 | 0.7812 | 0.7812 | transistors | +2.22 (tt) |
+| ota1_gain | at least 28 | dB | 30.95 | 30.78 | 29 | extracted | +0.999 (fast_hot) |
+| ota1_gbw | at least 300 | MHz | 647 | 385.4 | 642.6 | extracted | +85.4 (slow_cold) |
+| ota1_cmfb_pm | at least 45 | deg | 61.3 | 64.92 | 64.66 | extracted | +16.3 (tt) |
+| int1_noise | at most 120 | uVrms | 64.41 | 59.46 | 66.71 | extracted, .noise estimate | +53.3 (fast_hot) |
+| ota1_mismatch | at least 0.975 |  |  | 1 |  | extracted | +0.025 (slow_cold) |
+| power | at most 2.4 | mW | 1.7 |  |  | transistors | +0.7 (tt) |
+| agreement | at most 10 | % | 5.24 | 1.926 | 3.711 | model and transistors | +4.76 (tt) |
+| tone_typical | at most 0.5 | dB | 0.1377 |  |  | transistors | +0.362 (tt) |
+| int1_loop_pm | at least 45 | deg | 87.88 | 91.52 | 88.12 | extracted | +42.9 (tt) |
+| int2_loop_pm | at least 45 | deg | 88.42 | 91.08 | 88.73 | schematic | +43.4 (tt) |
+| ota2_cmfb_pm | at least 45 | deg | 90.29 | 60.16 | 90.59 | schematic | +15.2 (slow_cold) |
+| startup | at most 1000 | ns | 149.7 | 165 | 118.4 | transistors | +835 (slow_cold) |
+| quantizer_logic | at most 0 | cycles | 0 | 0 | 0 | schematic | +0 (tt) |
+
+The table is written by `python3 doc/rows.py` from the `values.csv` of one `signoff run signoff/farloop.toml -j 4` on the working tree of 2026-12-22 that this datasheet was committed with, which ended in SIGNOFF PASS. The margin is taken at the worst corner, and a negative margin marks a missed stretch row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.9 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode.
+
+## Loop model
+
+The model steps the loop's state equations at 64 fixed sub-steps a clock period in numba, splitting the sub-step at each DAC edge. Each integrator has a virtual-ground node and an output node. Its OTA drives the output with the current of a table measured at the corner (differential output current against differential input and output voltage, with the CMFB working), whose loaded DC gain and in-loop unity-gain frequency are set to the measured ones through the load conductance and capacitance. The loads to the second virtual ground and to the sum node carry their own currents. R_in*C1 and R_2*C2 take the error of the code chosen at 27 C and held at the corner. The summer passes each branch with its measured weight, through a zero of its own and the sum node's common pole. The comparator decides with its measured offset and hysteresis, and the DAC moves by the measured loop delay plus 2 ps rms of white jitter. First-integrator thermal and flicker noise is added at the input, shaped to the .noise spectrum of the first integrator. Noise and jitter are seeded (seed 1).
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| SNDR, noise and jitter on (dB) | 65.09 | 64.12 | 65.28 |
+| SQNR, noise and jitter off (dB) | 68.76 | 66.07 | 68.89 |
+| HD3, noise and jitter on (dBc) | -77.8 | -75.9 | -76.2 |
+| y1 peak, differential (mV) | 281 | 365 | 247 |
+| y2 peak, differential (mV) | 198 | 270 | 173 |
+| OTA1 gm / go (mS / uS) | 2.54 / 45.2 | 1.38 / 15.4 | 2.99 / 76.5 |
+| OTA1 input / fitted load capacitance (fF) | 736 / 117 | 614 / 137 | 772 / 96 |
+| OTA2 gm / go (mS / uS) | 1.21 / 22.6 | 0.65 / 8.5 | 1.45 / 37.7 |
+| C1 / C2 at the held code (fF) | 524 / 204 | 491 / 194 | 545 / 211 |
+| summer weights y1 / y2 / direct | 0.306 / 0.401 / 0.0413 | 0.306 / 0.401 / 0.0417 | 0.306 / 0.401 / 0.0411 |
+| summer pole tau' (ns) | 4.38 | 4.35 | 4.40 |
+| DAC delay after the rising edge (ns) | 2.16 | 2.25 | 2.12 |
+| input-referred noise, 10 kHz to 2 MHz (uVrms) | 64.2 | 59.3 | 66.6 |
+
+The figures are from the model bench of the same signoff run, over 65536 cycles after 1024 cycles of settling with a -6 dBFS tone at 503.9 kHz (bin 129). The bench prints every parameter it used, and writes them to `parameters.json` in its run folder. It runs its ten block decks in about 2.3 CPU-minutes a corner, and the loop itself at about 10000 cycles a second, against 1.3 cycles a second for the transistor modulator (mod_tone, 576 cycles in 7.2 CPU-minutes at tt).
+
+![model output spectra](plots/model_spectra.png)
+
+![SNDR against input level](plots/model_level.png)
+
+At tt the model peaks at 67.2 dB SNDR at -3.5 dBFS. SNDR reaches 0 dB at -72.2 dBFS, so the dynamic range is 72.2 dB, and the loop overloads (SNDR 6 dB under its peak) at -1.6 dBFS. Each point is a model run of 16384 cycles at 531.25 kHz with noise and jitter, made by `doc/plots/plot_level.py` from the tt parameters of the signoff run above. The spectra are drawn by `doc/plots/plot_spectra.py` from the same run.
+
+## Model against transistors
+
+`make mod_long CORNER=...` simulates the transistor modulator for 64 + 8192 cycles with a -6 dBFS tone at 531.25 kHz (bin 17), and the model over the same cycles and tone with noise and jitter off. The transistor runs were made once at each corner with OTA1 extracted (about 70 CPU-minutes each). Neither side has device noise or jitter, so the comparison is of quantization and distortion alone.
+
+| corner | SNDR, transistors (dB) | SNDR, model (dB) | difference (dB) | HD3, transistors (dBc) | HD3, model (dBc) |
+|---|---|---|---|---|---|
+| tt | 68.84 | 67.11 | -1.73 | -74.6 | -70.3 |
+| slow_cold | 66.26 | 66.45 | +0.19 | -71.8 | -77.1 |
+| fast_hot | 67.94 | 67.55 | -0.39 | -71.7 | -72.3 |
+
+SNDR agrees within 2 dB at every corner, and the model is the lower of the two where they differ by more than 0.5 dB. The HD3 figures of one 8192-cycle record scatter by several dB. In-band quantization noise at about -68 dBc spreads over 64 bins, so the five bins of the third harmonic hold about -79 dBc of noise, within a few dB of the harmonic itself. The model's HD3 row is therefore taken over 65536 cycles, where the same five bins hold about 9 dB less noise. The transistor figures are from `signoff sim long/farloop_long.toml mod_long --corner tt,slow_cold,fast_hot`, and the model's from the model bench of the signoff run above.
+
+The agreement row compares the first integrator's differential RMS swing over the mod_dc run (+0.25 FS, cycles 32 to 288, the same trim). Transistors and model give 107.7 and 102.0 mV at tt (5.2%), 127.8 and 125.3 mV at slow_cold (1.9%), and 80.3 and 83.3 mV at fast_hot (3.7%). The transistor run starts from its operating point with both integrators at the rails and is still ringing out of it at cycle 32, so the model takes up the run there, from the node voltages and the DAC bit of the same waves. Both bitstreams have the same mean at tt and slow_cold (0.2578), and differ by two bits in 256 at fast_hot.
+
+![integrator swings of the long transistor run](plots/long_swings_tt.png)
+
+## OTA1
+
+![OTA1 loaded gain and phase, extracted](plots/ota1_bode.png)
+
+OTA1 is loaded by its integrating capacitor at the trimmed code, R_2, R_s1 and its own CMFB sense resistors, with R_in and R_dac at its inputs. Its DC gain is 30.95, 30.78 and 29.00 dB and its unity-gain frequency 647, 385 and 643 MHz at tt, slow_cold and fast_hot, from the extracted layout (ota1_ac). Inside the first integrator its loop has 396, 238 and 472 MHz of unity gain with 88, 92 and 88 degrees of phase margin (int1_loop), and its CMFB 61, 65 and 65 degrees (ota1_cmfb). The plot is made by `doc/plots/plot_bode.py` from the ota1_ac runs of the signoff run above.
+
+## Power
+
+| block | current at 1.8 V, 27 C (mA) | source |
+|---|---|---|
+| OTA1 with its CMFB | 0.544 | ota1_ac operating point |
+| OTA2 with its CMFB | 0.295 | ota2_cmfb (both OTAs, 0.839) less OTA1 |
+| comparator, latch, retimer and DAC drivers | 0.063 | quant, over 36 clocked cycles |
+| the rest, by difference | 0.010 | |
+| whole modulator, from VDD | 0.912 | mod_dc, 1.641 mW |
+| references | | mod_dc, 0.059 mW |
+
+The whole modulator takes 1.70 mW at tt, references included (mod_dc, transistors, row power at 2.4 mW). At slow_cold it takes 0.52 mW and at fast_hot 3.17 mW.
+
+## Trim
+
+The bank bits are static. The code of each bank is chosen at 27 C as the one whose R*C is nearest its target (15.625 ns for R_in*C1, 12.207 ns for R_2*C2) and is held over temperature. The 16 codes span 0.72 to 1.44 of the nominal capacitor in steps of 4.8% of nominal.
+
+| corner | code | R_in*C1 residual at 27 C | R_in*C1 error at the corner | R_2*C2 residual at 27 C | R_2*C2 error at the corner |
+|---|---|---|---|---|---|
+| tt | 6 | 0.66% | +0.66% | 0.50% | +0.50% |
+| slow_cold | 1 | 2.58% | -5.78% | 1.99% | -4.86% |
+| fast_hot | 13 | 1.36% | +4.72% | 0.17% | +3.51% |
+
+The figures are from the trim bench of the same signoff run. The residual at 27 C is what the code leaves, and the error at the corner adds the resistors' drift with temperature, because the code is held. The model takes the error at the corner.
+
+## Offset
+
+There is no offset trim, so the offset is reported untrimmed. `make offset` runs the model bench's block decks for each of signoff's 20 fixed-seed mismatch samples at tt, so that each OTA and the comparator carry the sample's offset, and reads the input-referred offset from the model's bitstream mean over 65536 cycles with no input (noise and jitter off).
+
+| offset | mean | sigma | least | greatest |
+|---|---|---|---|---|
+| input-referred, whole modulator (mV, differential) | +0.25 | 1.90 | -3.59 | +3.34 |
+| OTA1, at its input (mV) | +0.13 | 0.95 | -1.78 | +1.69 |
+| OTA2, at its input (mV) | -0.08 | 1.64 | -2.58 | +3.21 |
+| comparator, at the sum node (mV) | -0.97 | 12.9 | -23.0 | +26.6 |
+
+Both input resistors load the first virtual ground, so OTA1's offset appears twice over at the input, and it sets nearly all of the modulator's offset. The offsets of OTA2 and the comparator are divided by the gain ahead of them. The worst sample, 3.6 mV, is 0.45% of full scale. The figures are from `signoff sim long/farloop_long.toml offset --corner tt --samples 20` on the same working tree, samples 1 to 20.
+
+## Noise
+
+The first integrator's input-referred noise from 10 kHz to 2 MHz is an estimate from a .noise analysis with the DAC held static, because ngspice has no periodic noise analysis and its devices are silent in transient. It is 64.4, 59.5 and 66.7 uVrms at tt, slow_cold and fast_hot with OTA1 extracted (int1_noise, row 120 uVrms), integrated at 200 points a decade. The input and DAC resistors give most of it (the split printed by `python3 -m budget`). The model adds this noise, thermal and flicker together, at its input, shaped to the same spectrum from 1 kHz to 1 GHz.
+
+## Layout
+
+![OTA1 layout](plots/ota1_layout.png)
+
+OTA1 with its CMFB is drawn by `layout/ota1.py` (72.5 by 37.0 um). Its extraction replaces the schematic in every bench that holds it. The other blocks are not drawn.
