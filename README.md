@@ -75,7 +75,7 @@ The plot is made by `doc/plots/plot_tone.py` from the waves of a `make mod_tone`
 | quant | 20 s |
 | ota1_ac, ota1_cmfb, int1_loop, int1_noise, int2_loop, ota2_cmfb | 6 to 15 s each |
 | summer_lag, trim | 2 s each |
-| model | 2.3 min, of which the loop 10 s |
+| model | 2.5 min, of which the loop runs 15 s |
 | agree | 7 min, of which mod_dc 5 min |
 
 These are `signoff sim` user times, bank trim and model loading included. The transistor benches were timed before OTA1 was drawn, and the model and agree benches in the signoff run above, each while other simulations shared the machine.
@@ -114,7 +114,7 @@ and run the tests with
 | signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, OTA1 extracted, and the three planted circuit faults |
 | signoff/ota1.toml | analog | OTA1's layout: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the gain row on the extracted netlist, and the planted layout fault |
 
-`.ci/run` on a fresh clone of main (the commit before the one that added this sentence), with an empty HOME and eight cores, took 7.4 minutes of wall time and 34.5 CPU-minutes. Of that, the models configuration took 405 s, and the OTA1 configuration 12 s, in which DRC took 6 s, LVS 1 s and extraction 1 s.
+`.ci/run` on a fresh clone of main (the commit before the one that added this sentence), with an empty HOME and eight cores, took 14.7 minutes of wall time and 65 CPU-minutes, and ended with the models configuration in SIGNOFF PASS and the OTA1 configuration in SIGNOFF OPEN. The tests took 108 s, the models configuration 745 s (475 s for the rows, 268 s for the three planted faults), and the OTA1 configuration 11 s, in which DRC took 5 s, LVS 1 s and extraction 1 s.
 
 The OTA1 configuration's gain row stays open. Its bench loads OTA1 with bank1 and bank2, which are not drawn, and signoff then holds the row as met on the schematic only, although OTA1 itself is simulated extracted there (30.95, 30.78 and 29.00 dB).
 
