@@ -8,7 +8,7 @@ from model import spectrum
 from model.loop import run
 from model.parameters import Curve, Integrator, Noise, Parameters, Quantizer, Summer
 
-from . import design
+from . import design, gain
 
 LENGTH = 65536
 SETTLE = 2048
@@ -81,16 +81,16 @@ def linear_curve(gm):
     return Curve(volts, volts, gm * volts[:, None] + 0.0 * volts[None, :])
 
 
-def _integrator(r_in, r_dac, c_int, ugf, gain):
+def _integrator(r_in, r_dac, c_int, ugf, dc_gain):
     if math.isinf(ugf):
-        if math.isfinite(gain):
+        if math.isfinite(dc_gain):
             raise ValueError("an ideal integrator cannot leak; give its in-loop unity-gain frequency")
         return Integrator(r_in, r_dac, c_int, 0.0, 0.0, 0.0, None)
 
     # with no input capacitance the in-loop unity gain is gm / c_load
     c_load = c_int
     gm = ugf / design.PERIOD * c_load
-    g_load = gm / gain if math.isfinite(gain) else 0.0
+    g_load = gm / dc_gain if math.isfinite(dc_gain) else 0.0
     return Integrator(r_in, r_dac, c_int, 0.0, c_load, g_load, linear_curve(gm))
 
 
@@ -98,8 +98,9 @@ def parameters(loop, coefficients, reference=design.FULL_SCALE_PEAK):
     """The loop model's parameters for a timing and a set of coefficients, with
     linear OTAs, the design's passives and no noise, offset or jitter."""
     a1, a2, k0 = coefficients
-    gain1 = design.G1 * (1.0 + design.R_IN / design.R_DAC) / loop.leak1 if loop.leak1 > 0 else math.inf
-    gain2 = design.G2 / design.G1 / loop.leak2 if loop.leak2 > 0 else math.inf
+    # leakage is a constant over the gain, so the same maps turn it back into a gain
+    gain1 = gain.leak_first(loop.leak1) if loop.leak1 > 0 else math.inf
+    gain2 = gain.leak_second(loop.leak2) if loop.leak2 > 0 else math.inf
     first = _integrator(design.R_IN, design.R_DAC, design.C1, loop.ugf1, gain1)
     second = _integrator(design.R_2, math.inf, design.C2, loop.ugf2, gain2)
     tau = loop.tau * design.PERIOD
@@ -125,13 +126,16 @@ def continuous(loop, coefficients, level=design.TEST_LEVEL, length=LENGTH,
     bits = np.stack([record.bits for record in records])
     scale1 = design.G1 * design.FULL_SCALE_PEAK
     scale2 = design.G2 * design.FULL_SCALE_PEAK
-    transitions = np.count_nonzero(np.diff(bits, axis=1)) / (bits.shape[0] * (bits.shape[1] - 1))
-    return Run(sqnr(bits, tone_bins), float(transitions),
+    return Run(sqnr(bits, tone_bins), transition_rate(bits),
                max(record.y1_peak for record in records) / scale1,
                max(record.y2_peak for record in records) / scale2)
 
 
+def transition_rate(bits):
+    """Share of clock periods in which the bit changes, over records one a row."""
+    return float(np.count_nonzero(np.diff(bits, axis=1)) / (bits.shape[0] * (bits.shape[1] - 1)))
+
+
 def _finish(bits, tone_bins, first, second):
-    transitions = np.count_nonzero(np.diff(bits, axis=1)) / (bits.shape[0] * (bits.shape[1] - 1))
-    return Run(sqnr(bits, tone_bins), float(transitions),
+    return Run(sqnr(bits, tone_bins), transition_rate(bits),
                float(np.abs(first).max()), float(np.abs(second).max()))

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, spectrum
-from .loop import run
+from .loop import SETTLE, run
 
 sys.path.insert(0, str(blocks.ROOT / "benches"))
 import bitstream  # noqa: E402
@@ -45,7 +45,7 @@ def tone_figures(parameters, directory):
     figures["y1_peak_mv"] = 1e3 * noisy.y1_peak
     figures["y2_peak_mv"] = 1e3 * noisy.y2_peak
     figures["y1_rms_mv"] = 1e3 * noisy.y1_rms
-    figures["cycles_per_s"] = (CYCLES + 1024) / seconds
+    figures["cycles_per_s"] = (CYCLES + SETTLE) / seconds
 
     quiet = run(parameters, cycles=CYCLES, amplitude=TONE_AMPLITUDE, frequency=TONE_FREQUENCY,
                 noise=False, jitter=False)
@@ -73,11 +73,8 @@ def offset_figures(parameters):
 
 def transistor_swing(waves, start, stop):
     """Differential RMS of y1 over [start, stop], time-weighted, from the mod_dc waves."""
-    time_points = waves["time"]
-    inside = (time_points >= start) & (time_points <= stop)
-    times = time_points[inside]
-    y1 = waves["v(xdut.y1p)"][inside] - waves["v(xdut.y1n)"][inside]
-    return math.sqrt(np.trapezoid(y1 ** 2, times) / (times[-1] - times[0]))
+    y1 = waves["v(xdut.y1p)"] - waves["v(xdut.y1n)"]
+    return math.sqrt(bitstream.mean_over(waves["time"], y1 ** 2, start, stop))
 
 
 def agree_figures(parameters, runner):
