@@ -17,6 +17,8 @@ $(VENV)/installed: requirements.txt
 
 layout: setup
 	python3 layout/ota1.py build/gds/ota1.gds
+	python3 layout/bank.py bank1 build/gds/bank1.gds
+	python3 layout/bank.py bank2 build/gds/bank2.gds
 
 # lvs match and extraction, then each output's share of the wiring capacitance
 wiring: layout

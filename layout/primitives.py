@@ -305,3 +305,36 @@ def mim_pair(cv, x, y, w, l):
     other = mim_cap(cv, one["bbox"].right, y, w, l)
     return {"top": [one["top"], other["top"]], "bottom": [one["bottom"], other["bottom"]],
             "bbox": one["bbox"] + other["bbox"]}
+
+
+def tap_strip(cv, kind, x0, y0, x1, y1, end=0.15):
+    # licons stop short of the strip's ends, where a tap must overlap its contact by 0.12 um
+    implant = "psdm" if kind == "p" else "nsdm"
+    cv.box("tap", x0, y0, x1, y1)
+    strip = cv.box("li", x0, y0, x1, y1)
+    cv.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    area = kdb.DBox(snap(x0), snap(y0), snap(x1), snap(y1))
+    if area.width() > area.height():
+        area = area.enlarged(-end, -0.06)
+    else:
+        area = area.enlarged(-0.06, -end)
+    cut_area(cv, "licon", area, 0.17, 0.34, 0)
+    return strip
+
+
+def mim_array(cv, boxes):
+    """MIM capacitors on one met3 bottom plate, one capm per (x0, y0, x1, y1) box.
+
+    Returns each capacitor's met4 top over its via3 array, in the order given, and the plate.
+    """
+    tops = []
+    for x0, y0, x1, y1 in boxes:
+        capm = cv.box("capm", x0, y0, x1, y1)
+        vias = cut_area(cv, "via3", capm.enlarged(-CAP_VIA_MARGIN, -CAP_VIA_MARGIN), 0.2, 0.2, 0)
+        tops.append(cv.box("met4", vias.left - 0.065, vias.bottom - 0.065, vias.right + 0.065, vias.top + 0.065))
+    left = min(box[0] for box in boxes) - CAP_MARGIN
+    bottom = min(box[1] for box in boxes) - CAP_MARGIN
+    right = max(box[2] for box in boxes) + CAP_MARGIN
+    top = max(box[3] for box in boxes) + CAP_MARGIN
+    plate = cv.box("met3", left, bottom, right, top)
+    return tops, plate

@@ -103,7 +103,7 @@ and run the tests with
 
     make test
 
-`make BENCH CORNER=slow_cold` runs any other bench at another corner, and `make budget` prints the error budget and the values the cells are sized to. Every bench target first runs `make layout`, which draws OTA1 into `build/gds/ota1.gds`, because the benches simulate its extraction.
+`make BENCH CORNER=slow_cold` runs any other bench at another corner, and `make budget` prints the error budget and the values the cells are sized to. Every bench target first runs `make layout`, which draws OTA1 and the two banks into `build/gds/`, because the benches simulate their extraction.
 
 ## Sign-off
 
@@ -112,11 +112,11 @@ and run the tests with
 | configuration | kind | what it judges |
 |---|---|---|
 | signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, OTA1 extracted, and the three planted circuit faults |
-| signoff/ota1.toml | analog | OTA1's layout: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the gain row on the extracted netlist, and the planted layout fault |
+| signoff/ota1.toml | analog | the layouts of OTA1 and both banks: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the gain row on the extracted netlists, and the planted layout fault |
 
 `.ci/run` on a fresh clone of main (the commit before the one that added this sentence), with an empty HOME and eight cores, took 14.7 minutes of wall time and 65 CPU-minutes, and ended with the models configuration in SIGNOFF PASS and the OTA1 configuration in SIGNOFF OPEN. The tests took 108 s, the models configuration 745 s (475 s for the rows, 268 s for the three planted faults), and the OTA1 configuration 11 s, in which DRC took 5 s, LVS 1 s and extraction 1 s.
 
-The OTA1 configuration's gain row stays open. Its bench loads OTA1 with bank1 and bank2, which are not drawn, and signoff then holds the row as met on the schematic only, although OTA1 itself is simulated extracted there (30.95, 30.78 and 29.00 dB).
+The OTA1 configuration's gain row loads OTA1 with bank1 and bank2, and all three are simulated extracted there (30.95, 30.78 and 29.00 dB at tt, slow_cold and fast_hot).
 
 | corner | process | VDD | temperature | R and C |
 |---|---|---|---|---|
@@ -132,7 +132,7 @@ Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason
 |---|---|---|
 | ota1 | two 4x4 lvt inverter matrices, shared header and footer, inverter-pair CMFB with MIM compensation | inp inn outp outn vdd vss |
 | ota2 | as ota1 at half the widths | inp inn outp outn vdd vss |
-| bank1, bank2 | fixed MIM plus four binary MIM units behind transmission gates, 0.72 to 1.44 of nominal | top bot b0 b1 b2 b3 vdd vss |
+| bank1, bank2 | fixed MIM in two pieces plus 15 equal MIM units (2^k for bit k) behind transmission gates, 0.72 to 1.44 of nominal | top bot b0 b1 b2 b3 vdd vss |
 | summer | compensated divider of the two integrator outputs and the direct path, DAC attenuator | y1p y1n y2p y2n dacp dacn sump sumn vss |
 | comparator | StrongARM latch, SR NAND latch | inp inn clk q qb vdd vss |
 | retimer | clock buffer, falling-edge flip-flops, DAC drivers | clkin q qb d db clk dout vdd vss |
@@ -167,6 +167,18 @@ The figures are from `signoff run signoff/ota1.toml` and `make wiring`, which ex
 
 Magic counts the met4 strap over each MIM capacitor's met3 plate in parallel with the capacitor, so the extracted compensation capacitor is about 4% larger than drawn. Each resistor bar also carries the model's end resistance, so the folded 400 kOhm sense resistors simulate about 3.6% high.
 
+## Bank layout
+
+Both banks are drawn by `layout/bank.py` from one table of sizes. The 15 equal unit squares stand in two rows of eight columns on one met3 bottom plate, with the fixed part split into two equal pieces at the ends of the rows and a shorted dummy in the sixteenth place. Each bit's units fill adjacent columns, and its switch fingers (one n and one p finger per unit) sit in the switch row under them, with the bit inverters at the right end. The taps run along both sides of the row and up its ends. Top plates are met4 and stay on top, the virtual-ground side.
+
+| item | bank1 | bank2 |
+|---|---|---|
+| unit and fixed piece (capm, um) | 3.305 square, 10.765 by 7.61 | 2.015 square, 5.975 by 5.03 |
+| area (bounding box) | 1114 um² | 677 um² |
+| wiring capacitance, whole cell | 157 fF | 106 fF |
+
+The sizes are set on the extracted banks, in which the plates' own coupling adds about 21 fF and 11 fF to the fixed parts and about 4% to each unit (note "Bank span moved up on extraction").
+
 ## Bank trim
 
 The bank bits are static pins. Every modulator bench first runs a trim search on replicas of R_in with bank1 and R_2 with bank2, in the same deck and the same mismatch sample, at 27 C. It keeps the code whose R*C is nearest its target and holds it at the corner's temperature, as a trimmed part would. The benches print the codes, the residual at 27 C and the RC error at the corner's temperature. The 16 codes step by 4.8% of nominal, so the residual at 27 C is at most 2.4% above a bank factor of 1 and up to 3.3% at the low end of the range.
@@ -184,7 +196,7 @@ The bank bits are static pins. Every modulator bench first runs a trim search on
 | folder | contents |
 |---|---|
 | cells | leaf subcircuits, and the parents in cells/top |
-| layout | OTA1's layout script, and the wiring share of an extracted netlist |
+| layout | the layout scripts of OTA1 and the banks, their shared primitives, and the wiring share of an extracted netlist |
 | benches | ngspice decks, one per row group, and their post scripts |
 | budget | the error budget |
 | model | the loop model, its block runs and its two benches |
