@@ -16,7 +16,8 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 layout: setup
-	python3 layout/ota1.py build/gds/ota1.gds
+	python3 layout/ota.py ota1 build/gds/ota1.gds
+	python3 layout/ota.py ota2 build/gds/ota2.gds
 
 # lvs match and extraction, then each output's share of the wiring capacitance
 wiring: layout

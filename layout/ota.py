@@ -6,9 +6,17 @@ from primitives import (
     kdb, mos_row, poly_contact, res_array, row_length, strap, tap_ring, via, via_stack,
 )
 
+# widths of one matrix device, one header or footer finger, the p-row buses above the row's
+# bottom edge, and the sides of the sense and compensation capacitors (um)
+SIZES = {
+    "ota1": {"n": 7.0, "p": 15.0, "foot": 10.0, "head": 10.0,
+             "p_buses": {"vtop": 2.5, "outn": 6.0, "outp": 8.0}, "sense": 4, "compensation": 28},
+    "ota2": {"n": 3.5, "p": 7.0, "foot": 5.0, "head": 5.0,
+             "p_buses": {"vtop": 1.0, "outn": 3.5, "outp": 5.5}, "sense": 3, "compensation": 20},
+}
+
 # matrix: four strings of four series devices per half, n and p rows
-N_WIDTH, P_WIDTH, LENGTH = 7.0, 15.0, 0.35
-FOOT_WIDTH, HEAD_WIDTH = 10.0, 10.0
+LENGTH = 0.35
 STRINGS = "aabbbbaa"                     # common centroid in pairs, so both halves share every gradient
 HALF_NET = {"a": "inp", "b": "inn"}
 DRAIN_NET = {"a": "outn", "b": "outp"}
@@ -16,7 +24,8 @@ DUMMY_GAP = 0.075                        # poly to diffusion
 CLEAR = 0.6                              # devices to tap ring
 
 
-def matrix(cv, x_matrix, y_bottom):
+def matrix(cv, size, x_matrix, y_bottom):
+    n_width, p_width, foot_width, head_width = (size[key] for key in ("n", "p", "foot", "head"))
     groups = [4] * len(STRINGS)
     length = row_length(groups, LENGTH)
     foot_groups, head_groups = [1, 1], [1, 1, 1, 1]
@@ -31,15 +40,15 @@ def matrix(cv, x_matrix, y_bottom):
 
     # n block: matrix row and footers, tops aligned, straps above
     n_ring_y0 = y_bottom
-    y_top_n = n_ring_y0 + RING + CLEAR + FOOT_WIDTH
+    y_top_n = n_ring_y0 + RING + CLEAR + foot_width
     n_contacts, n_spans, n_strap_yc, n_strap = mos_row(
-        cv, x_matrix, y_top_n - N_WIDTH, N_WIDTH, LENGTH, groups, "top")
+        cv, x_matrix, y_top_n - n_width, n_width, LENGTH, groups, "top")
     foot_left = x_matrix - side - foot_len
     foot_right = x_matrix + length + side
     fl_contacts, fl_spans, _, _ = mos_row(
-        cv, foot_left, y_top_n - FOOT_WIDTH, FOOT_WIDTH, LENGTH, foot_groups, "top")
+        cv, foot_left, y_top_n - foot_width, foot_width, LENGTH, foot_groups, "top")
     fr_contacts, fr_spans, _, _ = mos_row(
-        cv, foot_right, y_top_n - FOOT_WIDTH, FOOT_WIDTH, LENGTH, foot_groups, "top")
+        cv, foot_right, y_top_n - foot_width, foot_width, LENGTH, foot_groups, "top")
     n_ring_y1 = n_strap[1] + 0.4 + RING
 
     # each block in its own ring, so no device is far from its tap and substrate noise is collected
@@ -50,20 +59,20 @@ def matrix(cv, x_matrix, y_bottom):
     p_ring_y0 = nwell_y0 + 0.18
     y_bottom_p = p_ring_y0 + RING + 0.4 + STRAP + STRAP_GAP
     p_contacts, p_spans, p_strap_yc, p_strap = mos_row(
-        cv, x_matrix, y_bottom_p, P_WIDTH, LENGTH, groups, "bottom")
+        cv, x_matrix, y_bottom_p, p_width, LENGTH, groups, "bottom")
     head_left = x_matrix - side - head_len
     head_right = x_matrix + length + side
     hl_contacts, hl_spans, _, _ = mos_row(
-        cv, head_left, y_bottom_p, HEAD_WIDTH, LENGTH, head_groups, "bottom")
+        cv, head_left, y_bottom_p, head_width, LENGTH, head_groups, "bottom")
     hr_contacts, hr_spans, _, _ = mos_row(
-        cv, head_right, y_bottom_p, HEAD_WIDTH, LENGTH, head_groups, "bottom")
-    p_ring_y1 = y_bottom_p + P_WIDTH + CLEAR + RING
+        cv, head_right, y_bottom_p, head_width, LENGTH, head_groups, "bottom")
+    p_ring_y1 = y_bottom_p + p_width + CLEAR + RING
     tap_ring(cv, "n", ring_x0, p_ring_y0, ring_x1, p_ring_y1)
     cv.box("nwell", ring_x0 - 0.18, nwell_y0, ring_x1 + 0.18, p_ring_y1 + 0.18)
 
     # implants and threshold adjust over each block
-    n_dev = (left - 0.05, y_top_n - FOOT_WIDTH, right + 0.05, y_top_n)
-    p_dev = (left - 0.05, y_bottom_p, right + 0.05, y_bottom_p + P_WIDTH)
+    n_dev = (left - 0.05, y_top_n - foot_width, right + 0.05, y_top_n)
+    p_dev = (left - 0.05, y_bottom_p, right + 0.05, y_bottom_p + p_width)
     cv.box("nsdm", n_dev[0] - 0.125, n_dev[1] - 0.125, n_dev[2] + 0.125, n_dev[3] + 0.125)
     cv.box("psdm", p_dev[0] - 0.125, p_dev[1] - 0.125, p_dev[2] + 0.125, p_dev[3] + 0.125)
     for dev in (n_dev, p_dev):
@@ -71,8 +80,8 @@ def matrix(cv, x_matrix, y_bottom):
 
     # dummy gates at the row ends, so the end strings etch like the inner ones; on field, so no device
     for x in (x_matrix - DUMMY_GAP - LENGTH, x_matrix + length + DUMMY_GAP):
-        cv.box("poly", x, y_top_n - N_WIDTH - 0.13, x + LENGTH, y_top_n + 0.13)
-        cv.box("poly", x, y_bottom_p - 0.13, x + LENGTH, y_bottom_p + P_WIDTH + 0.13)
+        cv.box("poly", x, y_top_n - n_width - 0.13, x + LENGTH, y_top_n + 0.13)
+        cv.box("poly", x, y_bottom_p - 0.13, x + LENGTH, y_bottom_p + p_width + 0.13)
 
     # gate straps, one per string in the matrix, one per header or footer
     npc_n = (n_strap_yc - 0.185, n_strap_yc + 0.185)
@@ -112,13 +121,11 @@ def matrix(cv, x_matrix, y_bottom):
 
     # row buses, met2: vbot over the n row, vtop and the outputs over the p row
     # both outputs run the full width, so their wiring capacitance is the same
-    yn_mid = y_top_n - N_WIDTH / 2
+    yn_mid = y_top_n - n_width / 2
     bus["vbot"] = yn_mid
     cv.box("met2", foot_left, yn_mid - 0.3, foot_right + foot_len, yn_mid + 0.3)
-    bus["vtop"] = y_bottom_p + 2.5
-    bus["outn"] = y_bottom_p + 6.0
-    bus["outp"] = y_bottom_p + 8.0
-    for net in ("vtop", "outn", "outp"):
+    for net, height in size["p_buses"].items():
+        bus[net] = y_bottom_p + height
         cv.box("met2", head_left, bus[net] - 0.3, ring_x1, bus[net] + 0.3)
 
     # matrix contacts: vbot and vtop at every other column, outputs joined n to p in met1
@@ -140,13 +147,13 @@ def matrix(cv, x_matrix, y_bottom):
     for contacts in (fl_contacts, fr_contacts):
         for k, xc in enumerate(contacts):
             if k % 2 == 0:
-                cv.box("met1", xc - 0.13, rails["vss"][0], xc + 0.13, y_top_n - FOOT_WIDTH)
+                cv.box("met1", xc - 0.13, rails["vss"][0], xc + 0.13, y_top_n - foot_width)
             else:
                 via(cv, 1, xc, bus["vbot"])
     for contacts in (hl_contacts, hr_contacts):
         for k, xc in enumerate(contacts):
             if k % 2 == 0:
-                cv.box("met1", xc - 0.13, y_bottom_p + HEAD_WIDTH, xc + 0.13, rails["vdd"][1])
+                cv.box("met1", xc - 0.13, y_bottom_p + head_width, xc + 0.13, rails["vdd"][1])
             else:
                 via(cv, 1, xc, bus["vtop"])
 
@@ -242,10 +249,11 @@ def resistors(cv, x, y):
     return pads | {"ring": found["ring"], "bbox": found["bbox"]}
 
 
-def build(path):
+def build(name, path):
+    size = SIZES[name]
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    cv = Canvas("ota1")
-    core = matrix(cv, 5.0, 0.0)
+    cv = Canvas(name)
+    core = matrix(cv, size, 5.0, 0.0)
     ring_x0, _, ring_x1, _ = core["box"]
     bus = core["bus"]
     fb = cmfb(cv, ring_x1 + 1.0, 0.0)
@@ -302,7 +310,7 @@ def build(path):
         via(cv, 2, x, y)
 
     # sense capacitors above the cmfb, on one vcms plate tied down to the sense gate's column
-    caps = mim_pair(cv, fb_x0 + 0.5, fb_top + 1.5, 4, 4)
+    caps = mim_pair(cv, fb_x0 + 0.5, fb_top + 1.5, size["sense"], size["sense"])
     plate = caps["bbox"]
     cv.box("met3", drop["vcms"] - 0.15, gate_y, drop["vcms"] + 0.15, plate.bottom + 0.5)
     left_top, right_top = caps["top"]
@@ -314,7 +322,7 @@ def build(path):
     via(cv, 3, drop["outp"], high)
 
     # compensation capacitor over the matrix: vss plate, top plate down and across to rz
-    big = mim_cap(cv, ring_x0 - 2.2, 0.8, 28, 28)
+    big = mim_cap(cv, ring_x0 - 2.2, 0.8, size["compensation"], size["compensation"])
     tab = big["bottom"]
     stack_x = (tab.left + tab.right) / 2
     cv.box("met3", tab.left, vss[0] + 0.05, tab.right, tab.bottom + 0.5)
@@ -345,4 +353,6 @@ def build(path):
 
 
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota1.gds")
+    if len(sys.argv) != 3 or sys.argv[1] not in SIZES:
+        sys.exit(f"usage: ota.py {{{'|'.join(SIZES)}}} OUT.gds")
+    build(sys.argv[1], sys.argv[2])

@@ -153,7 +153,7 @@ Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason
 
 ![OTA1 layout](doc/plots/ota1_layout.png)
 
-OTA1 with its CMFB is drawn by `layout/ota1.py`, one klayout.db script, which `make layout` runs into `build/gds/ota1.gds`. The picture is made from that file by `doc/plots/plot_layout.py`. The matrix sits at the left under the 1.6 pF compensation capacitor, with the CMFB inverters and the two sense capacitors in the middle and the five resistors at the right. Met3 tracks along the bottom edge carry the resistor connections.
+OTA1 with its CMFB is drawn by `layout/ota.py`, one klayout.db script for both OTAs with a table of their sizes, which `make layout` runs into `build/gds/ota1.gds`. The picture is made from that file by `doc/plots/plot_layout.py`. The matrix sits at the left under the 1.6 pF compensation capacitor, with the CMFB inverters and the two sense capacitors in the middle and the five resistors at the right. Met3 tracks along the bottom edge carry the resistor connections.
 
 | item | value |
 |---|---|
@@ -184,7 +184,7 @@ The bank bits are static pins. Every modulator bench first runs a trim search on
 | folder | contents |
 |---|---|
 | cells | leaf subcircuits, and the parents in cells/top |
-| layout | OTA1's layout script, and the wiring share of an extracted netlist |
+| layout | the OTAs' layout script, and the wiring share of an extracted netlist |
 | benches | ngspice decks, one per row group, and their post scripts |
 | budget | the error budget |
 | model | the loop model, its block runs and its two benches |

@@ -149,4 +149,4 @@ The first integrator's input-referred noise from 10 kHz to 2 MHz is an estimate 
 
 ![OTA1 layout](plots/ota1_layout.png)
 
-OTA1 with its CMFB is drawn by `layout/ota1.py` (72.5 by 37.0 um). Its extraction replaces the schematic in every bench that holds it. The other blocks are not drawn.
+OTA1 with its CMFB is drawn by `layout/ota.py` (72.5 by 37.0 um). Its extraction replaces the schematic in every bench that holds it. The other blocks are not drawn.
