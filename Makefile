@@ -23,6 +23,8 @@ layout: setup
 wiring: layout
 	signoff extract signoff/ota1.toml ota1
 	python3 layout/wiring.py build/extracted/ota1.spice outp outn
+	signoff extract signoff/ota2.toml ota2
+	python3 layout/wiring.py build/extracted/ota2.spice outp outn
 
 budget: setup
 	python3 -m budget --corner $(CORNER)
