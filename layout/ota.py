@@ -236,10 +236,12 @@ def cmfb(cv, x0, y0):
 
 def resistors(cv, x, y):
     # abba and cddc give each matched pair one centroid, so a gradient along the row moves both alike
-    found = res_array(cv, x, y, 25, "." + "ABBA" * 8 + "." + "CDDC" * 2 + "." + "EE" + ".")
+    # rz and the sense resistors' vcms ends stand nearest the cmfb, because wiring on vctrl and vcms
+    # costs common-mode phase margin and wiring on the outputs does not
+    found = res_array(cv, x, y, 25, "." + "EE" + "." + "ABBA" * 8 + "." + "CDDC" * 2 + ".")
     a, b, c, d, e = (found[letter] for letter in "ABCDE")
-    pads = {"outp": a["a"], "outn": b["a"], "vdd": c["a"], "vctrl": e["a"], "vz": e["b"]}
-    for net, one, other in (("vcms", a["b"], b["b"]), ("vref", c["b"], d["b"])):
+    pads = {"outp": a["b"], "outn": b["b"], "vdd": c["a"], "vctrl": e["a"], "vz": e["b"]}
+    for net, one, other in (("vcms", a["a"], b["a"]), ("vref", c["b"], d["b"])):
         pads[net] = cv.box("met1", min(one.left, other.left), one.bottom, max(one.right, other.right), one.top)
 
     # divider's low end straight to the ring
@@ -260,10 +262,9 @@ def build(name, path):
     fb_x0, _, fb_x1, fb_top = fb["box"]
 
     # channel between the cmfb and the resistors: met3 drops into met3 tracks below everything
-    drop = {"vref": fb["reference"]["gate"][0], "vcms": fb["sense"]["gate"][0], "vdd": fb_x1 - 0.5,
-            "vctrl": fb_x1 + 0.5, "outn": fb_x1 + 2.8, "outp": fb_x1 + 3.6}
-    track = {"outp": -1.0, "outn": -1.7, "vctrl": -2.4, "vdd": -3.1, "vcms": -3.8, "vref": -4.5}
-    vz_y = -5.4
+    drop = {"vref": fb["reference"]["gate"][0], "vdd": fb_x1 - 0.5, "outn": fb_x1 + 2.8, "outp": fb_x1 + 3.6}
+    track = {"outp": -1.0, "outn": -2.0, "vdd": -2.7, "vref": -3.4}
+    vz_y = -4.3
     res = resistors(cv, fb_x1 + 4.4, 0.0)
 
     # supplies: vss rails joined across to the resistor ring, the cmfb's vdd rail strapped to the matrix's
@@ -278,22 +279,22 @@ def build(name, path):
     cv.box("met1", strap_x - 0.2, fb["rails"]["vdd"][0], fb_x0 + 0.3, fb["rails"]["vdd"][1])
     cv.box("met1", ring_x1 - 0.3, vdd[0], strap_x + 0.2, vdd[1])
 
-    # vctrl: cmfb bus over its p row, jogged up to the matrix gap bus and out to its drop
+    # vctrl: cmfb bus over its p row, jogged up to the matrix gap bus and straight on to rz
     jog_x = ring_x1 + 0.5
-    cv.box("met2", jog_x - 0.2, fb["vctrl_y"] - 0.2, drop["vctrl"] + 0.2, fb["vctrl_y"] + 0.2)
+    rz_x = res["vctrl"].center().x
+    cv.box("met2", jog_x - 0.2, fb["vctrl_y"] - 0.2, rz_x + 0.2, fb["vctrl_y"] + 0.2)
     cv.box("met2", jog_x - 0.2, fb["vctrl_y"] - 0.2, jog_x + 0.2, bus["vctrl"] + 0.2)
     cv.box("met2", ring_x1 - 0.1, bus["vctrl"] - 0.2, jog_x + 0.2, bus["vctrl"] + 0.2)
 
     # drops: where each net enters its met3 column
     gate_y = fb["reference"]["gate"][1]
-    tops = {"vref": gate_y, "vcms": gate_y, "vdd": sum(fb["rails"]["vdd"]) / 2, "vctrl": fb["vctrl_y"],
-            "outn": bus["outn"], "outp": bus["outp"]}
-    for net in ("vref", "vcms"):
-        via(cv, 1, drop[net], gate_y)
-        via(cv, 2, drop[net], gate_y)
+    tops = {"vref": gate_y, "vdd": sum(fb["rails"]["vdd"]) / 2, "outn": bus["outn"], "outp": bus["outp"]}
+    sense_x = fb["sense"]["gate"][0]
+    for x in (drop["vref"], sense_x):
+        via(cv, 1, x, gate_y)
+        via(cv, 2, x, gate_y)
     via(cv, 1, drop["vdd"], tops["vdd"])
     via(cv, 2, drop["vdd"], tops["vdd"])
-    via(cv, 2, drop["vctrl"], tops["vctrl"])
     for net in ("outn", "outp"):
         cv.box("met2", ring_x1 - 0.1, bus[net] - 0.3, drop[net] + 0.2, bus[net] + 0.3)
         via(cv, 2, drop[net], bus[net])
@@ -309,10 +310,19 @@ def build(name, path):
         via(cv, 1, x, y)
         via(cv, 2, x, y)
 
+    # rz and the sense resistors' common end, each reached in met2 at its own height
+    pad = res["vctrl"]
+    cv.box("met1", pad.left, pad.bottom, pad.right, fb["vctrl_y"] + 0.16)
+    via(cv, 1, rz_x, fb["vctrl_y"])
+    pad = res["vcms"]
+    cms_x = pad.center().x
+    cv.box("met2", sense_x, gate_y - 0.15, cms_x, gate_y + 0.15)
+    via(cv, 1, cms_x, gate_y)
+
     # sense capacitors above the cmfb, on one vcms plate tied down to the sense gate's column
     caps = mim_pair(cv, fb_x0 + 0.5, fb_top + 1.5, size["sense"], size["sense"])
     plate = caps["bbox"]
-    cv.box("met3", drop["vcms"] - 0.15, gate_y, drop["vcms"] + 0.15, plate.bottom + 0.5)
+    cv.box("met3", sense_x - 0.15, gate_y, sense_x + 0.15, plate.bottom + 0.5)
     left_top, right_top = caps["top"]
     cv.box("met4", right_top.left, right_top.bottom, drop["outn"] + 0.165, right_top.top)
     via(cv, 3, drop["outn"], right_top.center().y)

@@ -52,6 +52,8 @@ OTA1's rows on its schematic and on its extracted layout, from `signoff sim sign
 
 The gain moves by 0.01 dB and the unity-gain frequency by 1.5%. The CMFB loses up to 7 degrees. Added one at a time to the schematic at tt (ota1_cmfb with a capacitor on the inner node), the 17 fF of wiring on vcms costs 4.4 degrees, because it divides the sense capacitors' feedforward, and the 30 fF on vctrl 2.2 degrees. The input wiring (26 fF per side) lowers the first integrator's in-loop unity gain by about 5%, which the budget reads from the regenerated block figures.
 
+The table predates the shorter vcms and vctrl routes. With them (note "OTA1 CMFB margin lost to the vcms and vctrl wiring") the extracted CMFB margin is 63.5, 67.0 and 67.1 degrees and the unity-gain frequency 642, 383 and 639 MHz at tt, slow_cold and fast_hot, with the gain unchanged. The other rows of the table were not rerun.
+
 The project's own rows from the same run:
 
 | row | limit | tt | slow_cold | fast_hot |
@@ -153,13 +155,13 @@ Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason
 
 ![OTA1 layout](doc/plots/ota1_layout.png)
 
-OTA1 with its CMFB is drawn by `layout/ota.py`, one klayout.db script for both OTAs with a table of their sizes, which `make layout` runs into `build/gds/ota1.gds`. The picture is made from that file by `doc/plots/plot_layout.py`. The matrix sits at the left under the 1.6 pF compensation capacitor, with the CMFB inverters and the two sense capacitors in the middle and the five resistors at the right. Met3 tracks along the bottom edge carry the resistor connections.
+OTA1 with its CMFB is drawn by `layout/ota.py`, one klayout.db script for both OTAs with a table of their sizes, which `make layout` runs into `build/gds/ota1.gds`. The picture is made from that file by `doc/plots/plot_layout.py`. The matrix sits at the left under the 1.6 pF compensation capacitor, with the CMFB inverters and the two sense capacitors in the middle and the five resistors at the right. rz and the sense resistors' common end stand nearest the CMFB and are reached in met2, and met3 tracks along the bottom edge carry the outputs, vdd and vref to the resistors.
 
 | item | value |
 |---|---|
-| size and area (bounding box) | 72.5 by 37.0 um, 2682 um² |
-| wiring capacitance, whole cell | 377 fF |
-| wiring capacitance, outp and outn | 31.95 and 31.77 fF (0.5% apart) |
+| size and area (bounding box) | 72.5 by 35.9 um, 2602 um² |
+| wiring capacitance, whole cell | 372 fF |
+| wiring capacitance, outp and outn | 34.36 and 34.99 fF (1.8% apart) |
 | wiring capacitance, inp and inn | 25.9 and 26.6 fF |
 | devices | 64 matrix devices, header and footer in 12 fingers, 8 CMFB devices, 46 resistor bars (4 dummies), 3 MIM capacitors |
 
