@@ -1,64 +1,65 @@
-ota2 common-mode feedback loop in the second integrator, driven by the first
-.include cells/top/integrator1.spice
-.include cells/top/integrator2.spice
+ota2 common-mode feedback loop in the second integrator, with its real loads
 .include benches/common/trim.sp
 
 vdd vdd 0 {vdd}
 ecm vcm 0 vdd 0 0.5
 
-* references and a static dac, as in the modulator
-erp vrefp_e 0 vdd 0 {0.5 + 0.4/vdd}
-rrp vrefp_e vrefp 20
-erm vrefn_e 0 vdd 0 {0.5 - 0.4/vdd}
-rrm vrefn_e vrefn 20
-xdac vdd 0 vrefp vrefn dacp dacn vgn vgp vdd 0 dac
-
-* inputs through 100 ohm; the differential dc of y1 is closed below 1 hz against the static dac current
-edm dmo 0 y1p y1n 1
+* the first integrator's outputs at vcm through 500 ohm, its common-mode output impedance from 10 to
+* 100 mhz at tt; only the differential dc of y2 is closed, through edm and below 1 hz, so the cmfb
+* and not the bench sets the common mode
+edm dmo 0 y2p y2n 1
 rdm dmo dmf 1g
 cdm dmf 0 1
-einp vinp_s vcm dmf 0 -500
-einn vinn_s vcm dmf 0 500
-rinp vinp_s vinp 100
-rinn vinn_s vinn 100
+ey1p y1p_s vcm dmf 0 -10
+ey1n y1n_s vcm dmf 0 10
+ry1p y1p_s y1p 500
+ry1n y1n_s y1n 500
 
-xint1 vinp vinn vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd 0 integrator1
-xint2 y1p y1n y2p y2n b2_0 b2_1 b2_2 b2_3 vdd 0 integrator2
+* r_2, c2 at the trimmed code, and ota2, as in the second integrator
+xr2p y1p vg2p 0 sky130_fd_pr__res_high_po w=1 l=183.26
+xr2n y1n vg2n 0 sky130_fd_pr__res_high_po w=1 l=183.26
+xc2p vg2p y2n b2_0 b2_1 b2_2 b2_3 vdd 0 bank2
+xc2n vg2n y2p b2_0 b2_1 b2_2 b2_3 vdd 0 bank2
+xota vg2p vg2n y2p y2n vdd 0 ota2
+cw_vg2p vg2p 0 5f
+cw_vg2n vg2n 0 5f
+cw_y2p y2p 0 8f
+cw_y2n y2n 0 8f
 
-* summer branches, r_s1 and r_s2
-xrs1p y1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
-xrs1n y1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
+* r_s2 into the summer
 xrs2p y2p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=88.87
 xrs2n y2n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=88.87
 
 * common-mode probe at the outputs, and one at the cmfb control node
 iyp 0 y2p dc 0 ac 0
 iyn 0 y2n dc 0 ac 0
-ictl 0 xint2.xota.vctrl dc 0 ac 0
+ictl 0 xota.vctrl dc 0 ac 0
 
 .control
 set num_threads=1
 op
-let vctrl_v = v(xint2.xota.vctrl)
-let otas_idd_ma = -1000*i(vdd)
-echo "otas_idd_ma = $&otas_idd_ma"
+let vctrl_v = v(xota.vctrl)
+let idd_ma = -1000*i(vdd)
 let out_cm_error_mv = 1000*((v(y2p) + v(y2n))/2 - v(vcm))
-let in_cm_error_mv = 1000*((v(xint2.vg2p) + v(xint2.vg2n))/2 - v(vcm))
+let in_cm_error_mv = 1000*((v(vg2p) + v(vg2n))/2 - v(vcm))
+let out_diff_mv = 1000*(v(y2p) - v(y2n))
 echo "vctrl_v = $&vctrl_v"
+echo "idd_ma = $&idd_ma"
 echo "out_cm_error_mv = $&out_cm_error_mv"
 echo "in_cm_error_mv = $&in_cm_error_mv"
+echo "out_diff_mv = $&out_diff_mv"
 
 * loop gain as the product of the two node-to-node transfers, each taken with the loop closed
 alter iyp ac = 0.5
 alter iyn ac = 0.5
 ac dec 40 1e3 10e9
-let h_sense = v(xint2.xota.vctrl)/((v(y2p) + v(y2n))/2)
+let h_sense = v(xota.vctrl)/((v(y2p) + v(y2n))/2)
 set first = $curplot
 alter iyp ac = 0
 alter iyn ac = 0
 alter ictl ac = 1
 ac dec 40 1e3 10e9
-let h_drive = ((v(y2p) + v(y2n))/2)/v(xint2.xota.vctrl)
+let h_drive = ((v(y2p) + v(y2n))/2)/v(xota.vctrl)
 let t = -{$first}.h_sense*h_drive
 let t_db = db(t)
 let t_deg = 180*cph(t)/pi
