@@ -105,7 +105,7 @@ and run the tests with
 
     make test
 
-`make BENCH CORNER=slow_cold` runs any other bench at another corner, and `make budget` prints the error budget and the values the cells are sized to. Every bench target first runs `make layout`, which draws OTA1 into `build/gds/ota1.gds`, because the benches simulate its extraction.
+`make BENCH CORNER=slow_cold` runs any other bench at another corner, and `make budget` prints the error budget and the values the cells are sized to. Every bench target first runs `make layout`, which draws OTA1 and OTA2 into `build/gds/`, because the benches simulate their extraction.
 
 ## Sign-off
 
@@ -115,6 +115,7 @@ and run the tests with
 |---|---|---|
 | signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, OTA1 extracted, and the three planted circuit faults |
 | signoff/ota1.toml | analog | OTA1's layout: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the gain row on the extracted netlist, and the planted layout fault |
+| signoff/ota2.toml | analog | OTA2's layout in the same checks, the CMFB row on the extracted netlist, and a planted layout fault |
 
 `.ci/run` on a fresh clone of main (the commit before the one that added this sentence), with an empty HOME and eight cores, took 14.7 minutes of wall time and 65 CPU-minutes, and ended with the models configuration in SIGNOFF PASS and the OTA1 configuration in SIGNOFF OPEN. The tests took 108 s, the models configuration 745 s (475 s for the rows, 268 s for the three planted faults), and the OTA1 configuration 11 s, in which DRC took 5 s, LVS 1 s and extraction 1 s.
 
@@ -128,7 +129,7 @@ The OTA1 configuration's gain row stays open. Its bench loads OTA1 with bank1 an
 
 ## Blocks
 
-Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The parents in `cells/top/` carry the estimated wire loads between blocks (`cw_*`). OTA1's own wiring comes from its extraction.
+Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The parents in `cells/top/` carry the estimated wire loads between blocks (`cw_*`). Each OTA's own wiring comes from its extraction.
 
 | cell | contents | ports |
 |---|---|---|
@@ -168,6 +169,20 @@ OTA1 with its CMFB is drawn by `layout/ota.py`, one klayout.db script for both O
 The figures are from `signoff run signoff/ota1.toml` and `make wiring`, which extracts the layout and prints each output's share. The two matrix halves are interleaved string by string in pairs (a a b b b b a a) in both the n row and the p row, so both halves share one centroid. Each string is one diffusion with four gates and no inner contact. Dummy gates stand at the row ends, and the header and footer are split between the two ends. The four CMFB inverters stand side by side in one orientation, and the sense resistors (400 kOhm) and the divider resistors (100 kOhm) are interleaved bar by bar. The n devices, the p devices, the CMFB and the resistors each sit inside their own taps. Ports are labelled on metal in the top cell, together with vctrl, which the benches probe.
 
 Magic counts the met4 strap over each MIM capacitor's met3 plate in parallel with the capacitor, so the extracted compensation capacitor is about 4% larger than drawn. Each resistor bar also carries the model's end resistance, so the folded 400 kOhm sense resistors simulate about 3.6% high.
+
+## OTA2 layout
+
+OTA2 is drawn by the same script from its own row of the size table (n 3.5 um, p 7 um, header and footer fingers of 5 um, sense MIM 3 by 3 um, compensation MIM 20 by 20 um), which `make layout` runs into `build/gds/ota2.gds`. Its resistors are those of OTA1 and set the outline, so both cells have the same bounding box. The compensation capacitor covers only part of the matrix.
+
+| item | value |
+|---|---|
+| size and area (bounding box) | 72.5 by 35.9 um, 2602 um² |
+| wiring capacitance, whole cell | 251 fF |
+| wiring capacitance, outp and outn | 24.94 and 25.35 fF |
+| wiring capacitance, inp and inn | 19.2 and 20.2 fF |
+| wiring capacitance, vcms and vctrl | 9.4 and 19.7 fF |
+
+The figures are from `signoff run signoff/ota2.toml` and `make wiring`. Every bench that holds OTA2 simulates this extraction. ota2_cmfb gives a CMFB phase margin of 82.9, 70.2 and 84.8 degrees at tt, slow_cold and fast_hot, against 89.3, 61.6 and 89.9 degrees on the schematic, and the second integrator's in-loop unity gain falls by 12 to 14% (note "OTA2 margins on its extraction").
 
 ## Bank trim
 
