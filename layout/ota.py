@@ -236,8 +236,8 @@ def cmfb(cv, x0, y0):
 
 def resistors(cv, x, y):
     # abba and cddc give each matched pair one centroid, so a gradient along the row moves both alike
-    # rz and the sense resistors' vcms ends stand nearest the cmfb, because wiring on vctrl and vcms
-    # costs common-mode phase margin and wiring on the outputs does not
+    # rz and the sense resistors' vcms ends stand nearest the cmfb, because a femtofarad of wiring
+    # on vctrl or vcms costs far more common-mode phase margin than one on the outputs
     found = res_array(cv, x, y, 25, "." + "EE" + "." + "ABBA" * 8 + "." + "CDDC" * 2 + ".")
     a, b, c, d, e = (found[letter] for letter in "ABCDE")
     pads = {"outp": a["b"], "outn": b["b"], "vdd": c["a"], "vctrl": e["a"], "vz": e["b"]}
@@ -315,9 +315,9 @@ def build(name, path):
     cv.box("met1", pad.left, pad.bottom, pad.right, fb["vctrl_y"] + 0.16)
     via(cv, 1, rz_x, fb["vctrl_y"])
     pad = res["vcms"]
-    cms_x = pad.center().x
-    cv.box("met2", sense_x, gate_y - 0.15, cms_x, gate_y + 0.15)
-    via(cv, 1, cms_x, gate_y)
+    vcms_x = pad.center().x
+    cv.box("met2", sense_x, gate_y - 0.15, vcms_x, gate_y + 0.15)
+    via(cv, 1, vcms_x, gate_y)
 
     # sense capacitors above the cmfb, on one vcms plate tied down to the sense gate's column
     caps = mim_pair(cv, fb_x0 + 0.5, fb_top + 1.5, size["sense"], size["sense"])
