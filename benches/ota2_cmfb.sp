@@ -4,9 +4,9 @@ ota2 common-mode feedback loop in the second integrator, with its real loads
 vdd vdd 0 {vdd}
 ecm vcm 0 vdd 0 0.5
 
-* the first integrator's outputs at vcm through 500 ohm, its common-mode output impedance from 10 to
-* 100 mhz at tt; only the differential dc of y2 is closed, through edm and below 1 hz, so the cmfb
-* and not the bench sets the common mode
+* the first integrator's outputs at vcm through 500 ohm, near their common-mode output impedance
+* from 10 to 100 mhz (520 to 590 ohm at tt); only the differential dc of y2 is closed, through edm
+* and below 1 hz, so the cmfb and not the bench sets the common mode
 edm dmo 0 y2p y2n 1
 rdm dmo dmf 1g
 cdm dmf 0 1
