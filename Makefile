@@ -16,7 +16,8 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 layout: setup
-	python3 layout/ota1.py build/gds/ota1.gds
+	python3 layout/ota.py ota1 build/gds/ota1.gds
+	python3 layout/ota.py ota2 build/gds/ota2.gds
 	python3 layout/bank.py bank1 build/gds/bank1.gds
 	python3 layout/bank.py bank2 build/gds/bank2.gds
 
@@ -24,6 +25,8 @@ layout: setup
 wiring: layout
 	signoff extract signoff/ota1.toml ota1
 	python3 layout/wiring.py build/extracted/ota1.spice outp outn
+	signoff extract signoff/ota2.toml ota2
+	python3 layout/wiring.py build/extracted/ota2.spice outp outn
 
 budget: setup
 	python3 -m budget --corner $(CORNER)

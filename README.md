@@ -52,6 +52,8 @@ OTA1's rows on its schematic and on its extracted layout, from `signoff sim sign
 
 The gain moves by 0.01 dB and the unity-gain frequency by 1.5%. The CMFB loses up to 7 degrees. Added one at a time to the schematic at tt (ota1_cmfb with a capacitor on the inner node), the 17 fF of wiring on vcms costs 4.4 degrees, because it divides the sense capacitors' feedforward, and the 30 fF on vctrl 2.2 degrees. The input wiring (26 fF per side) lowers the first integrator's in-loop unity gain by about 5%, which the budget reads from the regenerated block figures.
 
+The table predates the shorter vcms and vctrl routes. With them (note "OTA1 CMFB margin lost to the vcms and vctrl wiring") the extracted CMFB margin is 63.5, 67.0 and 67.1 degrees and the unity-gain frequency 642, 383 and 639 MHz at tt, slow_cold and fast_hot, with the gain unchanged. The other rows of the table were not rerun.
+
 The project's own rows from the same run:
 
 | row | limit | tt | slow_cold | fast_hot |
@@ -103,7 +105,7 @@ and run the tests with
 
     make test
 
-`make BENCH CORNER=slow_cold` runs any other bench at another corner, and `make budget` prints the error budget and the values the cells are sized to. Every bench target first runs `make layout`, which draws OTA1 and the two banks into `build/gds/`, because the benches simulate their extraction.
+`make BENCH CORNER=slow_cold` runs any other bench at another corner, and `make budget` prints the error budget and the values the cells are sized to. Every bench target first runs `make layout`, which draws both OTAs and both banks into `build/gds/`, because the benches simulate their extraction.
 
 ## Sign-off
 
@@ -113,6 +115,7 @@ and run the tests with
 |---|---|---|
 | signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, OTA1 extracted, and the three planted circuit faults |
 | signoff/ota1.toml | analog | the layouts of OTA1 and both banks: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the gain row on the extracted netlists, and the planted layout fault |
+| signoff/ota2.toml | analog | OTA2's layout in the same checks, the CMFB row on the extracted netlist, and a planted layout fault |
 
 `.ci/run` on a fresh clone of main (the commit before the one that added this sentence), with an empty HOME and eight cores, took 14.7 minutes of wall time and 65 CPU-minutes, and ended with the models configuration in SIGNOFF PASS and the OTA1 configuration in SIGNOFF OPEN. The tests took 108 s, the models configuration 745 s (475 s for the rows, 268 s for the three planted faults), and the OTA1 configuration 11 s, in which DRC took 5 s, LVS 1 s and extraction 1 s.
 
@@ -126,7 +129,7 @@ The OTA1 configuration's gain row loads OTA1 with bank1 and bank2, and all three
 
 ## Blocks
 
-Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The parents in `cells/top/` carry the estimated wire loads between blocks (`cw_*`). OTA1's own wiring comes from its extraction.
+Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The parents in `cells/top/` carry the estimated wire loads between blocks (`cw_*`). Each OTA's own wiring comes from its extraction.
 
 | cell | contents | ports |
 |---|---|---|
@@ -153,19 +156,33 @@ Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason
 
 ![OTA1 layout](doc/plots/ota1_layout.png)
 
-OTA1 with its CMFB is drawn by `layout/ota1.py`, one klayout.db script, which `make layout` runs into `build/gds/ota1.gds`. The picture is made from that file by `doc/plots/plot_layout.py`. The matrix sits at the left under the 1.6 pF compensation capacitor, with the CMFB inverters and the two sense capacitors in the middle and the five resistors at the right. Met3 tracks along the bottom edge carry the resistor connections.
+OTA1 with its CMFB is drawn by `layout/ota.py`, one klayout.db script for both OTAs with a table of their sizes, which `make layout` runs into `build/gds/ota1.gds`. The picture is made from that file by `doc/plots/plot_layout.py`. The matrix sits at the left under the 1.6 pF compensation capacitor, with the CMFB inverters and the two sense capacitors in the middle and the five resistors at the right. rz and the sense resistors' common end stand nearest the CMFB and are reached in met2, and met3 tracks along the bottom edge carry the outputs, vdd and vref to the resistors.
 
 | item | value |
 |---|---|
-| size and area (bounding box) | 72.5 by 37.0 um, 2682 um² |
-| wiring capacitance, whole cell | 377 fF |
-| wiring capacitance, outp and outn | 31.95 and 31.77 fF (0.5% apart) |
+| size and area (bounding box) | 72.5 by 35.9 um, 2602 um² |
+| wiring capacitance, whole cell | 372 fF |
+| wiring capacitance, outp and outn | 34.36 and 34.99 fF (1.8% apart) |
 | wiring capacitance, inp and inn | 25.9 and 26.6 fF |
 | devices | 64 matrix devices, header and footer in 12 fingers, 8 CMFB devices, 46 resistor bars (4 dummies), 3 MIM capacitors |
 
 The figures are from `signoff run signoff/ota1.toml` and `make wiring`, which extracts the layout and prints each output's share. The two matrix halves are interleaved string by string in pairs (a a b b b b a a) in both the n row and the p row, so both halves share one centroid. Each string is one diffusion with four gates and no inner contact. Dummy gates stand at the row ends, and the header and footer are split between the two ends. The four CMFB inverters stand side by side in one orientation, and the sense resistors (400 kOhm) and the divider resistors (100 kOhm) are interleaved bar by bar. The n devices, the p devices, the CMFB and the resistors each sit inside their own taps. Ports are labelled on metal in the top cell, together with vctrl, which the benches probe.
 
 Magic counts the met4 strap over each MIM capacitor's met3 plate in parallel with the capacitor, so the extracted compensation capacitor is about 4% larger than drawn. Each resistor bar also carries the model's end resistance, so the folded 400 kOhm sense resistors simulate about 3.6% high.
+
+## OTA2 layout
+
+OTA2 is drawn by the same script from its own row of the size table (n 3.5 um, p 7 um, header and footer fingers of 5 um, sense MIM 3 by 3 um, compensation MIM 20 by 20 um), which `make layout` runs into `build/gds/ota2.gds`. Its resistors are those of OTA1 and set the outline, so both cells have the same bounding box. The compensation capacitor covers only part of the matrix.
+
+| item | value |
+|---|---|
+| size and area (bounding box) | 72.5 by 35.9 um, 2602 um² |
+| wiring capacitance, whole cell | 251 fF |
+| wiring capacitance, outp and outn | 24.94 and 25.35 fF |
+| wiring capacitance, inp and inn | 19.2 and 20.2 fF |
+| wiring capacitance, vcms and vctrl | 9.4 and 19.7 fF |
+
+The figures are from `signoff run signoff/ota2.toml` and `make wiring`. Every bench that holds OTA2 simulates this extraction. ota2_cmfb gives a CMFB phase margin of 82.9, 70.2 and 84.8 degrees at tt, slow_cold and fast_hot, against 89.3, 61.6 and 89.9 degrees on the schematic, and the second integrator's in-loop unity gain falls by 12 to 14% (note "OTA2 margins on its extraction").
 
 ## Bank layout
 
@@ -196,7 +213,7 @@ The bank bits are static pins. Every modulator bench first runs a trim search on
 | folder | contents |
 |---|---|
 | cells | leaf subcircuits, and the parents in cells/top |
-| layout | the layout scripts of OTA1 and the banks, their shared primitives, and the wiring share of an extracted netlist |
+| layout | the layout scripts of the OTAs and the banks, their shared primitives, and the wiring share of an extracted netlist |
 | benches | ngspice decks, one per row group, and their post scripts |
 | budget | the error budget |
 | model | the loop model, its block runs and its two benches |
