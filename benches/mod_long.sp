@@ -3,6 +3,7 @@ farloop, -6 dbfs 531.25 khz tone, 64 + 8192 cycles after trim
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/common/modulator.sp
 .param period = {1/256meg}
+.param input_offset = 0
 
 vdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 0.1
@@ -12,9 +13,10 @@ vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {period/2 - 50p} {period})
 rclk clk_s clk 50
 
 * -6 dbfs is 0.4 v differential peak; 17 cycles in the 8192-cycle record
-vinp vinp_s vcm dc 0 sin(0 0.2 531.25k)
+* input_offset moves the record to another bit pattern, to sample the spread of its harmonic readings
+vinp vinp_s vcm dc {input_offset/2} sin(0 0.2 531.25k)
 rinp vinp_s vinp 100
-vinn vinn_s vcm dc 0 sin(0 -0.2 531.25k)
+vinn vinn_s vcm dc {-input_offset/2} sin(0 -0.2 531.25k)
 rinn vinn_s vinn 100
 
 * the record is kept on a period/16 grid; the full waves would be about 250 mb
