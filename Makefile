@@ -17,6 +17,9 @@ $(VENV)/installed: requirements.txt
 
 layout: setup
 	python3 layout/ota1.py build/gds/ota1.gds
+	python3 layout/resistor1.py build/gds/resistor1.gds
+	python3 layout/resistor2.py build/gds/resistor2.gds
+	python3 layout/dac.py build/gds/dac.gds
 
 # lvs match and extraction, then each output's share of the wiring capacitance
 wiring: layout

@@ -11,7 +11,7 @@ erp vrefp_e 0 vdd 0 {0.5 + 0.4/vdd}
 rrp vrefp_e vrefp 20
 erm vrefn_e 0 vdd 0 {0.5 - 0.4/vdd}
 rrm vrefn_e vrefn 20
-xdac vdd 0 vrefp vrefn dacp dacn vgn vgp vdd 0 dac
+xdac vdd 0 vrefp vrefn dacp dacn vdd 0 dac
 
 * inputs through 100 ohm; the differential dc of y1 is closed below 1 hz against the static dac current
 edm dmo 0 y1p y1n 1
@@ -22,7 +22,7 @@ einn vinn_s vcm dmf 0 500
 rinp vinp_s vinp 100
 rinn vinn_s vinn 100
 
-xint1 vinp vinn vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd 0 integrator1
+xint1 vinp vinn dacn dacp vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd 0 integrator1
 xint2 y1p y1n y2p y2n b2_0 b2_1 b2_2 b2_3 vdd 0 integrator2
 
 * summer branches, r_s1 and r_s2

@@ -15,12 +15,9 @@ vacp sinp_e sinp dc 0 ac 0.5
 vacn sinn_e sinn dc 0 ac 0.5 180
 vmip sinp rinp 0
 vmin sinn rinn 0
-xrinp rinp inp 0 sky130_fd_pr__res_high_po w=1 l=91.04
-xrinn rinn inn 0 sky130_fd_pr__res_high_po w=1 l=91.04
 vmdp vcm rdacp 0
 vmdn vcm rdacn 0
-xrdacp rdacp inp 0 sky130_fd_pr__res_high_po w=1 l=91.04
-xrdacn rdacn inn 0 sky130_fd_pr__res_high_po w=1 l=91.04
+xres rinp rinn rdacp rdacn inp inn 0 resistor1
 cw_inp inp 0 4f
 cw_inn inn 0 4f
 
@@ -31,8 +28,7 @@ xc1p vcm outn b1_0 b1_1 b1_2 b1_3 vdd 0 bank1
 xc1n vcm outp b1_0 b1_1 b1_2 b1_3 vdd 0 bank1
 
 * r_2 into ota2's virtual ground, r_s1 into the summer
-xr2p outp vcm 0 sky130_fd_pr__res_high_po w=1 l=183.26
-xr2n outn vcm 0 sky130_fd_pr__res_high_po w=1 l=183.26
+xr2 outp outn vcm vcm 0 resistor2
 xrs1p outp vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
 xrs1n outn vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
 cw_outp outp 0 5f

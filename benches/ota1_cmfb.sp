@@ -10,7 +10,7 @@ erp vrefp_e 0 vdd 0 {0.5 + 0.4/vdd}
 rrp vrefp_e vrefp 20
 erm vrefn_e 0 vdd 0 {0.5 - 0.4/vdd}
 rrm vrefn_e vrefn 20
-xdac vdd 0 vrefp vrefn dacp dacn vgn vgp vdd 0 dac
+xdac vdd 0 vrefp vrefn dacp dacn vdd 0 dac
 
 * inputs through 100 ohm, differential dc closed below 1 hz as in int1_loop
 edm dmo 0 y1p y1n 1
@@ -21,11 +21,10 @@ einn vinn_s vcm dmf 0 500
 rinp vinp_s vinp 100
 rinn vinn_s vinn 100
 
-xint1 vinp vinn vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd 0 integrator1
+xint1 vinp vinn dacn dacp vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd 0 integrator1
 
 * r_2 into ota2's virtual ground, r_s1 into the summer
-xr2p y1p vcm 0 sky130_fd_pr__res_high_po w=1 l=183.26
-xr2n y1n vcm 0 sky130_fd_pr__res_high_po w=1 l=183.26
+xr2 y1p y1n vcm vcm 0 resistor2
 xrs1p y1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
 xrs1n y1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
 

@@ -4,6 +4,7 @@ quantizer: comparator, sr latch, retimer and dac on a fixed +-5 mV pattern
 .include cells/comparator.spice
 .include cells/retimer.spice
 .include cells/dac.spice
+.include cells/resistor1.spice
 
 * supplies and references
 vsup vdd 0 {vdd}
@@ -53,9 +54,10 @@ xcsn srcn inn sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
 * quantizer
 xcomp inp inn clk q qb vdd vss comparator
 xret clkin q qb d db clk dout vdd vss retimer
-xdac d db vrefp vrefn dacp dacn outp outn vdd vss dac
+xdac d db vrefp vrefn dacp dacn vdd vss dac
 
-* dac loads: first integrator virtual grounds and the direct-path attenuator
+* dac loads: r_dac into the first integrator's virtual grounds, and the direct-path attenuator
+xres cm cm dacp dacn outp outn vss resistor1
 rvgp outp cm 10
 rvgn outn cm 10
 xatt dacp dacn vss sky130_fd_pr__res_high_po w=1 l=127.94

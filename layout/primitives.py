@@ -305,3 +305,96 @@ def mim_pair(cv, x, y, w, l):
     other = mim_cap(cv, one["bbox"].right, y, w, l)
     return {"top": [one["top"], other["top"]], "bottom": [one["bottom"], other["bottom"]],
             "bbox": one["bbox"] + other["bbox"]}
+
+
+# wider res_high_po bars, a length for each resistor; Magic knows the widths 0.35, 0.69, 1.41, 2.85 and 5.73
+BAR_SPACE = 0.21        # poly.2 between precision resistors
+BANDS = 4
+
+
+def wide_bar(cv, x, y, width, length):
+    half, slot = width / 2, SLOT[0] / 2
+    cv.box("poly", x - half, y - HEAD, x + half, y + length + HEAD)
+    cv.box("polyres", x - half, y, x + half, y + length)
+    cv.box("licon", x - slot, y - SLOT[1], x + slot, y)
+    cv.box("licon", x - slot, y + length, x + slot, y + length + SLOT[1])
+    return (cv.box("li", x - half, y - HEAD, x + half, y + 0.08),
+            cv.box("li", x - half, y + length - 0.08, x + half, y + length + HEAD))
+
+
+def bar_array(cv, x, y, width, lengths, order):
+    """Resistor bars in a substrate tap ring, as res_array, for bars of any drawable width.
+
+    lengths gives each letter's bar length. The bars stand on one bottom line, and the links
+    take one band per resistor, up to four, so that four resistors can interleave. The top
+    links are placed from the shortest bar's head, which every longer head overlaps.
+    """
+    letters = sorted({letter for letter in order if letter != "."}, key=order.index)
+    if len(letters) > BANDS:
+        raise ValueError(f"{len(letters)} resistors need more than {BANDS} link bands")
+    lengths = {letter: snap(value) for letter, value in lengths.items()}
+    shortest, longest = min(lengths.values()), max(lengths.values())
+    reach = BANDS * LINK + (BANDS - 1) * LINK_SPACE
+    if longest - shortest > HEAD + 0.08 - reach - 0.06:
+        raise ValueError("bar lengths differ by more than a head can take")
+
+    pitch = width + BAR_SPACE
+    margin = 0.125 + RES_TAP + BAR_TO_TAP
+    left, bottom = x + margin, y + margin + HEAD
+    centres = [snap(left + width / 2 + n * pitch) for n in range(len(order))]
+    heads = [wide_bar(cv, centre, bottom, width, lengths.get(letter, longest))
+             for centre, letter in zip(centres, order)]
+    top_line = bottom + shortest + HEAD
+    poly = kdb.DBox(left, bottom - HEAD, centres[-1] + width / 2, bottom + longest + HEAD)
+    for layer, grow in (("rpm", RPM_MARGIN), ("npc", NPC_MARGIN)):
+        cv.box(layer, poly.left - grow, poly.bottom - grow, poly.right + grow, poly.top + grow)
+
+    def band_of(n, end, band):
+        head = heads[n][0]
+        if end == "top":
+            head = kdb.DBox(head.left, top_line - HEAD, head.right, top_line)
+        return link_band(head, end, band)
+
+    def contact(n, low, high):
+        yc = (low + high) / 2
+        cv.box("mcon", centres[n] - 0.085, yc - 0.085, centres[n] + 0.085, yc + 0.085)
+
+    taken = {"bottom": [], "top": []}
+    found = {}
+    for band, letter in enumerate(letters):
+        places = [n for n, each in enumerate(order) if each == letter]
+        for step, (one, other) in enumerate(zip(places, places[1:])):
+            end = "top" if step % 2 == 0 else "bottom"
+            taken[end].append((one, other, {band}, letter))
+            low, high = band_of(one, end, band)
+            contact(one, low, high)
+            contact(other, low, high)
+            cv.box("met1", centres[one] - LINK / 2, low, centres[other] + LINK / 2, high)
+        last_end = "bottom" if len(places) % 2 == 0 else "top"
+        pads = {}
+        for key, n, end in (("a", places[0], "bottom"), ("b", places[-1], last_end)):
+            taken[end].append((n, n, set(range(BANDS)), letter))
+            head = heads[n][1 if end == "top" else 0]
+            for each in range(BANDS):
+                contact(n, *band_of(n, end, each))
+            pads[key] = cv.box("met1", centres[n] - LINK / 2, head.bottom, centres[n] + LINK / 2, head.top)
+        found[letter] = pads
+
+    for end, spans in taken.items():
+        for n, (first, last, bands, letter) in enumerate(spans):
+            for other_first, other_last, other_bands, other in spans[n + 1:]:
+                if letter != other and bands & other_bands and first <= other_last and other_first <= last:
+                    raise ValueError(f"{letter} and {other} cross at the {end} heads")
+
+    outer = kdb.DBox(x, y, poly.right + margin, poly.top + margin)
+    cv.box("psdm", outer.left, outer.bottom, outer.right, outer.top)
+    inner = outer.enlarged(-0.125, -0.125)
+    found["ring"] = res_ring(cv, inner)
+    for n, letter in enumerate(order):
+        if letter == ".":
+            low, high = heads[n]
+            cv.box("li", low.left, inner.bottom, low.right, low.top)
+            cv.box("li", high.left, high.bottom, high.right, inner.top)
+    found["centres"] = centres
+    found["bbox"] = outer
+    return found

@@ -3,6 +3,8 @@
 * replicas of r_in with bank1 and r_2 with bank2; the banks' top plates are held at vcm as the virtual
 * grounds are, so their junctions to ground carry no current, and cw_trim* repeat the parallel parasitics
 * (ota miller, wiring) that the banks' fixed parts leave out
+* each replica is one side of the drawn resistor cell, so the search counts its bar ends; the other
+* resistors of the cell sit between nodes at vcm and carry nothing
 .param code1 = 6 code2 = 6
 .param b1_0 = {code1 - 2*floor(code1/2)} b1_1 = {floor(code1/2) - 2*floor(code1/4)}
 .param b1_2 = {floor(code1/4) - 2*floor(code1/8)} b1_3 = {floor(code1/8)}
@@ -21,12 +23,12 @@ eb2_3 b2_3 0 vdd 0 {b2_3}
 
 * replicas
 vtrim trim vcm dc 0 ac 1
-xrtrim1 trim tr1 0 sky130_fd_pr__res_high_po w=1 l=91.04
+xrtrim1 trim vcm vcm vcm tr1 vcm 0 resistor1
 vmr1 tr1 vcm 0
 xbtrim1 tc1 trim b1_0 b1_1 b1_2 b1_3 vdd 0 bank1
 vmc1 tc1 vcm 0
 cw_trim1 tc1 trim 15f
-xrtrim2 trim tr2 0 sky130_fd_pr__res_high_po w=1 l=183.26
+xrtrim2 trim vcm tr2 vcm 0 resistor2
 vmr2 tr2 vcm 0
 xbtrim2 tc2 trim b2_0 b2_1 b2_2 b2_3 vdd 0 bank2
 vmc2 tc2 vcm 0

@@ -3,8 +3,8 @@
 
 .subckt farloop vinp vinn vrefp vrefn clk b1_0 b1_1 b1_2 b1_3 b2_0 b2_1 b2_2 b2_3 dout vdd vss
 
-* loop filter
-xint1 vinp vinn vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd vss integrator1
+* loop filter, with r_dac in the first integrator's resistor array
+xint1 vinp vinn dacn dacp vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd vss integrator1
 xint2 y1p y1n y2p y2n b2_0 b2_1 b2_2 b2_3 vdd vss integrator2
 xsum y1p y1n y2p y2n dacp dacn sump sumn vss summer
 
@@ -12,8 +12,8 @@ xsum y1p y1n y2p y2n dacp dacn sump sumn vss summer
 xcmp sump sumn clkq q qb vdd vss comparator
 xret clk q qb d db clkq dout vdd vss retimer
 
-* feedback, crossed so that a high bit pulls y1 down
-xdac d db vrefp vrefn dacp dacn vgn vgp vdd vss dac
+* feedback switches, whose levels enter the first integrator crossed so that a high bit pulls y1 down
+xdac d db vrefp vrefn dacp dacn vdd vss dac
 
 * wire loads
 cw_sump sump vss 5f

@@ -1,8 +1,7 @@
-.subckt integrator1 vinp vinn vgp vgn y1p y1n b0 b1 b2 b3 vdd vss
+.subckt integrator1 vinp vinn dacp dacn vgp vgn y1p y1n b0 b1 b2 b3 vdd vss
 
-* input resistors
-xrinp vinp vgp vss sky130_fd_pr__res_high_po w=1 l=91.04 $ 30 kohm, set by the noise split
-xrinn vinn vgn vss sky130_fd_pr__res_high_po w=1 l=91.04
+* r_in and r_dac in one array
+xres vinp vinn dacp dacn vgp vgn vss resistor1
 
 * integrating capacitors, r_in*c1 = t/g1 = 15.6 ns
 xc1p vgp y1n b0 b1 b2 b3 vdd vss bank1

@@ -1,8 +1,7 @@
 .subckt integrator2 y1p y1n y2p y2n b0 b1 b2 b3 vdd vss
 
-* input resistors
-xr2p y1p vg2p vss sky130_fd_pr__res_high_po w=1 l=183.26 $ 60 kohm, light load on ota1
-xr2n y1n vg2n vss sky130_fd_pr__res_high_po w=1 l=183.26
+* r_2
+xres y1p y1n vg2p vg2n vss resistor2
 
 * integrating capacitors, r_2*c2 = t*g1/g2 = 12.2 ns
 xc2p vg2p y2n b0 b1 b2 b3 vdd vss bank2
