@@ -103,7 +103,7 @@ and run the tests with
 
     make test
 
-`make BENCH CORNER=slow_cold` runs any other bench at another corner, and `make budget` prints the error budget and the values the cells are sized to. Every bench target first runs `make layout`, which draws OTA1 into `build/gds/ota1.gds`, because the benches simulate its extraction.
+`make BENCH CORNER=slow_cold` runs any other bench at another corner, and `make budget` prints the error budget and the values the cells are sized to. Every bench target first runs `make layout`, which draws OTA1, the resistor arrays and the DAC switches into `build/gds/`, because the benches simulate their extractions.
 
 ## Sign-off
 
@@ -111,8 +111,8 @@ and run the tests with
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, OTA1 extracted, and the three planted circuit faults |
-| signoff/ota1.toml | analog | OTA1's layout: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the gain row on the extracted netlist, and the planted layout fault |
+| signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, OTA1, the resistor arrays and the DAC extracted, and the three planted circuit faults |
+| signoff/ota1.toml | analog | the layouts of OTA1, the resistor arrays that its gain bench holds, and the DAC switches: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the gain row on the extracted netlist, and the planted layout fault |
 
 `.ci/run` on a fresh clone of main (the commit before the one that added this sentence), with an empty HOME and eight cores, took 14.7 minutes of wall time and 65 CPU-minutes, and ended with the models configuration in SIGNOFF PASS and the OTA1 configuration in SIGNOFF OPEN. The tests took 108 s, the models configuration 745 s (475 s for the rows, 268 s for the three planted faults), and the OTA1 configuration 11 s, in which DRC took 5 s, LVS 1 s and extraction 1 s.
 
@@ -126,7 +126,7 @@ The OTA1 configuration's gain row stays open. Its bench loads OTA1 with bank1 an
 
 ## Blocks
 
-Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The parents in `cells/top/` carry the estimated wire loads between blocks (`cw_*`). OTA1's own wiring comes from its extraction.
+Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The parents in `cells/top/` hold only wires and the estimated wire loads between blocks (`cw_*`). The drawn cells' own wiring comes from their extractions.
 
 | cell | contents | ports |
 |---|---|---|
@@ -136,8 +136,11 @@ Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason
 | summer | compensated divider of the two integrator outputs and the direct path, DAC attenuator | y1p y1n y2p y2n dacp dacn sump sumn vss |
 | comparator | StrongARM latch, SR NAND latch | inp inn clk q qb vdd vss |
 | retimer | clock buffer, falling-edge flip-flops, DAC drivers | clkin q qb d db clk dout vdd vss |
-| dac | lvt switches to vrefp and vrefn, R_dac per side | d db vrefp vrefn dacp dacn outp outn vdd vss |
-| integrator1, integrator2 | R_in or R_2, bank, OTA | see `cells/top/` |
+| resistor1 | R_in and R_dac of both sides, one interleaved array of 0.69 um bars | inp inn dacp dacn outp outn vss |
+| resistor2 | R_2 of both sides, one interleaved array of 0.69 um bars | inp inn outp outn vss |
+| dac | four lvt switches to vrefp and vrefn in one row | d db vrefp vrefn outp outn vdd vss |
+| integrator1 | resistor1, bank1 pair, OTA1 | vinp vinn dacp dacn vgp vgn y1p y1n b0..b3 vdd vss |
+| integrator2 | resistor2, bank2 pair, OTA2 | y1p y1n y2p y2n b0..b3 vdd vss |
 | farloop | the whole modulator | vinp vinn vrefp vrefn clk b1_0..b1_3 b2_0..b2_3 dout vdd vss |
 
 | element | per side | set by |
@@ -167,9 +170,21 @@ The figures are from `signoff run signoff/ota1.toml` and `make wiring`, which ex
 
 Magic counts the met4 strap over each MIM capacitor's met3 plate in parallel with the capacitor, so the extracted compensation capacitor is about 4% larger than drawn. Each resistor bar also carries the model's end resistance, so the folded 400 kOhm sense resistors simulate about 3.6% high.
 
+## Resistor arrays and DAC layout
+
+R_in and R_dac of both sides are one array (`layout/resistor1.py`) of 16 bars 0.69 um wide, four to a resistor, in the order a b c d d c b a twice with a dummy at each end, so that every resistor has the same centroid and the same number of bar ends. R_dac's bars are 0.435 um shorter than R_in's. That takes 820 Ohm off R_dac, the share of the DAC switch, which also carries the summer attenuator's current, so the resistor and its loaded switch together equal R_in (note "DAC gain low by the switch drop"). R_2 (`layout/resistor2.py`) is eight of R_in's bars per side in a b b a order. The schematics list the bars in series as drawn, so a schematic and its extraction simulate alike. The DAC (`layout/dac.py`) is one row of its four switches, mirrored about its middle: xpp, xpn, xnn, xnp, each pfet in two fingers on one drain and in its own n-well ring, the two nfets in one substrate ring.
+
+| cell | size (bounding box) | area | wiring capacitance | output nets |
+|---|---|---|---|---|
+| resistor1 | 18.1 by 21.1 um | 382 um² | 22.4 fF | outp 1.50, outn 1.48 fF |
+| resistor2 | 18.1 by 21.1 um | 382 um² | 18.2 fF | outp 1.20, outn 1.19 fF |
+| dac | 12.3 by 10.1 um | 124 um² | 24.5 fF | outp 3.34, outn 3.34 fF |
+
+The figures are from `signoff run signoff/ota1.toml --only drc,lvs,pex` and `layout/wiring.py`. Each cell has no DRC error in the kit's KLayout deck or in Magic's full rules, and LVS matches. The resistor cells keep parasitics "c", as they hold no MOS.
+
 ## Bank trim
 
-The bank bits are static pins. Every modulator bench first runs a trim search on replicas of R_in with bank1 and R_2 with bank2, in the same deck and the same mismatch sample, at 27 C. It keeps the code whose R*C is nearest its target and holds it at the corner's temperature, as a trimmed part would. The benches print the codes, the residual at 27 C and the RC error at the corner's temperature. The 16 codes step by 4.8% of nominal, so the residual at 27 C is at most 2.4% above a bank factor of 1 and up to 3.3% at the low end of the range.
+The bank bits are static pins. Every modulator bench first runs a trim search on replicas of R_in with bank1 and R_2 with bank2, in the same deck and the same mismatch sample, at 27 C. The replicas are one side of resistor1 and resistor2, so the search counts the drawn bars' ends. It keeps the code whose R*C is nearest its target and holds it at the corner's temperature, as a trimmed part would. The benches print the codes, the residual at 27 C and the RC error at the corner's temperature. The 16 codes step by 4.8% of nominal, so the residual at 27 C is at most 2.4% above a bank factor of 1 and up to 3.3% at the low end of the range.
 
 ## Crossings
 
@@ -184,7 +199,7 @@ The bank bits are static pins. Every modulator bench first runs a trim search on
 | folder | contents |
 |---|---|
 | cells | leaf subcircuits, and the parents in cells/top |
-| layout | OTA1's layout script, and the wiring share of an extracted netlist |
+| layout | one layout script per drawn cell on shared primitives, and the wiring share of an extracted netlist |
 | benches | ngspice decks, one per row group, and their post scripts |
 | budget | the error budget |
 | model | the loop model, its block runs and its two benches |
