@@ -1,7 +1,7 @@
 import os
 import sys
 
-from primitives import CONTACT, RING, Canvas, diff_contacts, mos_row, poly_contact, row_length, strap, tap_ring, via
+from primitives import RING, Canvas, mos_row, poly_contact, row_length, strap, tap_ring, via
 
 P_WIDTH, P_LENGTH = 7.0, 0.35           # two fingers on one drain make each 14 um switch
 N_WIDTH, N_LENGTH = 2.5, 0.15
@@ -13,7 +13,7 @@ PAD = 0.165                             # half a poly contact's landing
 
 
 def pfet(cv, x0, y_mid):
-    """A two-finger pfet in its own n-tap ring; returns its contacts, gate contact and ring."""
+    """A two-finger pfet in its own n-tap ring, with its gate contact at the middle of the strap."""
     length = row_length([1, 1], P_LENGTH)
     y0 = y_mid - P_WIDTH / 2
     xd = x0 + RING + CLEAR
@@ -29,7 +29,7 @@ def pfet(cv, x0, y_mid):
 
 
 def nfet(cv, x0, y_mid):
-    """One nfet, two contacts and a gate with its landing above the diffusion."""
+    """One nfet with its gate landing above the diffusion."""
     y0 = y_mid - N_WIDTH / 2
     contacts, spans, strap_yc, strap_y = mos_row(cv, x0, y0, N_WIDTH, N_LENGTH, [1], "top")
     xc = (spans[0][0] + spans[0][1]) / 2

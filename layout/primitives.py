@@ -307,7 +307,7 @@ def mim_pair(cv, x, y, w, l):
             "bbox": one["bbox"] + other["bbox"]}
 
 
-# wider res_high_po bars, a length for each resistor; Magic knows the widths 0.35, 0.69, 1.41, 2.85 and 5.73
+# res_high_po bars of any width that Magic knows (0.35, 0.69, 1.41, 2.85 and 5.73), a length for each resistor
 BAR_SPACE = 0.21        # poly.2 between precision resistors
 BANDS = 4
 

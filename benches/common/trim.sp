@@ -3,8 +3,8 @@
 * replicas of r_in with bank1 and r_2 with bank2; the banks' top plates are held at vcm as the virtual
 * grounds are, so their junctions to ground carry no current, and cw_trim* repeat the parallel parasitics
 * (ota miller, wiring) that the banks' fixed parts leave out
-* each replica is one side of the drawn resistor cell, so the search counts its bar ends; the other
-* resistors of the cell sit between nodes at vcm and carry nothing
+* each replica is one side of the drawn resistor cell, so the search counts its bar ends. The cell's
+* other resistors sit between nodes at vcm and carry nothing
 .param code1 = 6 code2 = 6
 .param b1_0 = {code1 - 2*floor(code1/2)} b1_1 = {floor(code1/2) - 2*floor(code1/4)}
 .param b1_2 = {floor(code1/4) - 2*floor(code1/8)} b1_3 = {floor(code1/8)}
