@@ -20,6 +20,9 @@ layout: setup
 	python3 layout/ota.py ota2 build/gds/ota2.gds
 	python3 layout/bank.py bank1 build/gds/bank1.gds
 	python3 layout/bank.py bank2 build/gds/bank2.gds
+	python3 layout/resistor1.py build/gds/resistor1.gds
+	python3 layout/resistor2.py build/gds/resistor2.gds
+	python3 layout/dac.py build/gds/dac.gds
 
 # lvs match and extraction, then each output's share of the wiring capacitance
 wiring: layout

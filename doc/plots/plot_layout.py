@@ -1,12 +1,19 @@
 import os
 import sys
 
+import klayout.db as kdb
 import klayout.lay as lay
 
 LAYER_PROPERTIES = "$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"
+WIDTH = 1000
 
 
-def render(gds, png, width=1000, height=520):
+def render(gds, png, width=WIDTH):
+    layout = kdb.Layout()
+    layout.read(gds)
+    box = layout.top_cell().dbbox()
+    # height from the cell's own aspect, with a margin for the frame
+    height = max(200, min(1000, int(width * box.height() / box.width() * 1.04)))
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(os.path.expandvars(LAYER_PROPERTIES))
@@ -16,4 +23,7 @@ def render(gds, png, width=1000, height=520):
 
 
 if __name__ == "__main__":
-    render(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 3 or len(sys.argv) % 2 == 0:
+        sys.exit("usage: plot_layout.py GDS PNG [GDS PNG ...]")
+    for gds, png in zip(sys.argv[1::2], sys.argv[2::2]):
+        render(gds, png)
