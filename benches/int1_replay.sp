@@ -26,7 +26,7 @@ rqb qb_s qb 100
 * retimer and dac as in the modulator, crossed so that a high bit pulls y1 down
 xret clk q qb d db clkq dout vdd 0 retimer
 xload dout 0 0 vdd vdd doutb sky130_fd_sc_hd__inv_1
-xdac d db vrefp vrefn dacp dacn vgn vgp vdd 0 dac
+xdac d db vrefp vrefn dacp dacn vdd 0 dac
 cw_clkq clkq 0 10f
 
 * -6 dbfs tone from time zero, through 100 ohm
@@ -35,13 +35,12 @@ rinp vinp_s vinp 100
 vinn vinn_s vcm dc 0 sin(0 -0.2 {frequency})
 rinn vinn_s vinn 100
 
-xint1 vinp vinn vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd 0 integrator1
+xint1 vinp vinn dacn dacp vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd 0 integrator1
 
-* r_2 into ota2's virtual ground, r_s1 into the summer, both held at the common mode
-xr2p y1p vcm 0 sky130_fd_pr__res_high_po w=1 l=183.26
-xr2n y1n vcm 0 sky130_fd_pr__res_high_po w=1 l=183.26
-xrs1p y1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
-xrs1n y1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
+* r_2 into ota2's virtual ground at the common mode, and the summer with its dac attenuator, which
+* loads the dac switches as in the modulator; y2 is held at the common mode
+xr2 y1p y1n vcm vcm 0 resistor2
+xsum y1p y1n vcm vcm dacp dacn sump sumn 0 summer
 
 .control
 tran 244.140625p 9u 0 50p
