@@ -15,11 +15,11 @@ xret clk q qb d db clkq dout vdd vss retimer
 * feedback switches, whose levels enter the first integrator crossed so that a high bit pulls y1 down
 xdac d db vrefp vrefn dacp dacn vdd vss dac
 
-* wire loads
+* wire loads between the blocks; the dac's own 3 fF on each output is in its extraction
 cw_sump sump vss 5f
 cw_sumn sumn vss 5f
-cw_dacp dacp vss 10f
-cw_dacn dacn vss 10f
+cw_dacp dacp vss 7f
+cw_dacn dacn vss 7f
 cw_q q vss 2f
 cw_qb qb vss 2f
 cw_clkq clkq vss 10f
