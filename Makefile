@@ -6,7 +6,7 @@ SPICE_BENCHES := mod_dc mod_tone mod_start ota1_ac ota1_cmfb ota2_cmfb int1_loop
 # benches' post scripts run python3 from the same path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout wiring budget test signoff crossings ota1_mc model agree mod_long offset $(SPICE_BENCHES)
+.PHONY: setup layout layout_plots wiring budget test signoff crossings ota1_mc model agree mod_long offset $(SPICE_BENCHES)
 
 setup: $(VENV)/installed
 
@@ -63,3 +63,8 @@ mod_long: setup layout
 # the model's untrimmed input-referred offset over fixed mismatch samples
 offset: setup layout
 	signoff sim long/farloop_long.toml offset --corner tt --samples 20 -j 4 --out build/offset
+
+# the layout pictures in doc/plots, from the drawn cells
+DRAWN := ota1 ota2 bank1 bank2 resistor1 resistor2 dac
+layout_plots: layout
+	python3 doc/plots/plot_layout.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/plots/$(cell)_layout.png)

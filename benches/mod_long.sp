@@ -14,9 +14,9 @@ rclk clk_s clk 50
 
 * -6 dbfs is 0.4 v differential peak; 17 cycles in the 8192-cycle record
 * input_offset moves the record to another bit pattern, to sample the spread of its harmonic readings
-vinp vinp_s vcm dc {input_offset/2} sin(0 0.2 531.25k)
+vinp vinp_s vcm dc {input_offset/2} sin({input_offset/2} 0.2 531.25k)
 rinp vinp_s vinp 100
-vinn vinn_s vcm dc {-input_offset/2} sin(0 -0.2 531.25k)
+vinn vinn_s vcm dc {-input_offset/2} sin({-input_offset/2} -0.2 531.25k)
 rinn vinn_s vinn 100
 
 * the record is kept on a period/16 grid; the full waves would be about 250 mb

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how much it matters, what was changed, and the test or run that now covers it. Findings R1 to R9 came from that review. D1 to D3 came from a second reading of the plan, made without simulation, and were then checked here with the shortest run that shows each one. L1 to L3 were found in the runs of the first circuit, P1 to P5 while OTA1 was drawn and extracted, and M1 to M3 while the loop model was built.
+The plan was reviewed once before any design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how much it matters, what was changed, and the test or run that now covers it. Findings R1 to R9 came from that review. D1 to D3 came from a second reading of the plan, made without simulation, and were then checked here with the shortest run that shows each one. L1 to L3 were found in the runs of the first circuit, P1 to P5 while OTA1 was drawn and extracted, and M1 and M2 while the loop model was built. L4 and L5 came from a reading of the records after the loop model, and B2 and B3 from the review of the plan for drawing every block.
 
 Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` on the schematic unless stated otherwise. Figures that depend on a run are given in the datasheet table of the README with the run that made them.
 
@@ -124,3 +124,18 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
      - understates the noise margin by 3.6%
      - int1_noise sweeps 200 points a decade, and the model checks the spectrum's integral against the printed figure within 2% (noise integration note).
      - int1_noise at every corner, and the model bench's check.
+   * - L4
+     - At every corner the OTA1 configuration stays open. Its gain bench holds bank1 and bank2 through the trim search, and neither was drawn, so the row stood on the schematic although OTA1 itself was extracted (30.95, 30.78 and 29.00 dB).
+     - leaves a row pending
+     - Both banks are drawn, as equal MIM units with the fixed part split at the ends of the unit rows, and so are the resistor arrays that the bench and the trim search hold. The OTA1 configuration lists every one of them.
+     - ``signoff run signoff/ota1.toml`` ends in SIGNOFF PASS (gain 30.95, 30.78 and 29.01 dB on the extracted netlists).
+   * - B2
+     - Once a cell has a layout key, a planted fault that patches its SPICE no longer acts. A changed resistor body passes LVS unseen, and a changed connection breaks the match, so the bench only crashes.
+     - would void the planted faults
+     - The new layout faults patch the layout scripts and rebuild the cell in the configuration's build step (OTA1's matrix string, OTA2's sense capacitors). The three circuit faults patch the comparator, the retimer and the summer, which are still schematic, so they act as before. Each must move into the drawn view when its cell is drawn.
+     - The faults of ``signoff run signoff/farloop.toml``, ``signoff/ota1.toml`` and ``signoff/ota2.toml``, each failing its named row or check.
+   * - B3
+     - ota2_cmfb held integrator1, integrator2, the DAC and both banks, so an OTA2 configuration that listed only OTA2 left its row on the schematic. The trim replicas were single kit bars, so the held RC error never saw the drawn arrays' bar ends.
+     - leaves a row pending, hides an RC error
+     - ota2_cmfb holds OTA2 with its two bank2 capacitors, the drawn R_2 array, kit R_s2 loads and y1 held at the common mode through 500 Ohm, the first integrator's common-mode output impedance. The trim search instantiates one side of each drawn resistor array. The OTA2 configuration lists every drawn cell that the bench holds.
+     - ``signoff run signoff/ota2.toml`` ends in SIGNOFF PASS. rc1_held and rc2_held at every corner on the drawn arrays.

@@ -5,14 +5,16 @@ import klayout.db as kdb
 import klayout.lay as lay
 
 LAYER_PROPERTIES = "$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"
-WIDTH = 1000
+PIXELS_PER_UM = 14
+WIDTH = (360, 1000)
 
 
-def render(gds, png, width=WIDTH):
+def render(gds, png):
     layout = kdb.Layout()
     layout.read(gds)
     box = layout.top_cell().dbbox()
-    # height from the cell's own aspect, with a margin for the frame
+    # one scale for every cell within the width limits, height from the cell's own aspect
+    width = int(min(max(PIXELS_PER_UM * box.width(), WIDTH[0]), WIDTH[1]))
     height = max(200, min(1000, int(width * box.height() / box.width() * 1.04)))
     view = lay.LayoutView()
     view.load_layout(gds, True)
