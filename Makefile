@@ -6,7 +6,7 @@ SPICE_BENCHES := mod_dc mod_tone mod_start ota1_ac ota1_cmfb ota2_cmfb int1_loop
 # benches' post scripts run python3 from the same path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout layout_plots wiring budget test signoff crossings ota1_mc model agree mod_long offset $(SPICE_BENCHES)
+.PHONY: setup layout layout_plots wiring budget test signoff crossings ota1_mc model agree mod_long offset replay spread $(SPICE_BENCHES)
 
 setup: $(VENV)/installed
 
@@ -68,3 +68,7 @@ offset: setup layout
 DRAWN := ota1 ota2 bank1 bank2 resistor1 resistor2 dac
 layout_plots: layout
 	python3 doc/plots/plot_layout.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/plots/$(cell)_layout.png)
+
+# the first integrator replayed with the model's bitstream, and the spread of one long record's harmonic
+replay spread: setup layout
+	signoff sim long/farloop_long.toml $@ --corner $(CORNER) --out build/$@-$(CORNER)

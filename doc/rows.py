@@ -31,7 +31,7 @@ SOURCES = {
     "ota2_cmfb": "extracted",
     "quant": "schematic",
     "summer_lag": "schematic",
-    "trim": "schematic",
+    "trim": "extracted",
 }
 
 

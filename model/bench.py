@@ -23,6 +23,10 @@ LONG_CYCLES = 8192
 LONG_SETTLE = 64
 LONG_FREQUENCY = 531.25e3
 
+# records that differ from the long one only by a small input offset, which moves its quantization pattern
+SPREAD_RECORDS = 40
+SPREAD_STEP = 1e-6
+
 # the mod_dc record, benches/mod_dc.sp
 DC_LEVEL = 0.25
 DC_SETTLE = 32
@@ -52,16 +56,36 @@ def tone_figures(parameters, directory):
     figures["sqnr_db"] = spectrum.sndr_db(quiet.bits, quiet.tone_bin)
     figures["sqnr_hd3_dbc"] = spectrum.hd3_dbc(quiet.bits, quiet.tone_bin)
 
-    # the same cycles and tone as the long transistor record, which starts its sine at time zero
-    omega = 2 * math.pi * LONG_FREQUENCY
-    long = run(parameters, cycles=LONG_CYCLES, settle=LONG_SETTLE, amplitude=TONE_AMPLITUDE,
-               frequency=LONG_FREQUENCY, noise=False, jitter=False,
-               phase=omega * LONG_SETTLE * parameters.period)
+    long = long_record(parameters)
     figures["long_sndr_db"] = spectrum.sndr_db(long.bits, long.tone_bin)
     figures["long_hd3_dbc"] = spectrum.hd3_dbc(long.bits, long.tone_bin)
 
     np.savez_compressed(directory / "model.npz", bits=noisy.bits, tone_bin=noisy.tone_bin,
                         y1=noisy.y1, y2=noisy.y2, corner=os.environ.get("SIGNOFF_CORNER", ""))
+    return figures
+
+
+def long_record(parameters, dc=0.0):
+    """The same cycles and tone as the long transistor record, which starts its sine at time zero."""
+    omega = 2 * math.pi * LONG_FREQUENCY
+    return run(parameters, cycles=LONG_CYCLES, settle=LONG_SETTLE, amplitude=TONE_AMPLITUDE,
+               frequency=LONG_FREQUENCY, dc=dc, noise=False, jitter=False,
+               phase=omega * LONG_SETTLE * parameters.period)
+
+
+def spread_figures(parameters, records=SPREAD_RECORDS, step=SPREAD_STEP):
+    """Least, median and greatest HD3 and SNDR of one long record's length, over records whose
+    input offsets differ by step: the spread that a single reading of that length carries."""
+    hd3, sndr = [], []
+    for k in range(records):
+        record = long_record(parameters, dc=k * step)
+        hd3.append(spectrum.hd3_dbc(record.bits, record.tone_bin))
+        sndr.append(spectrum.sndr_db(record.bits, record.tone_bin))
+    figures = {"spread_records": float(records)}
+    for name, values in (("hd3_dbc", hd3), ("sndr_db", sndr)):
+        figures[f"spread_{name}_least"] = float(np.min(values))
+        figures[f"spread_{name}_median"] = float(np.median(values))
+        figures[f"spread_{name}_greatest"] = float(np.max(values))
     return figures
 
 
@@ -107,7 +131,7 @@ def agree_figures(parameters, runner):
 
 
 def main(argv):
-    modes = ("model", "agree", "offset")
+    modes = ("model", "agree", "offset", "spread")
     if len(argv) != 2 or argv[1] not in modes:
         print(f"usage: python3 -m model.bench {'|'.join(modes)}", file=sys.stderr)
         return 2
@@ -118,8 +142,10 @@ def main(argv):
             figures = tone_figures(parameters, Path(runner.directory))
         elif argv[1] == "agree":
             figures = agree_figures(parameters, runner)
-        else:
+        elif argv[1] == "offset":
             figures = offset_figures(parameters)
+        else:
+            figures = spread_figures(parameters)
     except (blocks.BlockError, bitstream.WaveError, spectrum.SpectrumError, ValueError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1

@@ -46,3 +46,18 @@ def test_comparator_offset_is_divided_by_the_loop():
     parameters = realistic()
     shifted = replace(parameters, quantizer=replace(parameters.quantizer, offset=20e-3))
     assert abs(bench.offset_figures(shifted)["input_offset_mv"]) < 1.0
+
+
+def test_spread_orders_its_readings_and_starts_at_the_long_record():
+    parameters = realistic()
+    figures = bench.spread_figures(parameters, records=3, step=1e-6)
+    assert figures["spread_records"] == 3
+    for name in ("hd3_dbc", "sndr_db"):
+        least, median, greatest = (figures[f"spread_{name}_{which}"] for which in ("least", "median", "greatest"))
+        assert least <= median <= greatest
+    first = bench.long_record(parameters)
+    hd3 = bench.spectrum.hd3_dbc(first.bits, first.tone_bin)
+    assert figures["spread_hd3_dbc_least"] <= hd3 <= figures["spread_hd3_dbc_greatest"]
+    # offsets far apart give different quantization patterns, so one reading is no longer every reading
+    wide = bench.spread_figures(parameters, records=3, step=1e-3)
+    assert wide["spread_sndr_db_least"] < wide["spread_sndr_db_greatest"]

@@ -15,54 +15,58 @@ The loop is a cascade of integrators with feedforward. A compensated resistive s
 
 ## Results
 
-The figures below come from one `signoff run signoff/farloop.toml -j 4` on the working tree of 2026-12-22 that this table was committed with, which ended in SIGNOFF PASS (18 of 18 rows, 3 of 3 planted faults). OTA1 is simulated from its extracted layout in every bench that holds it, and every other block from its schematic netlist, with junction areas and the estimated wire loads between blocks. signoff labels these rows "met on the schematic" because each bench still holds schematic blocks. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
+The figures below come from one `signoff run signoff/farloop.toml -j 3` on the working tree of 2026-12-22 that this table was committed with, which ended in SIGNOFF PASS (18 of 18 rows, 3 of 3 planted faults). OTA1, OTA2, both banks, both resistor arrays and the DAC switches are simulated from their extracted layouts in every bench that holds them. The summer, the comparator and the retimer are still simulated from their schematics, with junction areas and the estimated wire loads between blocks, so signoff labels the modulator's rows "met on the schematic". The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | 65.09 | 64.12 | 65.28 | model |
-| SNDR at tt (stretch) | at least 66 dB | 65.09 | | | model |
-| HD3, -6 dBFS near 500 kHz (stretch) | at most -70 dBc | -77.8 | -75.9 | -76.2 | model |
-| bitstream mean error, +0.25 FS DC | at most 3% FS | 0.78 | 0.78 | 0.78 | transistors |
-| -6 dBFS 1 MHz tone gain error | at most 0.5 dB | 0.14 | | | transistors |
-| power, 1.8 V, 27 C | at most 2.4 mW | 1.70 | | | transistors |
-| OTA1 DC gain, loaded | at least 28 dB | 30.95 | 30.78 | 29.00 | extracted |
-| OTA1 unity-gain frequency, loaded | at least 300 MHz | 647 | 385 | 643 | extracted |
-| OTA1 CMFB phase margin | at least 45 deg | 61.3 | 64.9 | 64.7 | extracted |
-| first-integrator noise, 10 kHz to 2 MHz (.noise estimate) | at most 120 uVrms | 64.4 | 59.5 | 66.7 | extracted |
+| SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | 65.66 | 65.07 | 65.31 | model |
+| SNDR at tt (stretch) | at least 66 dB | 65.66 | | | model |
+| HD3, -6 dBFS near 500 kHz (stretch) | at most -70 dBc | -77.8 | -75.6 | -76.3 | model |
+| bitstream mean error, +0.25 FS DC | at most 3% FS | 1.56 | 2.34 | 0.78 | transistors |
+| -6 dBFS 1 MHz tone gain error | at most 0.5 dB | 0.003 | | | transistors |
+| power, 1.8 V, 27 C | at most 2.4 mW | 1.69 | | | transistors |
+| OTA1 DC gain, loaded | at least 28 dB | 30.95 | 30.76 | 29.01 | extracted |
+| OTA1 unity-gain frequency, loaded | at least 300 MHz | 639 | 374 | 634 | extracted |
+| OTA1 CMFB phase margin | at least 45 deg | 63.7 | 66.6 | 67.3 | extracted |
+| first-integrator noise, 10 kHz to 2 MHz (.noise estimate) | at most 120 uVrms | 64.4 | 59.4 | 66.9 | extracted |
 | OTA1 mismatch, gain and output common mode, 40 samples | at least 39 of 40 | | 40 of 40 | | extracted |
-| first-integrator loop phase margin | at least 45 deg | 87.9 | 91.5 | 88.1 | extracted |
-| second-integrator loop phase margin | at least 45 deg | 88.4 | 91.1 | 88.7 | schematic |
-| OTA2 CMFB phase margin | at least 45 deg | 90.3 | 60.2 | 90.6 | schematic |
-| start-up after a 1 us supply ramp | at most 1000 ns | 150 | 165 | 118 | transistors |
+| first-integrator loop phase margin | at least 45 deg | 88.1 | 92.0 | 88.5 | extracted |
+| second-integrator loop phase margin | at least 45 deg | 89.8 | 93.2 | 90.2 | extracted |
+| OTA2 CMFB phase margin | at least 45 deg | 83.0 | 69.8 | 85.0 | extracted |
+| start-up after a 1 us supply ramp | at most 1000 ns | 112 | 152 | 169 | transistors |
 | quantizer errors on a ±5 mV pattern | 0 | 0 | 0 | 0 | schematic |
-| model and transistors, first-integrator RMS swing | within 10% | 5.2 | 1.9 | 3.7 | model and transistors |
+| model and transistors, first-integrator RMS swing | within 10% | 5.8 | 2.7 | 8.3 | model and transistors |
 
-"Transistors" marks the modulator benches, which hold the extracted OTA1 and every other block as schematic. The stretch SNDR row at tt is missed by 0.9 dB, and stretch rows gate nothing. The first-integrator noise is integrated at 200 points a decade since the loop model was added, which reads about 3.5% lower than the 20 points a decade of the earlier records (noise integration note).
+"Transistors" marks the modulator benches, which hold every drawn cell extracted and the summer, comparator and retimer as schematics. "Extracted" marks a block bench whose cells are all drawn. The stretch SNDR row at tt is missed by 0.3 dB, and stretch rows gate nothing.
 
-OTA1's rows on its schematic and on its extracted layout, from `signoff sim signoff/farloop.toml ota1_ac ota1_cmfb int1_loop int1_noise --corner tt,slow_cold,fast_hot`, once with `--schematic` and once without, on the same working tree and the same estimated loads between blocks:
+Two rows moved towards their limits once the resistor arrays and the DAC were extracted. mod_dc starts from an operating point with both integrators clipped, and the loop now leaves the rail a cycle later and rings once more into the window that starts at cycle 32, so the window counts two more high bits at tt and four more at slow_cold (note "DC mean moved by the recovery tail"). The agree bench takes the model up at cycle 32 from the same waves, where y1 still holds 414 mV at fast_hot, and the two then differ by 8.3% in RMS swing over a window that includes that recovery. Both rows hold. Faster overload recovery (review row P5) is a change of the loop and is left for a later review.
+
+The block rows that the new extractions touch, on the schematics (`signoff sim signoff/farloop.toml ota1_ac ota1_cmfb int1_loop int2_loop ota2_cmfb int1_noise trim --corner tt,slow_cold,fast_hot --schematic`) and extracted (the signoff run above), on the same working tree and the same estimated loads between blocks:
 
 | row | tt schematic | tt extracted | slow_cold schematic | slow_cold extracted | fast_hot schematic | fast_hot extracted |
 |---|---|---|---|---|---|---|
-| OTA1 DC gain (dB) | 30.94 | 30.95 | 30.77 | 30.78 | 28.99 | 29.00 |
-| OTA1 unity-gain frequency (MHz) | 656 | 647 | 391 | 385 | 653 | 643 |
-| OTA1 CMFB phase margin (deg) | 68.2 | 61.3 | 65.1 | 64.9 | 71.7 | 64.7 |
-| first-integrator noise, 20 points a decade (uVrms) | 66.6 | 66.7 | 61.5 | 61.5 | 68.8 | 68.8 |
-| first-integrator in-loop unity gain (MHz) | 418 | 396 | 252 | 238 | 499 | 472 |
-| OTA1 input capacitance per side (fF) | 707 | 736 | 585 | 614 | 743 | 772 |
+| OTA1 DC gain (dB) | 30.94 | 30.95 | 30.75 | 30.76 | 29.00 | 29.01 |
+| OTA1 unity-gain frequency (MHz) | 676 | 639 | 413 | 374 | 676 | 634 |
+| OTA1 CMFB phase margin (deg) | 67.8 | 63.7 | 66.1 | 66.6 | 70.7 | 67.3 |
+| first-integrator noise (uVrms) | 64.4 | 64.4 | 59.3 | 59.4 | 66.9 | 66.9 |
+| first-integrator in-loop unity gain (MHz) | 430 | 375 | 261 | 225 | 510 | 448 |
+| second-integrator in-loop unity gain (MHz) | 382 | 308 | 217 | 171 | 467 | 381 |
+| OTA2 CMFB phase margin (deg) | 88.3 | 83.0 | 63.8 | 69.8 | 88.9 | 85.0 |
+| bank codes (bank1/bank2) | 7/7 | 6/6 | 2/2 | 1/1 | 14/15 | 13/13 |
+| R_in*C1 error with the code held (%) | -0.1 | +1.0 | -4.9 | -6.2 | +1.5 | +4.4 |
+| R_2*C2 error with the code held (%) | -1.6 | +1.3 | -5.3 | -4.9 | +1.7 | +2.7 |
 
-The gain moves by 0.01 dB and the unity-gain frequency by 1.5%. The CMFB loses up to 7 degrees. Added one at a time to the schematic at tt (ota1_cmfb with a capacitor on the inner node), the 17 fF of wiring on vcms costs 4.4 degrees, because it divides the sense capacitors' feedforward, and the 30 fF on vctrl 2.2 degrees. The input wiring (26 fF per side) lowers the first integrator's in-loop unity gain by about 5%, which the budget reads from the regenerated block figures.
-
-The table predates the shorter vcms and vctrl routes. With them (note "OTA1 CMFB margin lost to the vcms and vctrl wiring") the extracted CMFB margin is 63.5, 67.0 and 67.1 degrees and the unity-gain frequency 642, 383 and 639 MHz at tt, slow_cold and fast_hot, with the gain unchanged. The other rows of the table were not rerun.
+The gain moves by 0.01 dB. The unity-gain frequencies fall by 6 to 20%, most of it from the wiring and bar bodies now extracted on the virtual grounds and outputs (OTA1's inputs carry 26 fF of its own wiring, the resistor arrays' bodies spread along their bars), which the budget and the model read from their own block runs. The shorter vcms route brings OTA1's CMFB within 4 degrees of its schematic (it lost up to 7 before, note "OTA1 CMFB margin lost to the vcms and vctrl wiring"). The schematic banks span 0.68 to 1.37 of nominal, because their sizes are set on the extraction, in which Magic counts each plate's met4 strap (note "Bank span moved up on extraction"), so the schematic trim picks one code higher.
 
 The project's own rows from the same run:
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| summer direct path against the first-integrator path at fs/2 | 0.9 to 1.1 | 0.995 | 0.990 | 0.997 |
-| R_in*C1 error with the code chosen at 27 C | within 6.5% | +0.7 | -5.8 | +4.7 |
-| R_2*C2 error with the code chosen at 27 C | within 6.5% | +0.5 | -4.9 | +3.5 |
+| summer direct path against the first-integrator path at fs/2 | 0.9 to 1.1 | 0.994 | 0.990 | 0.997 |
+| R_in*C1 error with the code chosen at 27 C | within 6.5% | +1.0 | -6.2 | +4.4 |
+| R_2*C2 error with the code chosen at 27 C | within 6.5% | +1.3 | -4.9 | +2.7 |
 
-Other figures of that run: the trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. Settled, the first integrator swings about ±127 mV per side at tt and ±147 mV at slow_cold (mod_start), against ±180 mV planned up to -2 dBFS. OTA1 draws 0.54 mA and OTA2 0.30 mA at tt, and the whole modulator 3.17 mW at fast_hot. The mean error is one bit in 256 at every corner. The run took 24 minutes of wall time with four jobs (17 for the rows and 7 for the faults), while three long transistor runs shared the machine.
+R_in*C1 at slow_cold keeps 0.3% of margin. The trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. OTA1 draws 0.54 mA and OTA2 0.29 mA at tt, and the whole modulator 3.17 mW at fast_hot. The run took 40 minutes of wall time with three jobs (32 for the rows and 8 for the faults), while long transistor runs shared the machine.
 
 ![integrator states and bitstream spectrum at tt](doc/plots/mod_tone_tt.png)
 
@@ -91,9 +95,11 @@ SNDR is judged on a model of the loop in `model/` (numpy and numba), whose param
 | `make model` | the model bench at CORNER |
 | `make agree` | the agreement bench at CORNER |
 | `make mod_long CORNER=...` | 64 + 8192 cycles on transistors (about 70 CPU-minutes) beside the model's noise-free run over the same cycles, outside CI |
+| `make replay CORNER=...` | the first integrator on transistors driven by the model's bitstream, against the model's first integrator, outside CI |
+| `make spread CORNER=...` | the spread of one 8192-cycle record's HD3 and SNDR in the model over 40 input offsets, outside CI |
 | `make offset` | the model's untrimmed input-referred offset over 20 fixed-seed mismatch samples at tt, outside CI |
 
-The long transistor runs agree with the model's SNDR within 2 dB at every corner (68.84 against 67.11 dB at tt, 66.26 against 66.45 at slow_cold, 67.94 against 67.55 at fast_hot), as the datasheet details. A planted fault in the summer's direct-path attenuator (summer_attenuator_tenfold) takes the model's SNDR to 53.7 to 58.7 dB, and the sndr row catches it at every corner.
+The long transistor runs agree with the model's SNDR within 2 dB at every corner (68.84 against 67.11 dB at tt, 66.26 against 66.45 at slow_cold, 67.94 against 67.55 at fast_hot), as the datasheet details. At the crossing ff, 1.62 V, 85 C (`make mod_long CORNER=ff_hot_low_supply`, every drawn cell extracted) the transistors give 67.67 dB and -71.6 dBc of HD3 against the model's 69.17 dB and -76.6 dBc. One 8192-cycle harmonic reading spreads from -83.2 to -71.8 dBc over 40 model records that differ only by microvolts of input offset, and a replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (note "Third harmonic at ff, 1.62 V, 85 C against the model"). A planted fault in the summer's direct-path attenuator (summer_attenuator_tenfold) takes the model's SNDR to 53.7 to 58.7 dB, and the sndr row catches it at every corner.
 
 ## Quick start
 
@@ -113,13 +119,13 @@ and run the tests with
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, OTA1, the resistor arrays and the DAC extracted, and the three planted circuit faults |
-| signoff/ota1.toml | analog | the layouts of OTA1, the resistor arrays that its gain bench holds, and the DAC switches: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the gain row on the extracted netlist, and the planted layout fault |
-| signoff/ota2.toml | analog | OTA2's layout in the same checks, the CMFB row on the extracted netlist, and a planted layout fault |
+| signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, every drawn cell extracted, and the three planted circuit faults |
+| signoff/ota1.toml | analog | the layouts of OTA1, both banks, both resistor arrays and the DAC switches: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, OTA1's gain row with every cell of its bench drawn, and a planted layout fault in OTA1 |
+| signoff/ota2.toml | analog | the layouts of OTA2 and of the banks and resistor arrays that its bench holds, in the same checks, OTA2's CMFB row with every cell of its bench drawn, and a planted layout fault in OTA2 |
 
-`.ci/run` on a fresh clone of main (the commit before the one that added this sentence), with an empty HOME and eight cores, took 14.7 minutes of wall time and 65 CPU-minutes, and ended with the models configuration in SIGNOFF PASS and the OTA1 configuration in SIGNOFF OPEN. The tests took 108 s, the models configuration 745 s (475 s for the rows, 268 s for the three planted faults), and the OTA1 configuration 11 s, in which DRC took 5 s, LVS 1 s and extraction 1 s.
+Both analog configurations end in SIGNOFF PASS (`signoff run signoff/ota1.toml` and `signoff/ota2.toml` on the same working tree, about 12 s each): OTA1's gain is 30.95, 30.76 and 29.01 dB and OTA2's CMFB phase margin 83.0, 69.8 and 85.0 degrees at tt, slow_cold and fast_hot. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row no longer depends on the first integrator's cells. The planted faults are a matrix string drawn with three gates in OTA1 and OTA2 drawn with OTA1's sense capacitors, and LVS fails on each.
 
-The OTA1 configuration's gain row loads OTA1 with bank1 and bank2, and all three are simulated extracted there (30.95, 30.78 and 29.00 dB at tt, slow_cold and fast_hot).
+The CI time of this state is given below the table of corners once `.ci/run` has run on a fresh clone of it.
 
 | corner | process | VDD | temperature | R and C |
 |---|---|---|---|---|
@@ -131,20 +137,20 @@ The OTA1 configuration's gain row loads OTA1 with bank1 and bank2, and all three
 
 Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The parents in `cells/top/` hold only wires and the estimated wire loads between blocks (`cw_*`). The drawn cells' own wiring comes from their extractions.
 
-| cell | contents | ports |
-|---|---|---|
-| ota1 | two 4x4 lvt inverter matrices, shared header and footer, inverter-pair CMFB with MIM compensation | inp inn outp outn vdd vss |
-| ota2 | as ota1 at half the widths | inp inn outp outn vdd vss |
-| bank1, bank2 | fixed MIM in two pieces plus 15 equal MIM units (2^k for bit k) behind transmission gates, 0.72 to 1.44 of nominal | top bot b0 b1 b2 b3 vdd vss |
-| summer | compensated divider of the two integrator outputs and the direct path, DAC attenuator | y1p y1n y2p y2n dacp dacn sump sumn vss |
-| comparator | StrongARM latch, SR NAND latch | inp inn clk q qb vdd vss |
-| retimer | clock buffer, falling-edge flip-flops, DAC drivers | clkin q qb d db clk dout vdd vss |
-| resistor1 | R_in and R_dac of both sides, one interleaved array of 0.69 um bars | inp inn dacp dacn outp outn vss |
-| resistor2 | R_2 of both sides, one interleaved array of 0.69 um bars | inp inn outp outn vss |
-| dac | four lvt switches to vrefp and vrefn in one row | d db vrefp vrefn outp outn vdd vss |
-| integrator1 | resistor1, bank1 pair, OTA1 | vinp vinn dacp dacn vgp vgn y1p y1n b0..b3 vdd vss |
-| integrator2 | resistor2, bank2 pair, OTA2 | y1p y1n y2p y2n b0..b3 vdd vss |
-| farloop | the whole modulator | vinp vinn vrefp vrefn clk b1_0..b1_3 b2_0..b2_3 dout vdd vss |
+| cell | contents | ports | drawn |
+|---|---|---|---|
+| ota1 | two 4x4 lvt inverter matrices, shared header and footer, inverter-pair CMFB with MIM compensation | inp inn outp outn vdd vss | yes |
+| ota2 | as ota1 at half the widths | inp inn outp outn vdd vss | yes |
+| bank1, bank2 | fixed MIM in two pieces plus 15 equal MIM units (2^k for bit k) behind transmission gates, 0.72 to 1.44 of nominal | top bot b0 b1 b2 b3 vdd vss | yes |
+| summer | compensated divider of the two integrator outputs and the direct path, DAC attenuator | y1p y1n y2p y2n dacp dacn sump sumn vss | no |
+| comparator | StrongARM latch, SR NAND latch | inp inn clk q qb vdd vss | no |
+| retimer | clock buffer, falling-edge flip-flops, DAC drivers | clkin q qb d db clk dout vdd vss | no |
+| resistor1 | R_in and R_dac of both sides, one interleaved array of 0.69 um bars | inp inn dacp dacn outp outn vss | yes |
+| resistor2 | R_2 of both sides, one interleaved array of 0.69 um bars | inp inn outp outn vss | yes |
+| dac | four lvt switches to vrefp and vrefn in one row | d db vrefp vrefn outp outn vdd vss | yes |
+| integrator1 | resistor1, bank1 pair, OTA1 | vinp vinn dacp dacn vgp vgn y1p y1n b0..b3 vdd vss | parent |
+| integrator2 | resistor2, bank2 pair, OTA2 | y1p y1n y2p y2n b0..b3 vdd vss | parent |
+| farloop | the whole modulator | vinp vinn vrefp vrefn clk b1_0..b1_3 b2_0..b2_3 dout vdd vss | parent |
 
 | element | per side | set by |
 |---|---|---|
@@ -159,7 +165,7 @@ Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason
 
 ![OTA1 layout](doc/plots/ota1_layout.png)
 
-OTA1 with its CMFB is drawn by `layout/ota.py`, one klayout.db script for both OTAs with a table of their sizes, which `make layout` runs into `build/gds/ota1.gds`. The picture is made from that file by `doc/plots/plot_layout.py`. The matrix sits at the left under the 1.6 pF compensation capacitor, with the CMFB inverters and the two sense capacitors in the middle and the five resistors at the right. rz and the sense resistors' common end stand nearest the CMFB and are reached in met2, and met3 tracks along the bottom edge carry the outputs, vdd and vref to the resistors.
+OTA1 with its CMFB is drawn by `layout/ota.py`, one klayout.db script for both OTAs with a table of their sizes, which `make layout` runs into `build/gds/ota1.gds`. The pictures of every drawn cell are made from the built GDS files by `doc/plots/plot_layout.py` (`make layout_plots`). The matrix sits at the left under the 1.6 pF compensation capacitor, with the CMFB inverters and the two sense capacitors in the middle and the five resistors at the right. rz and the sense resistors' common end stand nearest the CMFB and are reached in met2, and met3 tracks along the bottom edge carry the outputs, vdd and vref to the resistors.
 
 | item | value |
 |---|---|
@@ -175,6 +181,8 @@ Magic counts the met4 strap over each MIM capacitor's met3 plate in parallel wit
 
 ## OTA2 layout
 
+![OTA2 layout](doc/plots/ota2_layout.png)
+
 OTA2 is drawn by the same script from its own row of the size table (n 3.5 um, p 7 um, header and footer fingers of 5 um, sense MIM 3 by 3 um, compensation MIM 20 by 20 um), which `make layout` runs into `build/gds/ota2.gds`. Its resistors are those of OTA1 and set the outline, so both cells have the same bounding box. The compensation capacitor covers only part of the matrix.
 
 | item | value |
@@ -189,6 +197,10 @@ The figures are from `signoff run signoff/ota2.toml` and `make wiring`. Every be
 
 ## Bank layout
 
+![bank1 layout](doc/plots/bank1_layout.png)
+
+![bank2 layout](doc/plots/bank2_layout.png)
+
 Both banks are drawn by `layout/bank.py` from one table of sizes. The 15 equal unit squares stand in two rows of eight columns on one met3 bottom plate, with the fixed part split into two equal pieces at the ends of the rows and a shorted dummy in the sixteenth place. Each bit's units fill adjacent columns, and its switch fingers (one n and one p finger per unit) sit in the switch row under them, with the bit inverters at the right end. The taps run along both sides of the row and up its ends. Top plates are met4 and stay on top, the virtual-ground side.
 
 | item | bank1 | bank2 |
@@ -200,6 +212,8 @@ Both banks are drawn by `layout/bank.py` from one table of sizes. The 15 equal u
 The sizes are set on the extracted banks, in which the plates' own coupling adds about 21 fF and 11 fF to the fixed parts and about 4% to each unit (note "Bank span moved up on extraction").
 
 ## Resistor arrays and DAC layout
+
+![resistor1 layout](doc/plots/resistor1_layout.png) ![resistor2 layout](doc/plots/resistor2_layout.png) ![DAC layout](doc/plots/dac_layout.png)
 
 R_in and R_dac of both sides are one array (`layout/resistor1.py`) of 16 bars 0.69 um wide, four to a resistor, in the order a b c d d c b a twice with a dummy at each end, so that every resistor has the same centroid and the same number of bar ends. R_dac's bars are 0.435 um shorter than R_in's. That takes 820 Ohm off R_dac, the share of the DAC switch, which also carries the summer attenuator's current, so the resistor and its loaded switch together equal R_in (note "DAC gain low by the switch drop"). R_2 (`layout/resistor2.py`) is eight of R_in's bars per side in a b b a order. The schematics list the bars in series as drawn, so a schematic and its extraction simulate alike. The DAC (`layout/dac.py`) is one row of its four switches, mirrored about its middle: xpp, xpn, xnn, xnp, each pfet in two fingers on one drain and in its own n-well ring, the two nfets in one substrate ring.
 

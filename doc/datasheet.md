@@ -2,7 +2,7 @@
 
 farloop is a second-order, single-bit, continuous-time sigma-delta modulator for the baseband of a Bluetooth Low Energy receiver on SKY130. It is clocked at 256 MHz and digitizes a 2 MHz channel (OSR 64) from a ±0.8 V differential full scale. The loop is a cascade of two active-RC integrators with feedforward into a passive summer, a StrongARM comparator with an SR latch, a half-cycle retiming flip-flop and a resistive NRZ DAC. Both integrators are built on inverter-based pseudo-differential OTAs, each half a four-by-four series-parallel matrix of lvt inverters with an inverter-pair CMFB. The integrating capacitors are 4-bit MIM banks on static pins, which are set once for RC spread.
 
-Every figure below names its source. "Model" is the loop model in `model/`, whose parameters come from block simulations at the same corner. "Transistors" is the whole modulator in ngspice with OTA1 from its extracted layout and every other block from its schematic, with junction areas and estimated wire loads between blocks. "Extracted" is a block bench that holds OTA1's extraction, and "schematic" one that holds none.
+Every figure below names its source. "Model" is the loop model in `model/`, whose parameters come from block simulations at the same corner. "Transistors" is the whole modulator in ngspice with OTA1, OTA2, both banks, both resistor arrays and the DAC switches from their extracted layouts and the summer, comparator and retimer from their schematics, with junction areas and estimated wire loads between blocks. "Extracted" is a block bench whose cells are all drawn and extracted, and "schematic" one that holds an undrawn cell.
 
 ## Pins
 
@@ -33,25 +33,25 @@ The benches drive the clock from 50 Ohm with 50 ps edges, each input through 100
 
 | row | limit | unit | tt | slow_cold | fast_hot | source | worst margin |
 |---|---|---|---|---|---|---|---|
-| sndr | at least 62 | dB | 65.09 | 64.12 | 65.28 | model | +2.12 (slow_cold) |
-| sndr_typical_stretch (stretch) | at least 66 | dB | 65.09 |  |  | model | -0.911 (tt) |
-| hd3_stretch (stretch) | at most -70 | dBc | -77.81 | -75.89 | -76.22 | model | +5.89 (slow_cold) |
-| dc_mean | at most 3 | % FS | 0.7812 | 0.7812 | 0.7812 | transistors | +2.22 (tt) |
-| ota1_gain | at least 28 | dB | 30.95 | 30.78 | 29 | extracted | +0.999 (fast_hot) |
-| ota1_gbw | at least 300 | MHz | 647 | 385.4 | 642.6 | extracted | +85.4 (slow_cold) |
-| ota1_cmfb_pm | at least 45 | deg | 61.3 | 64.92 | 64.66 | extracted | +16.3 (tt) |
-| int1_noise | at most 120 | uVrms | 64.41 | 59.46 | 66.71 | extracted, .noise estimate | +53.3 (fast_hot) |
+| sndr | at least 62 | dB | 65.66 | 65.07 | 65.31 | model | +3.07 (slow_cold) |
+| sndr_typical_stretch (stretch) | at least 66 | dB | 65.66 |  |  | model | -0.34 (tt) |
+| hd3_stretch (stretch) | at most -70 | dBc | -77.75 | -75.58 | -76.29 | model | +5.58 (slow_cold) |
+| dc_mean | at most 3 | % FS | 1.562 | 2.344 | 0.7812 | transistors | +0.656 (slow_cold) |
+| ota1_gain | at least 28 | dB | 30.95 | 30.76 | 29.01 | extracted | +1.01 (fast_hot) |
+| ota1_gbw | at least 300 | MHz | 638.8 | 373.8 | 633.8 | extracted | +73.8 (slow_cold) |
+| ota1_cmfb_pm | at least 45 | deg | 63.72 | 66.62 | 67.28 | extracted | +18.7 (tt) |
+| int1_noise | at most 120 | uVrms | 64.42 | 59.35 | 66.87 | extracted, .noise estimate | +53.1 (fast_hot) |
 | ota1_mismatch | at least 0.975 |  |  | 1 |  | extracted | +0.025 (slow_cold) |
-| power | at most 2.4 | mW | 1.7 |  |  | transistors | +0.7 (tt) |
-| agreement | at most 10 | % | 5.24 | 1.926 | 3.711 | model and transistors | +4.76 (tt) |
-| tone_typical | at most 0.5 | dB | 0.1377 |  |  | transistors | +0.362 (tt) |
-| int1_loop_pm | at least 45 | deg | 87.88 | 91.52 | 88.12 | extracted | +42.9 (tt) |
-| int2_loop_pm | at least 45 | deg | 88.42 | 91.08 | 88.73 | schematic | +43.4 (tt) |
-| ota2_cmfb_pm | at least 45 | deg | 90.29 | 60.16 | 90.59 | schematic | +15.2 (slow_cold) |
-| startup | at most 1000 | ns | 149.7 | 165 | 118.4 | transistors | +835 (slow_cold) |
+| power | at most 2.4 | mW | 1.694 |  |  | transistors | +0.706 (tt) |
+| agreement | at most 10 | % | 5.77 | 2.673 | 8.259 | model and transistors | +1.74 (fast_hot) |
+| tone_typical | at most 0.5 | dB | 0.003 |  |  | transistors | +0.497 (tt) |
+| int1_loop_pm | at least 45 | deg | 88.07 | 92.05 | 88.45 | extracted | +43.1 (tt) |
+| int2_loop_pm | at least 45 | deg | 89.8 | 93.17 | 90.18 | extracted | +44.8 (tt) |
+| ota2_cmfb_pm | at least 45 | deg | 82.95 | 69.84 | 84.97 | extracted | +24.8 (slow_cold) |
+| startup | at most 1000 | ns | 112.4 | 152 | 169.4 | transistors | +831 (fast_hot) |
 | quantizer_logic | at most 0 | cycles | 0 | 0 | 0 | schematic | +0 (tt) |
 
-The table is written by `python3 doc/rows.py` from the `values.csv` of one `signoff run signoff/farloop.toml -j 4` on the working tree of 2026-12-22 that this datasheet was committed with, which ended in SIGNOFF PASS. The margin is taken at the worst corner, and a negative margin marks a missed stretch row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.9 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode.
+The table is written by `python3 doc/rows.py` from the `values.csv` of one `signoff run signoff/farloop.toml -j 3` on the working tree of 2026-12-22 that this datasheet was committed with, which ended in SIGNOFF PASS. The margin is taken at the worst corner, and a negative margin marks a missed stretch row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.3 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode.
 
 ## Loop model
 
@@ -90,8 +90,9 @@ At tt the model peaks at 67.2 dB SNDR at -3.5 dBFS. SNDR reaches 0 dB at -72.2 d
 | tt | 68.84 | 67.11 | -1.73 | -74.6 | -70.3 |
 | slow_cold | 66.26 | 66.45 | +0.19 | -71.8 | -77.1 |
 | fast_hot | 67.94 | 67.55 | -0.39 | -71.7 | -72.3 |
+| ff, 1.62 V, 85 C | 67.67 | 69.17 | +1.50 | -71.6 | -76.6 |
 
-SNDR agrees within 2 dB at every corner, and the model is the lower of the two where they differ by more than 0.5 dB. The HD3 figures of one 8192-cycle record scatter by several dB. In-band quantization noise at about -68 dBc spreads over 64 bins, so the five bins of the third harmonic hold about -79 dBc of noise, within a few dB of the harmonic itself. The model's HD3 row is therefore taken over 65536 cycles, where the same five bins hold about 9 dB less noise. The transistor figures are from `signoff sim long/farloop_long.toml mod_long --corner tt,slow_cold,fast_hot`, and the model's from the model bench of the signoff run above.
+SNDR agrees within 2 dB at every corner, and the model is the lower of the two where they differ by more than 0.5 dB. The HD3 figures of one 8192-cycle record scatter by several dB. In-band quantization noise at about -68 dBc spreads over 64 bins, so the five bins of the third harmonic hold about -79 dBc of noise, within a few dB of the harmonic itself. The model's HD3 row is therefore taken over 65536 cycles, where the same five bins hold about 9 dB less noise. The transistor figures are from `signoff sim long/farloop_long.toml mod_long --corner tt,slow_cold,fast_hot` with OTA1 alone extracted, and the model's from the model bench of the signoff run of that time. The crossing's row is from `signoff sim long/farloop_long.toml mod_long model --corner ff_hot_low_supply` with OTA1, OTA2, both banks, both resistor arrays and the DAC extracted. There the model's own 8192-cycle readings spread from -83.2 to -71.8 dBc of HD3 (median -75.8) and from 66.0 to 70.9 dB of SNDR over 40 records that differ only by input offsets of 0 to 39 uV (`make spread CORNER=ff_hot_low_supply`), so the transistors' reading lies within the model's spread. A replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (`make replay CORNER=ff_hot_low_supply`, note "Third harmonic at ff, 1.62 V, 85 C against the model").
 
 The agreement row compares the first integrator's differential RMS swing over the mod_dc run (+0.25 FS, cycles 32 to 288, the same trim). Transistors and model give 107.7 and 102.0 mV at tt (5.2%), 127.8 and 125.3 mV at slow_cold (1.9%), and 80.3 and 83.3 mV at fast_hot (3.7%). The transistor run starts from its operating point with both integrators at the rails and is still ringing out of it at cycle 32, so the model takes up the run there, from the node voltages and the DAC bit of the same waves. Both bitstreams have the same mean at tt and slow_cold (0.2578), and differ by two bits in 256 at fast_hot.
 
@@ -108,7 +109,7 @@ OTA1 is loaded by its integrating capacitor at the trimmed code, R_2, R_s1 and i
 | block | current at 1.8 V, 27 C (mA) | source |
 |---|---|---|
 | OTA1 with its CMFB | 0.544 | ota1_ac operating point |
-| OTA2 with its CMFB | 0.295 | ota2_cmfb (both OTAs, 0.839) less OTA1 |
+| OTA2 with its CMFB | 0.293 | ota2_cmfb operating point, OTA2 alone |
 | comparator, latch, retimer and DAC drivers | 0.063 | quant, over 36 clocked cycles |
 | the rest, by difference | 0.010 | |
 | whole modulator, from VDD | 0.912 | mod_dc, 1.641 mW |
@@ -122,9 +123,9 @@ The bank bits are static. The code of each bank is chosen at 27 C as the one who
 
 | corner | code | R_in*C1 residual at 27 C | R_in*C1 error at the corner | R_2*C2 residual at 27 C | R_2*C2 error at the corner |
 |---|---|---|---|---|---|
-| tt | 6 | 0.66% | +0.66% | 0.50% | +0.50% |
-| slow_cold | 1 | 2.58% | -5.78% | 1.99% | -4.86% |
-| fast_hot | 13 | 1.36% | +4.72% | 0.17% | +3.51% |
+| tt | 6 | 1.01% | +1.01% | 1.30% | +1.30% |
+| slow_cold | 1 | 3.10% | -6.20% | 2.16% | -4.91% |
+| fast_hot | 13 | 1.18% | +4.38% | 0.44% | +2.71% |
 
 The figures are from the trim bench of the same signoff run. The residual at 27 C is what the code leaves, and the error at the corner adds the resistors' drift with temperature, because the code is held. The model takes the error at the corner.
 
@@ -147,6 +148,26 @@ The first integrator's input-referred noise from 10 kHz to 2 MHz is an estimate 
 
 ## Layout
 
+Seven leaf cells are drawn, each by a short klayout.db script in `layout/` on one module of shared primitives, and each has no DRC error in the kit's KLayout deck or Magic's full rules and matches its schematic in LVS. Their extractions replace the schematics in every bench that holds them. The summer, the comparator and the retimer are not drawn yet.
+
+| cell | script | area (bounding box, um²) | wiring capacitance (fF) |
+|---|---|---|---|
+| ota1 | layout/ota.py | 2602 | 372 |
+| ota2 | layout/ota.py | 2602 | 251 |
+| bank1 | layout/bank.py | 1114 | 157 |
+| bank2 | layout/bank.py | 677 | 106 |
+| resistor1 | layout/resistor1.py | 382 | 22 |
+| resistor2 | layout/resistor2.py | 382 | 18 |
+| dac | layout/dac.py | 124 | 25 |
+
+The areas and wiring capacitances are from `signoff run signoff/ota1.toml` and `signoff/ota2.toml`. The pictures are made by `doc/plots/plot_layout.py` (`make layout_plots`).
+
 ![OTA1 layout](plots/ota1_layout.png)
 
-OTA1 with its CMFB is drawn by `layout/ota.py` (72.5 by 37.0 um). Its extraction replaces the schematic in every bench that holds it. The other blocks are not drawn.
+![OTA2 layout](plots/ota2_layout.png)
+
+![bank1 layout](plots/bank1_layout.png)
+
+![bank2 layout](plots/bank2_layout.png)
+
+![resistor1 layout](plots/resistor1_layout.png) ![resistor2 layout](plots/resistor2_layout.png) ![DAC layout](plots/dac_layout.png)
