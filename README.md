@@ -125,7 +125,7 @@ and run the tests with
 
 Both analog configurations end in SIGNOFF PASS (`signoff run signoff/ota1.toml` and `signoff/ota2.toml` on the same working tree, about 12 s each): OTA1's gain is 30.95, 30.76 and 29.01 dB and OTA2's CMFB phase margin 83.0, 69.8 and 85.0 degrees at tt, slow_cold and fast_hot. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row no longer depends on the first integrator's cells. The planted faults are a matrix string drawn with three gates in OTA1 and OTA2 drawn with OTA1's sense capacitors, and LVS fails on each.
 
-The CI time of this state is given below the table of corners once `.ci/run` has run on a fresh clone of it.
+`.ci/run` was not run on a fresh clone of this state before it was committed. The models configuration alone took 40 minutes of wall time with three jobs in the signoff run above, while other long runs shared the machine, against 12.4 minutes in the previous CI record with only OTA1 extracted, so CI is expected to exceed its 30-minute aim.
 
 | corner | process | VDD | temperature | R and C |
 |---|---|---|---|---|
