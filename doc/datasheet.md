@@ -92,7 +92,7 @@ At tt the model peaks at 67.2 dB SNDR at -3.5 dBFS. SNDR reaches 0 dB at -72.2 d
 | fast_hot | 67.94 | 67.55 | -0.39 | -71.7 | -72.3 |
 | ff, 1.62 V, 85 C | 67.67 | 69.17 | +1.50 | -71.6 | -76.6 |
 
-SNDR agrees within 2 dB at every corner, and the model is the lower of the two where they differ by more than 0.5 dB. The HD3 figures of one 8192-cycle record scatter by several dB. In-band quantization noise at about -68 dBc spreads over 64 bins, so the five bins of the third harmonic hold about -79 dBc of noise, within a few dB of the harmonic itself. The model's HD3 row is therefore taken over 65536 cycles, where the same five bins hold about 9 dB less noise. The transistor figures are from `signoff sim long/farloop_long.toml mod_long --corner tt,slow_cold,fast_hot` with OTA1 alone extracted, and the model's from the model bench of the signoff run of that time. The crossing's row is from `signoff sim long/farloop_long.toml mod_long model --corner ff_hot_low_supply` with OTA1, OTA2, both banks, both resistor arrays and the DAC extracted. There the model's own 8192-cycle readings spread from -83.2 to -71.8 dBc of HD3 (median -75.8) and from 66.0 to 70.9 dB of SNDR over 40 records that differ only by input offsets of 0 to 39 uV (`make spread CORNER=ff_hot_low_supply`), so the transistors' reading lies within the model's spread. A replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (`make replay CORNER=ff_hot_low_supply`, note "Third harmonic at ff, 1.62 V, 85 C against the model").
+SNDR agrees within 2 dB at every corner, and the model is the lower of the two where they differ by more than 0.5 dB. The HD3 figures of one 8192-cycle record scatter by several dB. In-band quantization noise at about -68 dBc spreads over 64 bins, so the five bins of the third harmonic hold about -79 dBc of noise, within a few dB of the harmonic itself. The model's HD3 row is therefore taken over 65536 cycles, where the same five bins hold about 9 dB less noise. The transistor figures are from `signoff sim long/farloop_long.toml mod_long --corner tt,slow_cold,fast_hot` with OTA1 alone extracted, and the model's from the model bench of the signoff run of that time. The crossing's row is from `signoff sim long/farloop_long.toml mod_long model --corner ff_hot_low_supply` with OTA1, OTA2, both banks, both resistor arrays and the DAC extracted. There the model's own 8192-cycle readings spread from -83.2 to -71.8 dBc of HD3 (median -75.8) and from 66.0 to 70.9 dB of SNDR over 40 records that differ only by input offsets of 0 to 39 uV (`make spread CORNER=ff_hot_low_supply`), so the transistors' -71.6 dBc lies 0.2 dB above the greatest of those readings, at the edge of the spread rather than 5 dB beyond the model as the single comparison suggests. A replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (`make replay CORNER=ff_hot_low_supply`, note "Third harmonic at ff, 1.62 V, 85 C against the model").
 
 The agreement row compares the first integrator's differential RMS swing over the mod_dc run (+0.25 FS, cycles 32 to 288, the same trim). Transistors and model give 107.7 and 102.0 mV at tt (5.2%), 127.8 and 125.3 mV at slow_cold (1.9%), and 80.3 and 83.3 mV at fast_hot (3.7%). The transistor run starts from its operating point with both integrators at the rails and is still ringing out of it at cycle 32, so the model takes up the run there, from the node voltages and the DAC bit of the same waves. Both bitstreams have the same mean at tt and slow_cold (0.2578), and differ by two bits in 256 at fast_hot.
 
