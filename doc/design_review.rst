@@ -142,5 +142,5 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
    * - L5
      - At ff, 1.62 V, 85 C an 8192-cycle transistor record of the -6 dBFS tone read -69.4 dBc of HD3 (OTA1 schematic) against the model's -73.9 dBc over the same cycles, which looked like a mechanism missing from the model.
      - would leave the hd3 stretch row on an incomplete model
-     - None needed in the model. The kit's res_high_po has no voltage coefficient in ngspice, a transistor replay of the first integrator with the model's bitstream matches the model within -93 dBc at 3f, and one 8192-cycle reading spreads from -83.2 to -71.8 dBc over 40 model records (note "Third harmonic at ff, 1.62 V, 85 C against the model"). Later records read -73.9 dBc (OTA1 extracted) and -71.6 dBc (every loop-filter cell extracted).
+     - No change to the model, and the gap is bounded rather than closed. The kit's res_high_po has no voltage coefficient in ngspice, a transistor replay of the first integrator with the model's bitstream matches the model within -93 dBc at 3f, and one 8192-cycle reading spreads from -83.2 to -71.8 dBc over 40 model records (note "Third harmonic at ff, 1.62 V, 85 C against the model"). Later records read -73.9 dBc (OTA1 extracted) and -71.6 dBc (every loop-filter cell extracted), the latter 0.2 dB above the greatest model reading.
      - ``make mod_long``, ``make replay`` and ``make spread`` with CORNER=ff_hot_low_supply.
