@@ -6,7 +6,7 @@ SPICE_BENCHES := mod_dc mod_tone mod_start ota1_ac ota1_cmfb ota2_cmfb int1_loop
 # benches' post scripts run python3 from the same path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout layout_plots wiring budget test signoff crossings ota1_mc model agree mod_long offset replay spread $(SPICE_BENCHES)
+.PHONY: setup layout layout_plots wiring budget test signoff crossings ota1_mc model agree mod_long offset replay spread power $(SPICE_BENCHES)
 
 setup: $(VENV)/installed
 
@@ -59,6 +59,11 @@ crossings: setup layout
 # the model's noise-free run over the same cycles (its long_ figures)
 mod_long: setup layout
 	signoff sim long/farloop_long.toml mod_long model --corner $(CORNER) -j 2 --out build/long-$(CORNER)
+
+# the dc run at tt with each block's supply current, outside CI
+power: setup layout
+	python3 benches/supply_split.py cells/top/farloop.spice build/power/farloop.spice
+	signoff sim long/farloop_long.toml mod_power --corner tt --out build/power-tt
 
 # the model's untrimmed input-referred offset over fixed mismatch samples
 offset: setup layout

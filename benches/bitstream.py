@@ -11,6 +11,7 @@ PERIOD = 1 / 256e6
 STATES = ("v(dout)", "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)")
 COLUMNS = STATES + ("v(vdd)", "v(vrefp_s)", "v(vrefn_s)", "i(vdd)", "i(vrp)", "i(vrm)")
 LONG_SETTLE, LONG_COUNT, LONG_TONE_BIN = 64, 8192, 17
+SUPPLY_PREFIX = "i(v.xdut.vsupply_"
 
 
 class WaveError(Exception):
@@ -108,6 +109,24 @@ def dc_figures(waves, vdd):
     return figures
 
 
+def block_figures(waves, vdd):
+    """dc_figures, and the mean current of each block whose supply the bench splits out."""
+    figures = dc_figures(waves, vdd)
+    settle, count = 32, 256
+    time = waves["time"]
+    blocks = [name for name in waves if name.startswith(SUPPLY_PREFIX)]
+    if not blocks:
+        raise WaveError(f"no {SUPPLY_PREFIX}... column")
+    total = 0.0
+    for name in blocks:
+        current = 1e3 * mean_over(time, waves[name], settle * PERIOD, (settle + count) * PERIOD)
+        figures[f"{name[len(SUPPLY_PREFIX):].rstrip(')')}_ma"] = current
+        total += current
+    figures["blocks_ma"] = total
+    figures["supply_ma"] = -1e3 * mean_over(time, waves["i(vdd)"], settle * PERIOD, (settle + count) * PERIOD)
+    return figures
+
+
 def tone_figures(waves, vdd):
     settle, count, cycles, amplitude = 64, 512, 2, 0.5
     time = waves["time"]
@@ -150,7 +169,7 @@ def long_figures(waves, vdd, settle=LONG_SETTLE, count=LONG_COUNT, tone_bin=LONG
     return figures
 
 
-MODES = {"dc": dc_figures, "tone": tone_figures, "start": start_figures, "long": long_figures}
+MODES = {"dc": dc_figures, "power": block_figures, "tone": tone_figures, "start": start_figures, "long": long_figures}
 MODE_COLUMNS = {"long": STATES}
 
 

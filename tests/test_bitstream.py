@@ -210,3 +210,19 @@ def test_long_figures_on_a_shorter_record():
 def test_long_figures_of_a_stuck_output_read_low():
     figures = bitstream.long_figures(long_waves(np.ones(64 + 4096)), VDD, 64, 4096, 9)
     assert figures["sndr_db"] < 0
+
+
+def test_block_currents_known_and_ordered():
+    waves = waves_for(first_order_bits(np.full(400, 0.25)), supply_ma=0.9)
+    ones = np.ones_like(waves["time"])
+    waves["i(v.xdut.vsupply_xint1)"] = 0.6e-3 * ones
+    waves["i(v.xdut.vsupply_xcmp)"] = 0.3e-3 * ones
+    figures = bitstream.block_figures(waves, VDD)
+    assert figures["xint1_ma"] == pytest.approx(0.6)
+    assert figures["xcmp_ma"] == pytest.approx(0.3)
+    assert figures["blocks_ma"] == pytest.approx(figures["supply_ma"])
+
+
+def test_block_currents_missing_fail():
+    with pytest.raises(bitstream.WaveError):
+        bitstream.block_figures(waves_for(first_order_bits(np.full(400, 0.25))), VDD)

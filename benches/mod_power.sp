@@ -1,0 +1,28 @@
+farloop, +0.25 fs dc input, 32 + 256 cycles after trim, each block's supply current
+.include build/power/farloop.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/common/modulator.sp
+.param period = {1/256meg}
+
+vdd vdd_s 0 {vdd}
+rvdd vdd_s vdd 0.1
+
+* clock, 50 ohm and 50 ps edges
+vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {period/2 - 50p} {period})
+rclk clk_s clk 50
+
+* +0.25 fs is 0.2 V differential
+vinp vinp_s vcm dc 0.1
+rinp vinp_s vinp 100
+vinn vinn_s vcm dc -0.1
+rinn vinn_s vinn 100
+
+* build/power/farloop.spice is made by benches/supply_split.py (make power)
+.control
+save i(v.xdut.vsupply_xint1) i(v.xdut.vsupply_xint2) i(v.xdut.vsupply_xcmp) i(v.xdut.vsupply_xret) i(v.xdut.vsupply_xdac)
+tran 50p 1.125u
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vdd) v(vrefp_s) v(vrefn_s) i(vdd) i(vrp) i(vrm) i(v.xdut.vsupply_xint1) i(v.xdut.vsupply_xint2) i(v.xdut.vsupply_xcmp) i(v.xdut.vsupply_xret) i(v.xdut.vsupply_xdac)
+.endc
+.end
