@@ -23,6 +23,7 @@ layout: setup
 	python3 layout/resistor1.py build/gds/resistor1.gds
 	python3 layout/resistor2.py build/gds/resistor2.gds
 	python3 layout/dac.py build/gds/dac.gds
+	python3 layout/summer.py build/gds/summer.gds
 
 # lvs match and extraction, then each output's share of the wiring capacitance
 wiring: layout
@@ -30,6 +31,8 @@ wiring: layout
 	python3 layout/wiring.py build/extracted/ota1.spice outp outn
 	signoff extract signoff/ota2.toml ota2
 	python3 layout/wiring.py build/extracted/ota2.spice outp outn
+	signoff extract signoff/modulator.toml summer
+	python3 layout/wiring.py build/extracted/summer.spice sump sumn
 
 budget: setup
 	python3 -m budget --corner $(CORNER)
@@ -65,7 +68,7 @@ offset: setup layout
 	signoff sim long/farloop_long.toml offset --corner tt --samples 20 -j 4 --out build/offset
 
 # the layout pictures in doc/plots, from the drawn cells
-DRAWN := ota1 ota2 bank1 bank2 resistor1 resistor2 dac
+DRAWN := ota1 ota2 bank1 bank2 resistor1 resistor2 dac summer
 layout_plots: layout
 	python3 doc/plots/plot_layout.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/plots/$(cell)_layout.png)
 
