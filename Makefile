@@ -23,6 +23,7 @@ layout: setup
 	python3 layout/resistor1.py build/gds/resistor1.gds
 	python3 layout/resistor2.py build/gds/resistor2.gds
 	python3 layout/dac.py build/gds/dac.gds
+	python3 layout/comparator.py build/gds/comparator.gds
 
 # lvs match and extraction, then each output's share of the wiring capacitance
 wiring: layout
@@ -65,7 +66,7 @@ offset: setup layout
 	signoff sim long/farloop_long.toml offset --corner tt --samples 20 -j 4 --out build/offset
 
 # the layout pictures in doc/plots, from the drawn cells
-DRAWN := ota1 ota2 bank1 bank2 resistor1 resistor2 dac
+DRAWN := ota1 ota2 bank1 bank2 resistor1 resistor2 dac comparator
 layout_plots: layout
 	python3 doc/plots/plot_layout.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/plots/$(cell)_layout.png)
 
