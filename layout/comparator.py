@@ -15,12 +15,12 @@ ROW = 0.2                         # diffusion to a gate landing beside it
 # strongarm, bottom up (um)
 RAIL = (0.0, 0.4)
 CLK_Y = 0.8
-TAIL = (1.165, 1.5)               # four fingers, 6 um
-PAIR_FINGER = 2.5                 # two fingers a side, 5 um
+TAIL = (1.165, 1.125)             # eight fingers, 9 um
+PAIR_FINGER = 4.0                 # two fingers a side, 8 um
 PAIR_Y = TAIL[0] + TAIL[1] + 0.5
 INPUT_Y = PAIR_Y + PAIR_FINGER + ROW + PAD
 HIGH_Y = INPUT_Y + 0.7            # the inputs' second track
-CROSS_N = (HIGH_Y + 0.6, 1.0)     # xnl and xnr
+CROSS_N = (HIGH_Y + 0.45, 1.0)    # xnl and xnr
 OUTL_Y = CROSS_N[0] + CROSS_N[1] + 0.3
 CROSS_Y = OUTL_Y + 0.35           # gate landings of the cross-coupled pairs and the first buffers
 OUTR_Y = OUTL_Y + 0.7
@@ -33,19 +33,19 @@ VDD_TAP = (VDD_RAIL[0] + 0.06, VDD_RAIL[0] + 0.35)
 NWELL_Y = CROSS_N[0] + CROSS_N[1] + 0.55
 
 # columns (u of each island's inner edge)
-PAIR_DUMMY_U = 1.295
+PAIR_DUMMY_U = 1.735
 CROSS_U = (0.295, 0.735)          # xnl, xpl
 DUMMY_U = 1.735                   # dummies of the cross-coupled rows
-BUFFER_U = 2.735                  # first buffer, n 0.5 um and p 1 um
-SPINE_U = 1.88                    # vss from the bottom rail past the dummies
+BUFFER_U = 2.735                  # first buffer, n 0.5 um and p 2 um
+SPINE_U = 2.32                    # vss from the bottom rail up the dummies' outer contacts
 CLK_U = 3.9
 EDGE = 4.2
 LINK_U = 4.3                      # met3 joining the two vss rails
 
 # second buffer and nand of the latch on each half, inner column first
 LOGIC_U = (0.3, 1.3, 2.3)         # nand gate on q or qb, nand gate on slb or srb, second buffer's pfet
-LOGIC_P = (0.84, 1.5, 1.0)        # the second buffer's pfet is two 1 um fingers
-LOGIC_N = (1.0, 1.0, 1.0)
+LOGIC_P = (0.84, 2.25, 1.0)       # the second buffer's pfet is two 1 um fingers
+LOGIC_N = (1.5, 1.5, 1.0)
 LOGIC_P_TOP = VDD_TAP[1] + 0.3 + max(LOGIC_P)
 O_Y = LOGIC_P_TOP + 0.35
 QB_Y = O_Y + 0.4
@@ -145,8 +145,8 @@ def strongarm(half):
     n_top = CROSS_N[0] + CROSS_N[1]
     p_top = CROSS_P[0] + CROSS_P[1]
 
-    # dummies: the input pair's beside it, the cross-coupled rows' outboard; the spine ties the n ones
-    dummy(half, PAIR_DUMMY_U, PAIR_Y, PAIR_FINGER, True)
+    # dummies at the outer ends of the input pair and the cross-coupled rows; the spine ties the n ones
+    dummy(half, PAIR_DUMMY_U, PAIR_Y, PAIR_FINGER, False)
     dummy(half, DUMMY_U, CROSS_N[0], CROSS_N[1], True)
     contacts = dummy(half, DUMMY_U, CROSS_P[0], CROSS_P[1], False)
     half.strip(SPINE_U, RAIL[1] - 0.2, n_top)
@@ -160,13 +160,13 @@ def strongarm(half):
     half.via(1, xpl[1], OUTR_Y)
 
     # first buffer of the other side's output: vss from the dummy, vdd up, out through the gap
-    n, gate = island(half, BUFFER_U, CROSS_N[0], 0.5, 1, high=CROSS_P[0] + 1.0 + EXTEND)
-    p, _ = island(half, BUFFER_U, CROSS_P[0], 1.0, 1)
+    n, gate = island(half, BUFFER_U, CROSS_N[0], 0.5, 1, high=CROSS_P[0] + 2.0 + EXTEND)
+    p, _ = island(half, BUFFER_U, CROSS_P[0], 2.0, 1)
     landing(half, n[0], gate[0][1], CROSS_Y)
     half.box("met1", n[0] - 0.13, CROSS_Y - PAD, n[0] + 0.13, OUTR_Y + 0.16)
     half.via(1, n[0], OUTR_Y)
     half.box("met1", DUMMY_U + CONTACT / 2 + PITCH - 0.13, CROSS_N[0] + 0.12, n[0] + 0.13, CROSS_N[0] + 0.38)
-    half.strip(p[0], CROSS_P[0] + 1.0, VDD_RAIL[0] + 0.25)
+    half.strip(p[0], CROSS_P[0] + 2.0, VDD_RAIL[0] + 0.25)
     half.strip(n[1], CROSS_N[0], UP_Y)
     half.via(1, n[1], UP_Y)
 
@@ -181,8 +181,11 @@ def strongarm(half):
     half.strip(xpl[1], CROSS_P[0], p_top)
     half.strip(reset[1], p_top - 0.2, VDD_RAIL[0] + 0.25)
 
-    # xl straight from the pair through xnl's source to the axis reset
-    half.strip(xnl[0], PAIR_Y, RESET[0] + RESET[1])
+    # xl straight from the pair through xnl's source to the axis reset, narrow between them to keep
+    # away from outl
+    half.strip(xnl[0], PAIR_Y, n_top)
+    half.box("met1", xnl[0] - 0.07, n_top - 0.2, xnl[0] + 0.07, RESET[0] + 0.2)
+    half.strip(xnl[0], RESET[0], RESET[0] + RESET[1])
 
 
 def logic(half, own_y, other_y):
@@ -246,19 +249,21 @@ def build(path):
 
     # tail: tail at the even columns under the pair's, vss at the odd, clk strap below
     tail_y1 = TAIL[0] + TAIL[1]
+    tail_join = round((TAIL[0] + TAIL[1] / 2) / 0.01) * 0.01
     pair_y1 = PAIR_Y + PAIR_FINGER
-    columns, spans = island(full, -1.025, TAIL[0], TAIL[1], 4, low=CLK_Y - PAD)
+    columns, spans = island(full, -1.905, TAIL[0], TAIL[1], 8, low=CLK_Y - PAD)
     cv.box("poly", spans[0][0], CLK_Y - PAD, spans[-1][1], CLK_Y + PAD)
     cv.box("npc", spans[0][0], CLK_Y - NPC, spans[-1][1], CLK_Y + NPC)
     for k, x in enumerate(columns):
         if k % 2:
             cv.box("met1", x - 0.13, RAIL[1] - 0.2, x + 0.13, tail_y1)
         else:
-            cv.box("met1", x - 0.13, TAIL[0], x + 0.13, pair_y1)
-            via(cv, 1, x, TAIL[0] + TAIL[1] / 2)
-            poly_contact(cv, x, CLK_Y)
-            via(cv, 1, x, CLK_Y)
-    cv.box("met2", columns[0] - 0.16, TAIL[0] + TAIL[1] / 2 - 0.13, columns[-1] + 0.16, TAIL[0] + TAIL[1] / 2 + 0.13)
+            cv.box("met1", x - 0.13, TAIL[0], x + 0.13, pair_y1 if abs(x) < 1.0 else tail_y1)
+            via(cv, 1, x, tail_join)
+            if abs(x) < 1.0:
+                poly_contact(cv, x, CLK_Y)
+                via(cv, 1, x, CLK_Y)
+    cv.box("met2", columns[0] - 0.16, tail_join - 0.13, columns[-1] + 0.16, tail_join + 0.13)
     cv.box("met2", columns[0] - 0.16, CLK_Y - 0.13, CLK_U + 0.13, CLK_Y + 0.13)
 
     # input pair, tail, xl, tail, xr, tail; each side's strap above, landing over the outer tail column
@@ -312,9 +317,9 @@ def build(path):
     # latch: q from the right half's nand, qb from the left's, each on its own track to the right edge
     logic(right, Q_Y, QB_Y)
     logic(left, QB_Y, Q_Y)
-    for net, y in (("q", Q_Y), ("qb", QB_Y)):
-        cv.box("met2", -LOGIC_U[1] + 0.25, y - 0.13, EDGE, y + 0.13)
-        cv.label("met2", net, EDGE - 0.2, y, EDGE - 0.4, y - 0.13, EDGE, y + 0.13)
+    for net, y, x0, x1 in (("q", Q_Y, -1.045, 0.605), ("qb", QB_Y, -0.605, 1.045)):
+        cv.box("met2", x0, y - 0.13, x1, y + 0.13)
+        cv.label("met2", net, x1 - 0.2, y, x1 - 0.4, y - 0.13, x1, y + 0.13)
 
     # vss rail at the top, joined to the bottom one in met3 at the left edge
     tap_strip(cv, "p", -LINK_U - 0.2, TOP_TAP[0], EDGE, TOP_TAP[1])
@@ -331,7 +336,7 @@ def build(path):
     cv.box("psdm", -3.6, LOGIC_P_TOP - max(LOGIC_P) - 0.125, 3.6, LOGIC_P_TOP + 0.125)
     cv.box("nsdm", -3.6, LOGIC_N_BOTTOM - 0.125, 3.6, LOGIC_N_BOTTOM + max(LOGIC_N) + 0.125)
     cv.box("nwell", -EDGE, NWELL_Y, EDGE, LOGIC_NWELL_TOP)
-    cv.box("lvtn", -2.205, PAIR_Y - 0.18, 2.205, pair_y1 + 0.18)
+    cv.box("lvtn", -DUMMY_U - 0.91, PAIR_Y - 0.18, DUMMY_U + 0.91, pair_y1 + 0.18)
     cv.box("lvtn", -DUMMY_U - 0.91, CROSS_N[0] - 0.18, DUMMY_U + 0.91, n_top + 0.18)
 
     # supplies
