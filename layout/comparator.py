@@ -121,24 +121,23 @@ def dummy(half, u0, y0, width, below):
     return contacts
 
 
-def crossover(cv, low, high, sign=1, turn=0.7):
-    """Two met2 tracks swap at the axis, one jogging in met3 and the other in met4.
+def crossover(cv, low, high, turn=0.7):
+    """Two met2 tracks swap at the axis: the net low on the left rises in met3, the other falls in met4.
 
-    With sign 1 the net low on the left rises in met3, with -1 the net low on the right does.
     Both jogs stay well above the met1 below, so each net of the pair sees the same neighbours."""
-    half = Half(cv, sign)
-    half.via(2, -turn, low)
-    half.via(2, turn, high)
-    half.box("met3", -turn - PAD, low - PAD, PAD, low + PAD)
-    half.box("met3", -PAD, low - PAD, PAD, high + PAD)
-    half.box("met3", -PAD, high - PAD, turn + PAD, high + PAD)
-    for u, y, outward in ((-turn, high, -1), (turn, low, 1)):
-        half.via(2, u, y)
-        half.via(3, u, y)
-        half.box("met3", u - outward * 0.19, y - 0.19, u + outward * 0.45, y + 0.19)
-    half.box("met4", -turn - PAD, high - PAD, PAD, high + PAD)
-    half.box("met4", -PAD, low - PAD, PAD, high + PAD)
-    half.box("met4", -PAD, low - PAD, turn + PAD, low + PAD)
+    via(cv, 2, -turn, low)
+    via(cv, 2, turn, high)
+    cv.box("met3", -turn - PAD, low - PAD, PAD, low + PAD)
+    cv.box("met3", -PAD, low - PAD, PAD, high + PAD)
+    cv.box("met3", -PAD, high - PAD, turn + PAD, high + PAD)
+    for x, y, outward in ((-turn, high, -1), (turn, low, 1)):
+        via(cv, 2, x, y)
+        via(cv, 3, x, y)
+        x0, x1 = sorted((x - outward * 0.19, x + outward * 0.45))
+        cv.box("met3", x0, y - 0.19, x1, y + 0.19)
+    cv.box("met4", -turn - PAD, high - PAD, PAD, high + PAD)
+    cv.box("met4", -PAD, low - PAD, PAD, high + PAD)
+    cv.box("met4", -PAD, low - PAD, turn + PAD, low + PAD)
 
 
 def strongarm(half):
