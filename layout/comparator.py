@@ -33,9 +33,8 @@ VDD_TAP = (VDD_RAIL[0] + 0.06, VDD_RAIL[0] + 0.35)
 NWELL_Y = CROSS_N[0] + CROSS_N[1] + 0.55
 
 # columns (u of each island's inner edge)
-PAIR_DUMMY_U = 1.735
 CROSS_U = (0.295, 0.735)          # xnl, xpl
-DUMMY_U = 1.735                   # dummies of the cross-coupled rows
+DUMMY_U = 1.735                   # dummies of the input pair and the cross-coupled rows
 BUFFER_U = 2.735                  # first buffer, n 0.5 um and p 2 um
 SPINE_U = 2.32                    # vss from the bottom rail up the dummies' outer contacts
 CLK_U = 3.9
@@ -146,7 +145,7 @@ def strongarm(half):
     p_top = CROSS_P[0] + CROSS_P[1]
 
     # dummies at the outer ends of the input pair and the cross-coupled rows; the spine ties the n ones
-    dummy(half, PAIR_DUMMY_U, PAIR_Y, PAIR_FINGER, False)
+    dummy(half, DUMMY_U, PAIR_Y, PAIR_FINGER, False)
     dummy(half, DUMMY_U, CROSS_N[0], CROSS_N[1], True)
     contacts = dummy(half, DUMMY_U, CROSS_P[0], CROSS_P[1], False)
     half.strip(SPINE_U, RAIL[1] - 0.2, n_top)
@@ -154,7 +153,7 @@ def strongarm(half):
 
     # xnl over xpl, their gates joined on a bar out to the landing beside xpl's source
     xnl, n_gate = island(half, CROSS_U[0], CROSS_N[0], CROSS_N[1], 1, high=CROSS_Y + PAD)
-    xpl, p_gate = island(half, CROSS_U[1], CROSS_P[0], CROSS_P[1], 1, low=CROSS_Y - PAD)
+    xpl, _ = island(half, CROSS_U[1], CROSS_P[0], CROSS_P[1], 1, low=CROSS_Y - PAD)
     landing(half, xpl[1], n_gate[0][0], CROSS_Y)
     half.box("met1", xpl[1] - 0.13, CROSS_Y - PAD, xpl[1] + 0.13, OUTR_Y + 0.16)
     half.via(1, xpl[1], OUTR_Y)
@@ -249,7 +248,7 @@ def build(path):
 
     # tail: tail at the even columns under the pair's, vss at the odd, clk strap below
     tail_y1 = TAIL[0] + TAIL[1]
-    tail_join = round((TAIL[0] + TAIL[1] / 2) / 0.01) * 0.01
+    tail_join = round((TAIL[0] + TAIL[1] / 2) / 0.01) * 0.01    # off the grid, the via and its bar would snap apart
     pair_y1 = PAIR_Y + PAIR_FINGER
     columns, spans = island(full, -1.905, TAIL[0], TAIL[1], 8, low=CLK_Y - PAD)
     cv.box("poly", spans[0][0], CLK_Y - PAD, spans[-1][1], CLK_Y + PAD)
@@ -314,7 +313,7 @@ def build(path):
     cv.box("met1", -EDGE, VDD_RAIL[0], EDGE, VDD_RAIL[1])
     cv.cuts("mcon", -EDGE + 0.4, VDD_TAP[0] + 0.06, EDGE - 0.4, VDD_TAP[1] - 0.06, 0.17, 0.19)
 
-    # latch: q from the right half's nand, qb from the left's, each on its own track to the right edge
+    # latch: q from the right half's nand, qb from the left's, each on a short track over to the other
     logic(right, Q_Y, QB_Y)
     logic(left, QB_Y, Q_Y)
     for net, y, x0, x1 in (("q", Q_Y, -1.045, 0.605), ("qb", QB_Y, -0.605, 1.045)):
