@@ -6,7 +6,7 @@ SPICE_BENCHES := mod_dc mod_tone mod_start ota1_ac ota1_cmfb ota2_cmfb int1_loop
 # benches' post scripts run python3 from the same path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout layout_plots wiring budget test signoff crossings ota1_mc model agree mod_long offset replay spread power $(SPICE_BENCHES)
+.PHONY: setup layout layout_plots wiring budget test signoff crossings ota1_mc model agree mod_long offset replay spread power floorplan $(SPICE_BENCHES)
 
 setup: $(VENV)/installed
 
@@ -73,6 +73,11 @@ power: setup layout
 # the model's untrimmed input-referred offset over fixed mismatch samples
 offset: setup layout
 	signoff sim long/farloop_long.toml offset --corner tt --samples 20 -j 4 --out build/offset
+
+# wire loads between the blocks from the core floorplan, and its picture
+floorplan: layout
+	python3 layout/floorplan.py --picture build/gds/floorplan.gds
+	python3 doc/plots/plot_layout.py build/gds/floorplan.gds doc/plots/floorplan.png
 
 # the layout pictures in doc/plots, from the drawn cells
 DRAWN := ota1 ota2 bank1 bank2 resistor1 resistor2 dac summer retimer comparator

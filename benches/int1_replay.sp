@@ -27,9 +27,9 @@ rqb qb_s qb 100
 xret clk q qb d db clkq dout vdd 0 retimer
 xload dout 0 0 vdd vdd doutb sky130_fd_sc_hd__inv_1
 xdac d db vrefp vrefn dacp dacn vdd 0 dac
-cw_clkq clkq 0 10f
-cw_dacp dacp 0 7f
-cw_dacn dacn 0 7f
+cw_clkq clkq 0 0.9f
+cw_dacp dacp 0 10.7f
+cw_dacn dacn 0 10.7f
 
 * -6 dbfs tone from time zero, through 100 ohm
 vinp vinp_s vcm dc 0 sin(0 0.2 {frequency})

@@ -25,8 +25,8 @@ rvgp vgp vcm 10
 rvgn vgn vcm 10
 
 xsum y1p y1n y2p y2n dacp dacn sump sumn 0 summer
-cw_sump sump 0 5f
-cw_sumn sumn 0 5f
+cw_sump sump 0 3.1f
+cw_sumn sumn 0 4.7f
 xcmp sump sumn 0 q qb vdd 0 comparator
 
 * h(fs/2)/h(0) per path; with one zero and one pole common to the branches, 1/ratio = tau'/tau

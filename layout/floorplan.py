@@ -7,44 +7,47 @@ from primitives import LABELS, kdb
 WIRE_FF_PER_UM = 0.1    # a met2 or met3 track over the field with its neighbours
 MARGIN = 5.0            # supply ring around the blocks
 
-# the loop runs left to right along the top row and returns right to left along the bottom one,
-# so no net but the direct path's crosses the core; each integrator's banks stack above its ota
+# the loop runs left to right along the top row and returns right to left along the bottom one;
+# each integrator's banks stack above its ota. The bottom row is mirrored where a cell's inputs
+# face the wrong way: the comparator takes the summer's outputs on its right edge, and the retimer
+# takes q and qb on its right and drives the dac from its left. The top row sits 3 um above the
+# summer, the tallest cell of the bottom row, for the y1 and y2 routes into the summer's top edge.
+TOP_ROW = 46.0
 PLACEMENT = {
-    "xres1": ("resistor1", 0.0, 42.0),
-    "xota1": ("ota1", 22.0, 42.0),
-    "xc1p": ("bank1", 22.0, 81.0),
-    "xc1n": ("bank1", 22.0, 103.0),
-    "xres2": ("resistor2", 98.5, 42.0),
-    "xota2": ("ota2", 120.5, 42.0),
-    "xc2p": ("bank2", 120.5, 81.0),
-    "xc2n": ("bank2", 120.5, 101.0),
-    "xdac": ("dac", 4.0, 24.0),
-    "xret": ("retimer", 22.0, 4.0),
-    "xcmp": ("comparator", 70.0, 4.0),
-    "xsum": ("summer", 100.0, 2.0),
+    "xres1": ("resistor1", 0.0, TOP_ROW),
+    "xota1": ("ota1", 22.0, TOP_ROW),
+    "xc1p": ("bank1", 22.0, 85.0),
+    "xc1n": ("bank1", 22.0, 107.0),
+    "xres2": ("resistor2", 98.5, TOP_ROW),
+    "xota2": ("ota2", 120.5, TOP_ROW),
+    "xc2p": ("bank2", 120.5, 85.0),
+    "xc2n": ("bank2", 120.5, 105.0),
+    "xdac": ("dac", 2.0, 22.0),
+    "xret": ("retimer", 18.0, 0.0, "mirror"),
+    "xcmp": ("comparator", 44.0, 0.0, "mirror"),
+    "xsum": ("summer", 56.0, 0.0),
 }
 
-# each net as branches between pins; a tuple between two pins is a corner the route passes
+# the pins of each net; its route is the shortest tree of horizontal and vertical runs that joins them
+# (a spanning tree over the pins, so its shared runs are counted once per branch)
 ROUTES = {
-    "vgp": [["xres1.outp", "xota1.inp"], ["xota1.inp", (20.0, 85.0), "xc1p.top"]],
-    "vgn": [["xres1.outn", "xota1.inn"], ["xota1.inn", (19.0, 107.0), "xc1n.top"]],
-    "y1p": [["xota1.outp", "xc1n.bot"], ["xota1.outp", (96.0, 68.5), "xres2.inp"],
-            ["xres2.inp", "xsum.y1p"]],
-    "y1n": [["xota1.outn", "xc1p.bot"], ["xota1.outn", (96.5, 66.5), "xres2.inn"],
-            ["xres2.inn", "xsum.y1n"]],
-    "vg2p": [["xres2.outp", "xota2.inp"], ["xota2.inp", (118.0, 85.0), "xc2p.top"]],
-    "vg2n": [["xres2.outn", "xota2.inn"], ["xota2.inn", (117.5, 105.0), "xc2n.top"]],
-    "y2p": [["xota2.outp", "xc2n.bot"], ["xota2.outp", (195.0, 61.0), (195.0, 30.0), "xsum.y2p"]],
-    "y2n": [["xota2.outn", "xc2p.bot"], ["xota2.outn", (195.5, 59.0), (195.5, 29.0), "xsum.y2n"]],
-    "dacp": [["xdac.outp", "xres1.dacn"], ["xdac.outp", (18.0, 2.0), "xsum.dacp"]],
-    "dacn": [["xdac.outn", "xres1.dacp"], ["xdac.outn", (18.5, 1.5), "xsum.dacn"]],
-    "sump": [["xsum.sump", "xcmp.inp"]],
-    "sumn": [["xsum.sumn", "xcmp.inn"]],
-    "q": [["xcmp.q", "xret.q"]],
-    "qb": [["xcmp.qb", "xret.qb"]],
-    "clkq": [["xret.clk", "xcmp.clk"]],
-    "d": [["xret.d", "xdac.d"]],
-    "db": [["xret.db", "xdac.db"]],
+    "vgp": ["xres1.outp", "xota1.inp", "xc1p.top"],
+    "vgn": ["xres1.outn", "xota1.inn", "xc1n.top"],
+    "y1p": ["xota1.outp", "xc1n.bot", "xres2.inp", "xsum.y1p"],
+    "y1n": ["xota1.outn", "xc1p.bot", "xres2.inn", "xsum.y1n"],
+    "vg2p": ["xres2.outp", "xota2.inp", "xc2p.top"],
+    "vg2n": ["xres2.outn", "xota2.inn", "xc2n.top"],
+    "y2p": ["xota2.outp", "xc2n.bot", "xsum.y2p"],
+    "y2n": ["xota2.outn", "xc2p.bot", "xsum.y2n"],
+    "dacp": ["xdac.outp", "xres1.dacn", "xsum.dacp"],
+    "dacn": ["xdac.outn", "xres1.dacp", "xsum.dacn"],
+    "sump": ["xsum.sump", "xcmp.inp"],
+    "sumn": ["xsum.sumn", "xcmp.inn"],
+    "q": ["xcmp.q", "xret.q"],
+    "qb": ["xcmp.qb", "xret.qb"],
+    "clkq": ["xret.clk", "xcmp.clk"],
+    "d": ["xret.d", "xdac.d"],
+    "db": ["xret.db", "xdac.db"],
 }
 
 
@@ -76,13 +79,15 @@ def read_cell(path):
 def place(cells):
     """Block outlines and pin positions in core coordinates; overlapping blocks fail."""
     outlines, pins = {}, {}
-    for name, (cell, x, y) in PLACEMENT.items():
+    for name, (cell, x, y, *how) in PLACEMENT.items():
         if cell not in cells:
             raise FloorplanError(f"{name}: no layout of {cell}")
+        if how not in ([], ["mirror"]):
+            raise FloorplanError(f"{name}: unknown placement {how}")
         (width, height), cell_pins = cells[cell]
         outlines[name] = (x, y, x + width, y + height)
         for pin, (px, py) in cell_pins.items():
-            pins[f"{name}.{pin}"] = (x + px, y + py)
+            pins[f"{name}.{pin}"] = (x + (width - px if how else px), y + py)
     names = list(outlines)
     for n, one in enumerate(names):
         for other in names[n + 1:]:
@@ -92,39 +97,64 @@ def place(cells):
     return outlines, pins
 
 
-def branch_length(points, pins):
-    """Manhattan length through the pins and corners of one branch."""
+def tree_length(points, pins):
+    """Length of the rectilinear spanning tree over a net's pins (Prim's algorithm)."""
     where = []
     for point in points:
-        if isinstance(point, tuple):
-            where.append(point)
-        elif point in pins:
-            where.append(pins[point])
-        else:
+        if point not in pins:
             raise FloorplanError(f"no pin {point}")
+        where.append(pins[point])
     if len(where) < 2:
-        raise FloorplanError("a branch needs two ends")
-    return sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(where, where[1:]))
+        raise FloorplanError("a net needs two pins")
+    joined, left, length = [where[0]], where[1:], 0.0
+    while left:
+        step, nearest = min((abs(x1 - x0) + abs(y1 - y0), n)
+                            for n, (x1, y1) in enumerate(left) for x0, y0 in joined)
+        length += step
+        joined.append(left.pop(nearest))
+    return length
 
 
 def loads(pins, routes=ROUTES, per_um=WIRE_FF_PER_UM):
     """Route length (um) and wire capacitance (fF) of each net."""
     found = {}
-    for net, branches in routes.items():
-        length = sum(branch_length(branch, pins) for branch in branches)
+    for net, points in routes.items():
+        length = tree_length(points, pins)
         found[net] = (length, length * per_um)
     return found
+
+
+def picture(gds_folder, out):
+    """The blocks placed as in the floorplan, in one GDS for the floorplan's picture (no routes)."""
+    core = kdb.Layout()
+    top = core.create_cell("floorplan")
+    for name, (cell, x, y, *how) in PLACEMENT.items():
+        layout = kdb.Layout()
+        layout.read(os.path.join(gds_folder, f"{cell}.gds"))
+        source = layout.top_cell()
+        box = source.dbbox()
+        block = core.create_cell(name)
+        block.copy_tree(source)
+        if how:
+            where = kdb.DCplxTrans(1.0, 0.0, True, x + box.right, y - box.bottom) * kdb.DCplxTrans(1.0, 180.0, False, 0, 0)
+        else:
+            where = kdb.DCplxTrans(1.0, 0.0, False, x - box.left, y - box.bottom)
+        top.insert(kdb.DCellInstArray(block.cell_index(), where))
+    core.write(out)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="wire loads between the blocks from the core floorplan")
     parser.add_argument("--gds", default="build/gds", help="folder of the drawn cells")
+    parser.add_argument("--picture", help="also write the placed blocks to this GDS, for the floorplan's picture")
     args = parser.parse_args(argv)
     try:
         cells = {cell: read_cell(os.path.join(args.gds, f"{cell}.gds"))
-                 for cell in sorted({cell for cell, _, _ in PLACEMENT.values()})}
+                 for cell in sorted({where[0] for where in PLACEMENT.values()})}
         outlines, pins = place(cells)
         found = loads(pins)
+        if args.picture:
+            picture(args.gds, args.picture)
     except FloorplanError as error:
         sys.exit(f"floorplan: {error}")
 

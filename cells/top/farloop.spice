@@ -15,12 +15,14 @@ xret clk q qb d db clkq dout vdd vss retimer
 * feedback switches, whose levels enter the first integrator crossed so that a high bit pulls y1 down
 xdac d db vrefp vrefn dacp dacn vdd vss dac
 
-* wire loads between the blocks; the dac's own 3 fF on each output is in its extraction
-cw_sump sump vss 5f
-cw_sumn sumn vss 5f
-cw_dacp dacp vss 7f
-cw_dacn dacn vss 7f
-cw_q q vss 2f
-cw_qb qb vss 2f
-cw_clkq clkq vss 10f
+* wire loads between the blocks, each route's length in the floorplan (layout/floorplan.py) at 0.1 fF/um; the dac's own 3 fF on each output is in its extraction
+cw_sump sump vss 3.1f
+cw_sumn sumn vss 4.7f
+cw_dacp dacp vss 10.7f
+cw_dacn dacn vss 10.7f
+cw_q q vss 1.2f
+cw_qb qb vss 1.9f
+cw_clkq clkq vss 0.9f
+cw_d d vss 2.8f
+cw_db db vss 3.8f
 .ends farloop

@@ -9,9 +9,9 @@ xc1n vgn y1p b0 b1 b2 b3 vdd vss bank1
 
 xota vgp vgn y1p y1n vdd vss ota1
 
-* wire loads between the blocks; ota1's own wiring is in its extraction
-cw_vgp vgp vss 4f
-cw_vgn vgn vss 4f
-cw_y1p y1p vss 5f
-cw_y1n y1n vss 5f
+* wire loads between the blocks, each route's length in the floorplan (layout/floorplan.py) at 0.1 fF/um; ota1's own wiring is in its extraction
+cw_vgp vgp vss 5.6f
+cw_vgn vgn vss 8.0f
+cw_y1p y1p vss 14.6f
+cw_y1n y1n vss 13.1f
 .ends integrator1

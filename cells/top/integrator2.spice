@@ -9,9 +9,9 @@ xc2n vg2n y2p b0 b1 b2 b3 vdd vss bank2
 
 xota vg2p vg2n y2p y2n vdd vss ota2
 
-* wire loads between the blocks; the cells' own wiring is in their extractions
-cw_vg2p vg2p vss 4f
-cw_vg2n vg2n vss 4f
-cw_y2p y2p vss 5f
-cw_y2n y2n vss 5f
+* wire loads between the blocks, each route's length in the floorplan (layout/floorplan.py) at 0.1 fF/um; the cells' own wiring is in their extractions
+cw_vg2p vg2p vss 5.3f
+cw_vg2n vg2n vss 7.4f
+cw_y2p y2p vss 18.1f
+cw_y2n y2n vss 12.1f
 .ends integrator2
