@@ -35,6 +35,10 @@ wiring: layout
 	python3 layout/wiring.py build/extracted/ota2.spice outp outn
 	signoff extract signoff/modulator.toml summer
 	python3 layout/wiring.py build/extracted/summer.spice sump sumn
+	signoff extract signoff/quantizer.toml comparator
+	python3 layout/wiring.py build/extracted/comparator.spice outl outr inp inn
+	signoff extract signoff/quantizer.toml retimer
+	python3 layout/wiring.py build/extracted/retimer.spice d db clk
 
 budget: setup
 	python3 -m budget --corner $(CORNER)

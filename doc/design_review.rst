@@ -132,13 +132,13 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
    * - B2
      - Once a cell has a layout key, a planted fault that patches its SPICE no longer acts. A changed resistor body passes LVS unseen, and a changed connection breaks the match, so the bench only crashes.
      - would void the planted faults
-     - The new layout faults patch the layout scripts and rebuild the cell in the configuration's build step (OTA1's matrix string, OTA2's sense capacitors). The three circuit faults patch the comparator, the retimer and the summer, which are still schematic, so they act as before. Each must move into the drawn view when its cell is drawn.
-     - The faults of ``signoff run signoff/farloop.toml``, ``signoff/ota1.toml`` and ``signoff/ota2.toml``, each failing its named row or check.
+     - Every fault on a drawn cell patches its layout script and rebuilds the cell in the configuration's build step. OTA1's matrix string and OTA2's sense capacitors are layout slips that LVS catches. The three circuit faults are planted in both views, so that LVS still matches and the extraction carries them: the comparator's input pair takes the other input at its gates (comparator_inputs_swapped), the retimer's slave gate takes the other clock phase (slave_clock_swapped), and the summer's attenuator bars are ten times their length (summer_attenuator_tenfold, patched in both views although LVS does not compare resistor bodies, so that the schematic tells the same story). The quantizer configuration adds a layout slip in the comparator, a via that joins inp to its dummy's grounded gate.
+     - The faults of ``signoff run signoff/farloop.toml`` (quantizer_logic at every corner for the two swaps, sndr at every corner for the attenuator), ``signoff/ota1.toml``, ``signoff/ota2.toml`` and ``signoff/quantizer.toml`` (LVS), in the CI run recorded in the README.
    * - B3
      - ota2_cmfb held integrator1, integrator2, the DAC and both banks, so an OTA2 configuration that listed only OTA2 left its row on the schematic. The trim replicas were single kit bars, so the held RC error never saw the drawn arrays' bar ends.
      - leaves a row pending, hides an RC error
      - ota2_cmfb holds OTA2 with its two bank2 capacitors, the drawn R_2 array, kit R_s2 loads and y1 held at the common mode through 500 Ohm, the first integrator's common-mode output impedance. The trim search instantiates one side of each drawn resistor array. The OTA2 configuration lists every drawn cell that the bench holds.
-     - ``signoff run signoff/ota2.toml`` ends in SIGNOFF PASS. rc1_held and rc2_held at every corner on the drawn arrays.
+     - ``signoff run signoff/ota2.toml`` and ``signoff/quantizer.toml`` end in SIGNOFF PASS with no pending row, the quantizer's listing the comparator, retimer and DAC drawn and resistor1, which loads the DAC in its bench. ``signoff/modulator.toml`` lists every leaf cell drawn. rc1_held and rc2_held at every corner on the drawn arrays. All in the CI run recorded in the README.
    * - L5
      - At ff, 1.62 V, 85 C an 8192-cycle transistor record of the -6 dBFS tone read -69.4 dBc of HD3 (OTA1 schematic) against the model's -73.9 dBc over the same cycles, which looked like a mechanism missing from the model.
      - would leave the hd3 stretch row on an incomplete model

@@ -29,8 +29,8 @@ SOURCES = {
     "ota1_mc": "extracted",
     "int2_loop": "extracted",
     "ota2_cmfb": "extracted",
-    "quant": "schematic",
-    "summer_lag": "schematic",
+    "quant": "extracted",
+    "summer_lag": "extracted",
     "trim": "extracted",
 }
 

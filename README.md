@@ -119,9 +119,11 @@ and run the tests with
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, every drawn cell extracted, and the three planted circuit faults |
+| signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, every leaf cell extracted, and the three planted circuit faults, each planted in the drawn view |
 | signoff/ota1.toml | analog | the layouts of OTA1, both banks, both resistor arrays and the DAC switches: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, OTA1's gain row with every cell of its bench drawn, and a planted layout fault in OTA1 |
 | signoff/ota2.toml | analog | the layouts of OTA2 and of the banks and resistor arrays that its bench holds, in the same checks, OTA2's CMFB row with every cell of its bench drawn, and a planted layout fault in OTA2 |
+| signoff/quantizer.toml | analog | the comparator, the retimer and the DAC switches (and resistor1, which loads the DAC in the bench), in the same checks, quantizer_logic on their extractions, and a planted layout slip in the comparator |
+| signoff/modulator.toml | analog | every leaf cell in the same checks, and dc_mean on the whole modulator with every leaf cell extracted |
 
 Both analog configurations end in SIGNOFF PASS (`signoff run signoff/ota1.toml` and `signoff/ota2.toml` on the same working tree, about 12 s each): OTA1's gain is 30.95, 30.76 and 29.01 dB and OTA2's CMFB phase margin 83.0, 69.8 and 85.0 degrees at tt, slow_cold and fast_hot. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row no longer depends on the first integrator's cells. The planted faults are a matrix string drawn with three gates in OTA1 and OTA2 drawn with OTA1's sense capacitors, and LVS fails on each.
 
@@ -135,16 +137,16 @@ Both analog configurations end in SIGNOFF PASS (`signoff run signoff/ota1.toml` 
 
 ## Blocks
 
-Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The parents in `cells/top/` hold only wires and the estimated wire loads between blocks (`cw_*`). The drawn cells' own wiring comes from their extractions.
+Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The parents in `cells/top/` hold only wires and the wire loads between blocks (`cw_*`), taken from the floorplan. Every leaf cell is drawn, and its own wiring comes from its extraction.
 
 | cell | contents | ports | drawn |
 |---|---|---|---|
 | ota1 | two 4x4 lvt inverter matrices, shared header and footer, inverter-pair CMFB with MIM compensation | inp inn outp outn vdd vss | yes |
 | ota2 | as ota1 at half the widths | inp inn outp outn vdd vss | yes |
 | bank1, bank2 | fixed MIM in two pieces plus 15 equal MIM units (2^k for bit k) behind transmission gates, 0.72 to 1.44 of nominal | top bot b0 b1 b2 b3 vdd vss | yes |
-| summer | compensated divider of the two integrator outputs and the direct path, DAC attenuator | y1p y1n y2p y2n dacp dacn sump sumn vss | no |
-| comparator | StrongARM latch, SR NAND latch | inp inn clk q qb vdd vss | no |
-| retimer | clock buffer, falling-edge flip-flops, DAC drivers | clkin q qb d db clk dout vdd vss | no |
+| summer | compensated divider of the two integrator outputs and the direct path, DAC attenuator | y1p y1n y2p y2n dacp dacn sump sumn vss | yes |
+| comparator | StrongARM latch, SR NAND latch | inp inn clk q qb vdd vss | yes |
+| retimer | clock buffer, falling-edge flip-flops, DAC drivers | clkin q qb d db clk dout vdd vss | yes |
 | resistor1 | R_in and R_dac of both sides, one interleaved array of 0.69 um bars | inp inn dacp dacn outp outn vss | yes |
 | resistor2 | R_2 of both sides, one interleaved array of 0.69 um bars | inp inn outp outn vss | yes |
 | dac | four lvt switches to vrefp and vrefn in one row | d db vrefp vrefn outp outn vdd vss | yes |
@@ -224,6 +226,42 @@ R_in and R_dac of both sides are one array (`layout/resistor1.py`) of 16 bars 0.
 | dac | 12.3 by 10.1 um | 124 um² | 24.5 fF | outp 3.34, outn 3.34 fF |
 
 The figures are from `signoff run signoff/ota1.toml --only drc,lvs,pex` and `layout/wiring.py`. Each cell has no DRC error in the kit's KLayout deck or in Magic's full rules, and LVS matches. The resistor cells keep parasitics "c", as they hold no MOS.
+
+## Summer, comparator and retimer layout
+
+![summer layout](doc/plots/summer_layout.png)
+
+![comparator layout](doc/plots/comparator_layout.png) ![retimer layout](doc/plots/retimer_layout.png)
+
+The summer (`layout/summer.py`) is two mirrored halves about the direct-path attenuator. Each branch is its own array of four bars with its compensation MIM capacitor below it, the capacitors' met3 bottom plates sit on the driven side (y1, y2 and the attenuator's tap) and their met4 top plates on the sum node, and a met2 bus along the bottom of the arrays joins each half's sum node. The comparator (`layout/comparator.py`) is drawn as two mirror halves about its axis, from the clocked tail at the bottom through the input pair (two 4 um fingers a side, with a dummy column at each end), the cross-coupled pairs as single fingers with each side's first buffer beside them, to the SR latch at the top. The inputs and the outputs each cross the axis once, on two met2 tracks. The retimer (`layout/retimer.py`) is two rows mirrored about the vss rail: the upper holds half of the clock buffer and the flip-flop and DAC driver on q, the lower the same for qb, so that d and db carry the same wiring.
+
+| cell | size (bounding box) | area | wiring capacitance | nets |
+|---|---|---|---|---|
+| summer | 56.0 by 42.8 um | 2397 um² | 72.4 fF | sump 13.08, sumn 13.08 fF |
+| comparator | 9.0 by 21.3 um | 191 um² | 43.0 fF | outl 3.57, outr 3.67, inp 1.85, inn 2.00 fF |
+| retimer | 23.7 by 18.1 um | 429 um² | 109.6 fF | d 5.29, db 5.30, clk 18.31 fF |
+
+The areas are from `signoff run signoff/quantizer.toml` and `signoff/modulator.toml`, the capacitances from `make wiring`. Each cell has no DRC error in the kit's KLayout deck or Magic's full rules, and LVS matches. Drawn with the schematic's sizes, the comparator and the retimer were both too slow once their wiring was extracted (0.92 ns of decision time at slow_cold against 0.6 ns allowed, and every DAC transition late at slow_cold), and both were redrawn and resized (notes "Comparator too slow once extracted" and "Retimer too slow once its wiring was extracted"). The extracted comparator has -1.17 mV of offset at tt (the model bench's comparator_offset deck), which follows from 0.1 fF of difference between the two crossing outputs' coupling. The summer's extracted sum nodes slow its common pole by about 5% against the schematic (note "Summer lag on its extraction").
+
+## Floorplan
+
+![core floorplan](doc/plots/floorplan.png)
+
+The loads between blocks (`cw_*` in `cells/top/` and in the block benches that hold the same nets) come from a floorplan of the drawn blocks, `layout/floorplan.py`. It reads each block's outline and pins from its GDS, places the blocks as below, and takes each net's route as the shortest tree of horizontal and vertical runs joining its pins, at 0.1 fF/um. The loop runs left to right along the top row (resistor1, OTA1 with its two bank1 capacitors above it, resistor2, OTA2 with its two bank2 capacitors) and back along the bottom row (summer, comparator, retimer, DAC under resistor1); the comparator and the retimer are mirrored so that each takes its inputs on the side they come from. `make floorplan` prints the table and draws the picture (the blocks placed, without routes), a floorplan for the loads rather than a drawn core.
+
+| net | route (um) | wire (fF) |
+|---|---|---|
+| vgp, vgn | 56, 80 | 5.6, 8.0 |
+| y1p, y1n | 146, 131 | 14.6, 13.1 |
+| vg2p, vg2n | 53, 74 | 5.3, 7.4 |
+| y2p, y2n | 181, 121 | 18.1, 12.1 |
+| dacp, dacn | 107, 107 | 10.7, 10.7 |
+| sump, sumn | 31, 47 | 3.1, 4.7 |
+| q, qb | 12, 19 | 1.2, 1.9 |
+| clkq | 9 | 0.9 |
+| d, db | 28, 38 | 2.8, 3.8 |
+
+The twelve placed blocks (the ten leaf cells, with bank1 and bank2 twice each) cover 12693 um² of bounding boxes, and the floorplan's outline with a 5 um supply ring is 203.0 by 135.8 um, 27570 um². The y routes are long because OTA1's and OTA2's outputs leave at the middle of their cells and each reaches its bank above, the next resistor array and the summer below. Against the estimates made before the floorplan (2 to 10 fF a net), the y routes carry about three times as much, the virtual grounds and the DAC nets up to 4 fF more, and clkq 9 fF less. Every row in the Results section is simulated with these loads.
 
 ## Bank trim
 

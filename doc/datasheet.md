@@ -2,7 +2,7 @@
 
 farloop is a second-order, single-bit, continuous-time sigma-delta modulator for the baseband of a Bluetooth Low Energy receiver on SKY130. It is clocked at 256 MHz and digitizes a 2 MHz channel (OSR 64) from a ±0.8 V differential full scale. The loop is a cascade of two active-RC integrators with feedforward into a passive summer, a StrongARM comparator with an SR latch, a half-cycle retiming flip-flop and a resistive NRZ DAC. Both integrators are built on inverter-based pseudo-differential OTAs, each half a four-by-four series-parallel matrix of lvt inverters with an inverter-pair CMFB. The integrating capacitors are 4-bit MIM banks on static pins, which are set once for RC spread.
 
-Every figure below names its source. "Model" is the loop model in `model/`, whose parameters come from block simulations at the same corner. "Transistors" is the whole modulator in ngspice with OTA1, OTA2, both banks, both resistor arrays and the DAC switches from their extracted layouts and the summer, comparator and retimer from their schematics, with junction areas and estimated wire loads between blocks. "Extracted" is a block bench whose cells are all drawn and extracted, and "schematic" one that holds an undrawn cell.
+Every figure below names its source. "Model" is the loop model in `model/`, whose parameters come from block simulations at the same corner. "Transistors" is the whole modulator in ngspice with every leaf cell from its extracted layout and the wire loads between blocks from the floorplan (see Layout). "Extracted" is a block bench whose cells are all drawn and extracted.
 
 ## Pins
 
@@ -106,16 +106,17 @@ OTA1 is loaded by its integrating capacitor at the trimmed code, R_2, R_s1 and i
 
 ## Power
 
-| block | current at 1.8 V, 27 C (mA) | source |
-|---|---|---|
-| OTA1 with its CMFB | 0.544 | ota1_ac operating point |
-| OTA2 with its CMFB | 0.293 | ota2_cmfb operating point, OTA2 alone |
-| comparator, latch, retimer and DAC drivers | 0.063 | quant, over 36 clocked cycles |
-| the rest, by difference | 0.010 | |
-| whole modulator, from VDD | 0.912 | mod_dc, 1.641 mW |
-| references | | mod_dc, 0.059 mW |
+| block | current at 1.8 V, 27 C (mA) |
+|---|---|
+| integrator1: OTA1 with its CMFB, bank1 switches | 0.543 |
+| integrator2: OTA2 with its CMFB, bank2 switches | 0.293 |
+| comparator with its SR latch | 0.037 |
+| retimer: clock buffer, flip-flops, DAC drivers | 0.114 |
+| DAC switches (their current flows from the references) | 0.000 |
+| whole modulator, from VDD | 0.987 (1.777 mW) |
+| references | 0.061 mW |
 
-The whole modulator takes 1.70 mW at tt, references included (mod_dc, transistors, row power at 2.4 mW). At slow_cold it takes 0.52 mW and at fast_hot 3.17 mW.
+Each block's current is read from its own 0 V source in the supply of a copy of the modulator (`make power`: `benches/supply_split.py` writes the copy, and `signoff sim long/farloop_long.toml mod_power --corner tt` runs the mod_dc deck on it with every leaf cell extracted, 6.6 CPU-minutes). The summer has no supply. The block currents add up to the supply's within 0.3 uA. The whole modulator takes 1.84 mW at tt, references included (row power at 2.4 mW). The retimer draws more than the comparator because it drives the clock, with its extracted wiring, at 256 MHz on every cycle (note "Retimer too slow once its wiring was extracted").
 
 ## Trim
 
@@ -148,7 +149,7 @@ The first integrator's input-referred noise from 10 kHz to 2 MHz is an estimate 
 
 ## Layout
 
-Seven leaf cells are drawn, each by a short klayout.db script in `layout/` on one module of shared primitives, and each has no DRC error in the kit's KLayout deck or Magic's full rules and matches its schematic in LVS. Their extractions replace the schematics in every bench that holds them. The summer, the comparator and the retimer are not drawn yet.
+Every leaf cell is drawn, each by a short klayout.db script in `layout/` on one module of shared primitives, and each has no DRC error in the kit's KLayout deck or Magic's full rules and matches its schematic in LVS. Their extractions replace the schematics in every bench.
 
 | cell | script | area (bounding box, um²) | wiring capacitance (fF) |
 |---|---|---|---|
@@ -158,9 +159,14 @@ Seven leaf cells are drawn, each by a short klayout.db script in `layout/` on on
 | bank2 | layout/bank.py | 677 | 106 |
 | resistor1 | layout/resistor1.py | 382 | 22 |
 | resistor2 | layout/resistor2.py | 382 | 18 |
+| summer | layout/summer.py | 2397 | 72 |
+| comparator | layout/comparator.py | 191 | 43 |
+| retimer | layout/retimer.py | 429 | 110 |
 | dac | layout/dac.py | 124 | 25 |
 
-The areas and wiring capacitances are from `signoff run signoff/ota1.toml` and `signoff/ota2.toml`. The pictures are made by `doc/plots/plot_layout.py` (`make layout_plots`).
+The areas are from `signoff run signoff/modulator.toml`, and the wiring capacitances from `make wiring` and the extractions of the same cells. The core's area is estimated by a floorplan of the drawn blocks (`layout/floorplan.py`, `make floorplan`): the twelve placed blocks (bank1 and bank2 twice each) cover 12693 um², and the outline with a 5 um supply ring is 203.0 by 135.8 um, 27570 um². The loads between blocks in every bench are that floorplan's routes at 0.1 fF/um. The core is not drawn as one cell. The pictures are made by `doc/plots/plot_layout.py` (`make layout_plots` and `make floorplan`).
+
+![core floorplan](plots/floorplan.png)
 
 ![OTA1 layout](plots/ota1_layout.png)
 
@@ -170,4 +176,6 @@ The areas and wiring capacitances are from `signoff run signoff/ota1.toml` and `
 
 ![bank2 layout](plots/bank2_layout.png)
 
-![resistor1 layout](plots/resistor1_layout.png) ![resistor2 layout](plots/resistor2_layout.png) ![DAC layout](plots/dac_layout.png)
+![summer layout](plots/summer_layout.png)
+
+![resistor1 layout](plots/resistor1_layout.png) ![resistor2 layout](plots/resistor2_layout.png) ![DAC layout](plots/dac_layout.png) ![comparator layout](plots/comparator_layout.png) ![retimer layout](plots/retimer_layout.png)

@@ -24,3 +24,14 @@ The bench was run with the summer extracted (a configuration under build/ that g
 | fast_hot | 1.1001 | 1.1483 | +4.4% |
 
 The weights agree exactly (0.30587, 0.40128 and 0.0413 at tt). direct_to_y1_hf reads 0.996, 0.990 and 1.001 at tt, slow_cold and fast_hot, inside the 0.9 to 1.1 of summer_direct_path. The lag stays within 10% of the value from which the loop coefficients were derived. Its excess over 1 has grown by 43 to 48%.
+
+## With every cell drawn
+The comparator was then redrawn with an 8 µm input pair (note "Comparator too slow once extracted"), and the loads between blocks were taken from the floorplan (3.1 fF on sump and 4.7 fF on sumn, where 5 fF each had been estimated). summer_lag on the same working tree, with every cell extracted (`python3 -m budget.collect`, which rewrote budget/blocks) and with `--schematic` (`signoff sim signoff/farloop.toml summer_lag --corner tt,slow_cold,fast_hot --schematic`):
+
+| corner | tau_prime_over_tau, schematic | extracted | change |
+|---|---|---|---|
+| tt | 1.1024 | 1.1630 | +5.5% |
+| slow_cold | 1.0952 | 1.1487 | +4.9% |
+| fast_hot | 1.1076 | 1.1763 | +6.2% |
+
+Against 1.0954, the tt figure on the schematic from which the summer's weights were derived, the lag has moved by 4.9 to 7.4%, still within 10%, so the coefficients were not rederived. The budget (`python3 -m budget --corner tt`) now derives a1 = 2.464 and k0 = 1.361 for this lag, against the 2.38 and 1.28 that the summer is sized to. The sndr row is judged on the model with the summer's measured weights and lag, so it holds the difference.
