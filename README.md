@@ -269,7 +269,7 @@ The bank bits are static pins. Every modulator bench first runs a trim search on
 
 ## Crossings
 
-`make crossings` runs every block bench, mod_dc, mod_tone and mod_start once at the five crossings of process, supply, temperature and passives that the corners leave out (ss at 1.62 V and 85 C with R and C high, ff at 1.98 V and -40 C with R and C low, ff at 1.62 V and 85 C, ss at 1.62 V and -40 C with R and C low, ff at 1.98 V and 85 C with R and C high). It is not part of CI, and its last record is `crossings/results.txt`, written by the script on 2026-12-22 with OTA1 extracted (12 minutes of wall time, 60 CPU-minutes). In that record every row holds at every crossing. The closest are OTA1's gain, 28.58 dB at ff, 1.62 V, 85 C (extracted, and 28.58 dB on the schematic in the previous record), the held RC error, +5.2% at the same crossing, and the DC mean error, 2.34% FS at ss, 1.62 V, 85 C with R and C high. That crossing's mod_dc run recovers from its rail-clipped start about 12 cycles later than with the schematic OTA1 (0.78% FS in the same deck with `--schematic`), so its window counts a few cycles of recovery. Power is printed there too (3.2 mW at ff, 1.98 V, -40 C), although its row is stated at 1.8 V and 27 C only.
+`make crossings` runs every block bench, mod_dc, mod_tone and mod_start once at the five crossings of process, supply, temperature and passives that the corners leave out (ss at 1.62 V and 85 C with R and C high, ff at 1.98 V and -40 C with R and C low, ff at 1.62 V and 85 C, ss at 1.62 V and -40 C with R and C low, ff at 1.98 V and 85 C with R and C high). It is not part of CI, and its last record is `crossings/results.txt`, written by the script on 2026-12-22 with every leaf cell drawn and extracted and the floorplan's loads (`JOBS=5 make crossings`, 26 minutes of wall time and 131 CPU-minutes, while the long tt run and the power run shared the machine). In that record every row holds at every crossing, and none is labelled "on the schematic". The closest are OTA1's gain, 28.59 dB at ff, 1.62 V, 85 C (28.58 dB in the previous record, with the summer, comparator and retimer on their schematics), the DC mean error, 1.56% FS at ss, 1.62 V, 85 C with R and C high (2.34% FS before), and the held RC errors, -3.8% and +4.2% at most. The start-up time is longest at ss, 1.62 V, 85 C with R and C high, 236 ns. Power is printed there too (3.33 mW at ff, 1.98 V, 85 C with R and C high), although its row is stated at 1.8 V and 27 C only, where it is met.
 
 ## Error budget
 
