@@ -15,76 +15,82 @@ The loop is a cascade of integrators with feedforward. A compensated resistive s
 
 ## Results
 
-The figures below come from one `signoff run signoff/farloop.toml -j 3` on the working tree of 2026-12-22 that this table was committed with, which ended in SIGNOFF PASS (18 of 18 rows, 3 of 3 planted faults). OTA1, OTA2, both banks, both resistor arrays and the DAC switches are simulated from their extracted layouts in every bench that holds them. The summer, the comparator and the retimer are still simulated from their schematics, with junction areas and the estimated wire loads between blocks, so signoff labels the modulator's rows "met on the schematic". The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh clone of commit 3f4d4c7 of 2026-12-22, which differs from this one only in documents. Its `signoff run signoff/farloop.toml -j 6` ended in SIGNOFF PASS (18 of 18 rows, 3 of 3 planted faults). Every leaf cell (OTA1, OTA2, both banks, both resistor arrays, the summer, the comparator, the retimer and the DAC switches) is simulated from its extracted layout in every bench, with the wire loads between blocks from the floorplan, and signoff names no part of the modulator as simulated from its schematic. The kit inverter that loads dout is the kit's drawn cell, extracted. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | 65.66 | 65.07 | 65.31 | model |
-| SNDR at tt (stretch) | at least 66 dB | 65.66 | | | model |
-| HD3, -6 dBFS near 500 kHz (stretch) | at most -70 dBc | -77.8 | -75.6 | -76.3 | model |
-| bitstream mean error, +0.25 FS DC | at most 3% FS | 1.56 | 2.34 | 0.78 | transistors |
-| -6 dBFS 1 MHz tone gain error | at most 0.5 dB | 0.003 | | | transistors |
-| power, 1.8 V, 27 C | at most 2.4 mW | 1.69 | | | transistors |
+| SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | 65.50 | 63.97 | 65.58 | model |
+| SNDR at tt (stretch) | at least 66 dB | 65.50 | | | model |
+| HD3, -6 dBFS near 500 kHz (stretch) | at most -70 dBc | -77.6 | -74.5 | -76.4 | model |
+| bitstream mean error, +0.25 FS DC | at most 3% FS | 0.78 | 2.34 | 0.78 | transistors |
+| -6 dBFS 1 MHz tone gain error | at most 0.5 dB | 0.002 | | | transistors |
+| power, 1.8 V, 27 C | at most 2.4 mW | 1.84 | | | transistors |
 | OTA1 DC gain, loaded | at least 28 dB | 30.95 | 30.76 | 29.01 | extracted |
-| OTA1 unity-gain frequency, loaded | at least 300 MHz | 639 | 374 | 634 | extracted |
-| OTA1 CMFB phase margin | at least 45 deg | 63.7 | 66.6 | 67.3 | extracted |
+| OTA1 unity-gain frequency, loaded | at least 300 MHz | 629 | 368 | 626 | extracted |
+| OTA1 CMFB phase margin | at least 45 deg | 63.8 | 66.4 | 67.4 | extracted |
 | first-integrator noise, 10 kHz to 2 MHz (.noise estimate) | at most 120 uVrms | 64.4 | 59.4 | 66.9 | extracted |
 | OTA1 mismatch, gain and output common mode, 40 samples | at least 39 of 40 | | 40 of 40 | | extracted |
-| first-integrator loop phase margin | at least 45 deg | 88.1 | 92.0 | 88.5 | extracted |
-| second-integrator loop phase margin | at least 45 deg | 89.8 | 93.2 | 90.2 | extracted |
-| OTA2 CMFB phase margin | at least 45 deg | 83.0 | 69.8 | 85.0 | extracted |
-| start-up after a 1 us supply ramp | at most 1000 ns | 112 | 152 | 169 | transistors |
-| quantizer errors on a ±5 mV pattern | 0 | 0 | 0 | 0 | schematic |
-| model and transistors, first-integrator RMS swing | within 10% | 5.8 | 2.7 | 8.3 | model and transistors |
+| first-integrator loop phase margin | at least 45 deg | 88.2 | 92.2 | 88.6 | extracted |
+| second-integrator loop phase margin | at least 45 deg | 90.1 | 93.4 | 90.4 | extracted |
+| OTA2 CMFB phase margin | at least 45 deg | 83.0 | 68.8 | 85.1 | extracted |
+| start-up after a 1 us supply ramp | at most 1000 ns | 162 | 165 | 169 | transistors |
+| quantizer errors on a ±5 mV pattern | 0 | 0 | 0 | 0 | extracted |
+| model and transistors, first-integrator RMS swing | within 10% | 5.4 | 0.4 | 2.6 | model and transistors |
 
-"Transistors" marks the modulator benches, which hold every drawn cell extracted and the summer, comparator and retimer as schematics. "Extracted" marks a block bench whose cells are all drawn. The stretch SNDR row at tt is missed by 0.3 dB, and stretch rows gate nothing.
+"Transistors" marks the modulator benches and "extracted" a block bench, both with every cell drawn and extracted. The stretch SNDR row at tt is missed by 0.5 dB, and stretch rows gate nothing. The modulator configuration (`signoff run signoff/modulator.toml`, in the same CI run) holds dc_mean on the same extracted cells: 0.78, 2.34 and 0.78% FS.
 
-Two rows moved towards their limits once the resistor arrays and the DAC were extracted. mod_dc starts from an operating point with both integrators clipped, and the loop now leaves the rail a cycle later and rings once more into the window that starts at cycle 32, so the window counts two more high bits at tt and four more at slow_cold (note "DC mean moved by the recovery tail"). The agree bench takes the model up at cycle 32 from the same waves, where y1 still holds 414 mV at fast_hot, and the two then differ by 8.3% in RMS swing over a window that includes that recovery. Both rows hold. Faster overload recovery (review row P5) is a change of the loop and is left for a later review.
+Every row beside the same benches on the schematics of every cell (`signoff sim signoff/farloop.toml` on every bench but ota1_mc, `--corner tt,slow_cold,fast_hot --schematic`, on the working tree of commit 3f4d4c7 with the same floorplan loads). The benches are deterministic and seeded alike, so any difference comes from the layouts. dc_mean counts bits, one bit in its 256-cycle window being 0.78% FS.
 
-The block rows that the new extractions touch, on the schematics (`signoff sim signoff/farloop.toml ota1_ac ota1_cmfb int1_loop int2_loop ota2_cmfb int1_noise trim --corner tt,slow_cold,fast_hot --schematic`) and extracted (the signoff run above), on the same working tree and the same estimated loads between blocks:
-
-| row | tt schematic | tt extracted | slow_cold schematic | slow_cold extracted | fast_hot schematic | fast_hot extracted |
+| row | tt extracted | tt schematic | slow_cold extracted | slow_cold schematic | fast_hot extracted | fast_hot schematic |
 |---|---|---|---|---|---|---|
-| OTA1 DC gain (dB) | 30.94 | 30.95 | 30.75 | 30.76 | 29.00 | 29.01 |
-| OTA1 unity-gain frequency (MHz) | 676 | 639 | 413 | 374 | 676 | 634 |
-| OTA1 CMFB phase margin (deg) | 67.8 | 63.7 | 66.1 | 66.6 | 70.7 | 67.3 |
-| first-integrator noise (uVrms) | 64.4 | 64.4 | 59.3 | 59.4 | 66.9 | 66.9 |
-| first-integrator in-loop unity gain (MHz) | 430 | 375 | 261 | 225 | 510 | 448 |
-| second-integrator in-loop unity gain (MHz) | 382 | 308 | 217 | 171 | 467 | 381 |
-| OTA2 CMFB phase margin (deg) | 88.3 | 83.0 | 63.8 | 69.8 | 88.9 | 85.0 |
-| bank codes (bank1/bank2) | 7/7 | 6/6 | 2/2 | 1/1 | 14/15 | 13/13 |
-| R_in*C1 error with the code held (%) | -0.1 | +1.0 | -4.9 | -6.2 | +1.5 | +4.4 |
-| R_2*C2 error with the code held (%) | -1.6 | +1.3 | -5.3 | -4.9 | +1.7 | +2.7 |
+| SNDR (dB) | 65.50 | 65.85 | 63.97 | 65.04 | 65.58 | 65.07 |
+| HD3, stretch (dBc) | -77.6 | -79.6 | -74.5 | -76.5 | -76.4 | -75.7 |
+| DC mean error (% FS) | 0.78 | 0.78 | 2.34 | 0.78 | 0.78 | 0 |
+| OTA1 DC gain (dB) | 30.95 | 30.94 | 30.76 | 30.75 | 29.01 | 29.00 |
+| OTA1 unity-gain frequency (MHz) | 629 | 665 | 368 | 406 | 626 | 668 |
+| OTA1 CMFB phase margin (deg) | 63.8 | 67.9 | 66.4 | 65.9 | 67.4 | 70.8 |
+| first-integrator noise (uVrms) | 64.4 | 64.4 | 59.4 | 59.4 | 66.9 | 66.9 |
+| power (mW) | 1.84 | 1.76 | 0.62 | 0.56 | 3.34 | 3.25 |
+| RMS swing, model against transistors (%) | 5.4 | 6.7 | 0.4 | 7.9 | 2.6 | 11.5 |
+| tone gain error (dB) | 0.002 | 0.0005 | | 0.12 | | 0.001 |
+| first-integrator loop phase margin (deg) | 88.2 | 87.6 | 92.2 | 91.1 | 88.6 | 88.1 |
+| second-integrator loop phase margin (deg) | 90.1 | 88.4 | 93.4 | 90.2 | 90.4 | 88.8 |
+| OTA2 CMFB phase margin (deg) | 83.0 | 88.4 | 68.8 | 62.6 | 85.1 | 89.1 |
+| start-up (ns) | 162 | 144 | 165 | 146 | 169 | 132 |
+| quantizer errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| summer direct path at fs/2 | 0.996 | 0.995 | 0.990 | 0.990 | 1.001 | 0.997 |
+| R_in*C1 error with the code held (%) | +1.0 | -0.1 | -6.2 | -4.9 | +4.4 | +1.5 |
+| R_2*C2 error with the code held (%) | +1.3 | -1.6 | -4.9 | -5.3 | +2.7 | +1.7 |
 
-The gain moves by 0.01 dB. The unity-gain frequencies fall by 6 to 20%, most of it from the wiring and bar bodies now extracted on the virtual grounds and outputs (OTA1's inputs carry 26 fF of its own wiring, the resistor arrays' bodies spread along their bars), which the budget and the model read from their own block runs. The shorter vcms route brings OTA1's CMFB within 4 degrees of its schematic (it lost up to 7 before, note "OTA1 CMFB margin lost to the vcms and vctrl wiring"). The schematic banks span 0.68 to 1.37 of nominal, because their sizes are set on the extraction, in which Magic counts each plate's met4 strap (note "Bank span moved up on extraction"), so the schematic trim picks one code higher.
+SNDR at slow_cold lost 1.1 dB to the layouts and keeps 2.0 dB over its row; the noise-free SQNR there fell from 66.8 to 65.9 dB. The loop at slow_cold is the slowest: the summer's extracted pole (4.59 ns against 4.38 on the schematic, note "Summer lag on its extraction") and the in-loop unity gains, 220 and 167 MHz against 255 and 211 on the schematics, add excess delay to a loop whose coefficients were derived with the schematic's lag. The budget now derives a1 = 2.46 and k0 = 1.36 for the extracted lag against the 2.38 and 1.28 that the summer is sized to. The lag moved by less than the 10% that would call for a new derivation, and the row holds, so the summer was left as sized. OTA1's unity-gain frequency falls by 5 to 9% and the integrators' in-loop unity gains by 12 to 21% (at tt 368 and 299 MHz against 421 and 369) with the wiring on the virtual grounds and outputs, and the bank codes differ because the schematic banks span 0.68 to 1.37 of nominal (note "Bank span moved up on extraction"), so the schematic trim picks one code higher. Start-up is 18 to 38 ns longer on the extraction and power 0.06 to 0.09 mW higher, most of it the retimer's clock wiring. The agreement row reads 11.5% at fast_hot on the schematics, above its 10% limit: the transistor run there is still recovering from its clipped start in the window where the model takes it up (note "DC mean moved by the recovery tail"). On the extraction it reads 2.6%, and that is the signed-off figure. Faster overload recovery (review row P5) is a change of the loop and is left for a later review.
 
 The project's own rows from the same run:
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| summer direct path against the first-integrator path at fs/2 | 0.9 to 1.1 | 0.994 | 0.990 | 0.997 |
+| summer direct path against the first-integrator path at fs/2 | 0.9 to 1.1 | 0.996 | 0.990 | 1.001 |
 | R_in*C1 error with the code chosen at 27 C | within 6.5% | +1.0 | -6.2 | +4.4 |
 | R_2*C2 error with the code chosen at 27 C | within 6.5% | +1.3 | -4.9 | +2.7 |
 
-R_in*C1 at slow_cold keeps 0.3% of margin. The trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. OTA1 draws 0.54 mA and OTA2 0.29 mA at tt, and the whole modulator 3.17 mW at fast_hot. The run took 40 minutes of wall time with three jobs (32 for the rows and 8 for the faults), while long transistor runs shared the machine.
+R_in*C1 at slow_cold keeps 0.3% of margin. The trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. OTA1 draws 0.54 mA and OTA2 0.29 mA at tt, and the whole modulator 3.34 mW at fast_hot. The models configuration took 33.9 minutes of wall time with six jobs (26.2 for the rows and 7.6 for the faults), while the analog configurations ran beside it with two jobs and a long transistor run took one more core.
 
 ![integrator states and bitstream spectrum at tt](doc/plots/mod_tone_tt.png)
 
 The plot is made by `doc/plots/plot_tone.py` from the waves of a `make mod_tone` run at tt, made before OTA1 was drawn (schematic). Its 512-sample spectrum shows the noise shaping, and is far too short for an SNDR figure.
 
-| bench | CPU time at tt |
+| bench | time of one run at tt |
 |---|---|
-| mod_tone | 7.2 min |
-| mod_start | 8.2 min |
-| mod_dc | 4.6 min |
-| ota1_mc | 5.3 s per sample, 40 samples |
-| quant | 20 s |
-| ota1_ac, ota1_cmfb, int1_loop, int1_noise, int2_loop, ota2_cmfb | 6 to 15 s each |
-| summer_lag, trim | 2 s each |
-| model | 2.5 min, of which the loop runs 15 s |
-| agree | 7 min, of which mod_dc 5 min |
+| mod_tone | 12.9 min |
+| mod_start | 9.5 min |
+| mod_dc | 8.6 min |
+| ota1_mc | 5.3 s per sample, 40 samples (OTA1 schematic, an earlier record) |
+| quant | 26 s |
+| ota1_ac, ota1_cmfb, int1_loop, int1_noise, int2_loop, ota2_cmfb | 9 to 18 s each |
+| summer_lag, trim | 2 s or less each |
+| model | 5.2 min, of which the block decks 4.4 min and the loop 7 s |
+| agree | 10.7 min, of which mod_dc 7.0 min |
 
-These are `signoff sim` user times, bank trim and model loading included. The transistor benches were timed before OTA1 was drawn, and the model and agree benches in the signoff run above, each while other simulations shared the machine.
+These are the wall times of the runs at tt in the CI run above, each ngspice run on one thread with eight or nine runs sharing the 8 cores, so close to their CPU time. They include bank trim and the post scripts. The transistor benches take about 1.7 times as long as with OTA1 alone extracted (mod_tone 7.2 CPU-minutes then).
 
 ## Loop model
 
@@ -99,7 +105,7 @@ SNDR is judged on a model of the loop in `model/` (numpy and numba), whose param
 | `make spread CORNER=...` | the spread of one 8192-cycle record's HD3 and SNDR in the model over 40 input offsets, outside CI |
 | `make offset` | the model's untrimmed input-referred offset over 20 fixed-seed mismatch samples at tt, outside CI |
 
-The long transistor runs agree with the model's SNDR within 2 dB at every corner (68.84 against 67.11 dB at tt, 66.26 against 66.45 at slow_cold, 67.94 against 67.55 at fast_hot), as the datasheet details. At the crossing ff, 1.62 V, 85 C (`make mod_long CORNER=ff_hot_low_supply`, every drawn cell extracted) the transistors give 67.67 dB and -71.6 dBc of HD3 against the model's 69.17 dB and -76.6 dBc. One 8192-cycle harmonic reading spreads from -83.2 to -71.8 dBc over 40 model records that differ only by microvolts of input offset, and a replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (note "Third harmonic at ff, 1.62 V, 85 C against the model"). A planted fault in the summer's direct-path attenuator (summer_attenuator_tenfold) takes the model's SNDR to 53.7 to 58.7 dB, and the sndr row catches it at every corner.
+The long transistor runs agree with the model's SNDR within 2 dB at every corner (68.84 against 67.11 dB at tt, 66.26 against 66.45 at slow_cold, 67.94 against 67.55 at fast_hot), as the datasheet details. At the crossing ff, 1.62 V, 85 C (`make mod_long CORNER=ff_hot_low_supply`, every drawn cell extracted) the transistors give 67.67 dB and -71.6 dBc of HD3 against the model's 69.17 dB and -76.6 dBc. One 8192-cycle harmonic reading spreads from -83.2 to -71.8 dBc over 40 model records that differ only by microvolts of input offset, and a replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (note "Third harmonic at ff, 1.62 V, 85 C against the model"). A planted fault in the summer's direct-path attenuator (summer_attenuator_tenfold) takes the model's SNDR to 52.0 to 58.0 dB with the fault planted in the drawn summer, and the sndr row catches it at every corner.
 
 ## Quick start
 
@@ -125,9 +131,9 @@ and run the tests with
 | signoff/quantizer.toml | analog | the comparator, the retimer and the DAC switches (and resistor1, which loads the DAC in the bench), in the same checks, quantizer_logic on their extractions, and a planted layout slip in the comparator |
 | signoff/modulator.toml | analog | every leaf cell in the same checks, and dc_mean on the whole modulator with every leaf cell extracted |
 
-Both analog configurations end in SIGNOFF PASS (`signoff run signoff/ota1.toml` and `signoff/ota2.toml` on the same working tree, about 12 s each): OTA1's gain is 30.95, 30.76 and 29.01 dB and OTA2's CMFB phase margin 83.0, 69.8 and 85.0 degrees at tt, slow_cold and fast_hot. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row no longer depends on the first integrator's cells. The planted faults are a matrix string drawn with three gates in OTA1 and OTA2 drawn with OTA1's sense capacitors, and LVS fails on each.
+All four analog configurations end in SIGNOFF PASS in the CI run above. OTA1's gain is 30.95, 30.76 and 29.01 dB and OTA2's CMFB phase margin 83.0, 68.8 and 85.1 degrees at tt, slow_cold and fast_hot, quantizer_logic counts no error at any corner, and dc_mean reads 0.78, 2.34 and 0.78% FS. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row does not depend on the first integrator's cells. The planted layout faults are a matrix string drawn with three gates in OTA1, OTA2 drawn with OTA1's sense capacitors, and a via left where inp's track crosses the comparator's grounded dummy gate, and LVS fails on each. The three circuit faults of the models configuration are planted in the drawn views (review row B2): the comparator's input pair on the other inputs and the retimer's slave gate on the other clock phase, each in both the schematic and the layout script so that LVS still matches (quantizer_logic fails at every corner), and the summer's attenuator drawn ten times too long (sndr fails at every corner).
 
-`.ci/run` was not run on a fresh clone of this state before it was committed. The models configuration alone took 40 minutes of wall time with three jobs in the signoff run above, while other long runs shared the machine, against 12.4 minutes in the previous CI record with only OTA1 extracted, so CI is expected to exceed its 30-minute aim.
+`.ci/run` on a fresh clone of commit 3f4d4c7 with an empty HOME passed in 2174 s (36.2 minutes) of wall time, with 157.5 minutes of user CPU, on the 8 cores of this machine while one long transistor run (`make mod_long`) took one of them. It installs the Python packages (about 1 minute), draws the layout, runs the tests (2 minutes), and then runs the models configuration with six jobs (33.9 minutes) while the four analog configurations run one after another beside it with two jobs (the modulator's 14.6 minutes, the others under a minute each).
 
 | corner | process | VDD | temperature | R and C |
 |---|---|---|---|---|

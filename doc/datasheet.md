@@ -33,25 +33,25 @@ The benches drive the clock from 50 Ohm with 50 ps edges, each input through 100
 
 | row | limit | unit | tt | slow_cold | fast_hot | source | worst margin |
 |---|---|---|---|---|---|---|---|
-| sndr | at least 62 | dB | 65.66 | 65.07 | 65.31 | model | +3.07 (slow_cold) |
-| sndr_typical_stretch (stretch) | at least 66 | dB | 65.66 |  |  | model | -0.34 (tt) |
-| hd3_stretch (stretch) | at most -70 | dBc | -77.75 | -75.58 | -76.29 | model | +5.58 (slow_cold) |
-| dc_mean | at most 3 | % FS | 1.562 | 2.344 | 0.7812 | transistors | +0.656 (slow_cold) |
+| sndr | at least 62 | dB | 65.5 | 63.97 | 65.58 | model | +1.97 (slow_cold) |
+| sndr_typical_stretch (stretch) | at least 66 | dB | 65.5 |  |  | model | -0.498 (tt) |
+| hd3_stretch (stretch) | at most -70 | dBc | -77.61 | -74.45 | -76.39 | model | +4.45 (slow_cold) |
+| dc_mean | at most 3 | % FS | 0.7812 | 2.344 | 0.7812 | transistors | +0.656 (slow_cold) |
 | ota1_gain | at least 28 | dB | 30.95 | 30.76 | 29.01 | extracted | +1.01 (fast_hot) |
-| ota1_gbw | at least 300 | MHz | 638.8 | 373.8 | 633.8 | extracted | +73.8 (slow_cold) |
-| ota1_cmfb_pm | at least 45 | deg | 63.72 | 66.62 | 67.28 | extracted | +18.7 (tt) |
+| ota1_gbw | at least 300 | MHz | 629.1 | 368.3 | 626.4 | extracted | +68.3 (slow_cold) |
+| ota1_cmfb_pm | at least 45 | deg | 63.78 | 66.41 | 67.35 | extracted | +18.8 (tt) |
 | int1_noise | at most 120 | uVrms | 64.42 | 59.35 | 66.87 | extracted, .noise estimate | +53.1 (fast_hot) |
 | ota1_mismatch | at least 0.975 |  |  | 1 |  | extracted | +0.025 (slow_cold) |
-| power | at most 2.4 | mW | 1.694 |  |  | transistors | +0.706 (tt) |
-| agreement | at most 10 | % | 5.77 | 2.673 | 8.259 | model and transistors | +1.74 (fast_hot) |
-| tone_typical | at most 0.5 | dB | 0.003 |  |  | transistors | +0.497 (tt) |
-| int1_loop_pm | at least 45 | deg | 88.07 | 92.05 | 88.45 | extracted | +43.1 (tt) |
-| int2_loop_pm | at least 45 | deg | 89.8 | 93.17 | 90.18 | extracted | +44.8 (tt) |
-| ota2_cmfb_pm | at least 45 | deg | 82.95 | 69.84 | 84.97 | extracted | +24.8 (slow_cold) |
-| startup | at most 1000 | ns | 112.4 | 152 | 169.4 | transistors | +831 (fast_hot) |
-| quantizer_logic | at most 0 | cycles | 0 | 0 | 0 | schematic | +0 (tt) |
+| power | at most 2.4 | mW | 1.837 |  |  | transistors | +0.563 (tt) |
+| agreement | at most 10 | % | 5.403 | 0.3984 | 2.606 | model and transistors | +4.6 (tt) |
+| tone_typical | at most 0.5 | dB | 0.00166 |  |  | transistors | +0.498 (tt) |
+| int1_loop_pm | at least 45 | deg | 88.16 | 92.17 | 88.55 | extracted | +43.2 (tt) |
+| int2_loop_pm | at least 45 | deg | 90.06 | 93.44 | 90.44 | extracted | +45.1 (tt) |
+| ota2_cmfb_pm | at least 45 | deg | 82.98 | 68.81 | 85.1 | extracted | +23.8 (slow_cold) |
+| startup | at most 1000 | ns | 161.7 | 165.2 | 169.5 | transistors | +831 (fast_hot) |
+| quantizer_logic | at most 0 | cycles | 0 | 0 | 0 | extracted | +0 (tt) |
 
-The table is written by `python3 doc/rows.py` from the `values.csv` of one `signoff run signoff/farloop.toml -j 3` on the working tree of 2026-12-22 that this datasheet was committed with, which ended in SIGNOFF PASS. The margin is taken at the worst corner, and a negative margin marks a missed stretch row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.3 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode.
+The table is written by `python3 doc/rows.py` from the `values.csv` of the `signoff run signoff/farloop.toml -j 6` in the CI run on a fresh clone of commit 3f4d4c7 (2026-12-22), which ended in SIGNOFF PASS with every leaf cell extracted; this datasheet differs from that commit in documents only. The margin is taken at the worst corner, and a negative margin marks a missed stretch row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.5 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. SNDR at slow_cold is 1.1 dB under its figure on the schematics (65.04 dB), because the extracted summer's pole and the integrators' in-loop unity gains add excess delay there (README, Results). The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode.
 
 ## Loop model
 
@@ -59,27 +59,28 @@ The model steps the loop's state equations at 64 fixed sub-steps a clock period 
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR, noise and jitter on (dB) | 65.09 | 64.12 | 65.28 |
-| SQNR, noise and jitter off (dB) | 68.76 | 66.07 | 68.89 |
-| HD3, noise and jitter on (dBc) | -77.8 | -75.9 | -76.2 |
-| y1 peak, differential (mV) | 281 | 365 | 247 |
-| y2 peak, differential (mV) | 198 | 270 | 173 |
+| SNDR, noise and jitter on (dB) | 65.50 | 63.97 | 65.58 |
+| SQNR, noise and jitter off (dB) | 69.22 | 65.87 | 68.62 |
+| HD3, noise and jitter on (dBc) | -77.6 | -74.5 | -76.4 |
+| y1 peak, differential (mV) | 288 | 407 | 250 |
+| y2 peak, differential (mV) | 204 | 272 | 181 |
 | OTA1 gm / go (mS / uS) | 2.54 / 45.2 | 1.38 / 15.4 | 2.99 / 76.5 |
-| OTA1 input / fitted load capacitance (fF) | 736 / 117 | 614 / 137 | 772 / 96 |
-| OTA2 gm / go (mS / uS) | 1.21 / 22.6 | 0.65 / 8.5 | 1.45 / 37.7 |
-| C1 / C2 at the held code (fF) | 524 / 204 | 491 / 194 | 545 / 211 |
+| OTA1 input / fitted load capacitance (fF) | 745 / 145 | 620 / 164 | 782 / 121 |
+| OTA2 gm / go (mS / uS) | 1.20 / 22.4 | 0.64 / 8.3 | 1.45 / 37.5 |
+| C1 / C2 at the held code (fF) | 526 / 206 | 489 / 193 | 544 / 209 |
 | summer weights y1 / y2 / direct | 0.306 / 0.401 / 0.0413 | 0.306 / 0.401 / 0.0417 | 0.306 / 0.401 / 0.0411 |
-| summer pole tau' (ns) | 4.38 | 4.35 | 4.40 |
-| DAC delay after the rising edge (ns) | 2.16 | 2.25 | 2.12 |
-| input-referred noise, 10 kHz to 2 MHz (uVrms) | 64.2 | 59.3 | 66.6 |
+| summer pole tau' (ns) | 4.65 | 4.59 | 4.71 |
+| DAC delay after the rising edge (ns) | 2.15 | 2.24 | 2.11 |
+| comparator offset / hysteresis (mV) | -1.17 / 0.26 | -0.26 / 0.08 | -2.62 / 0.24 |
+| input-referred noise, 10 kHz to 2 MHz (uVrms) | 64.3 | 59.2 | 66.7 |
 
-The figures are from the model bench of the same signoff run, over 65536 cycles after 1024 cycles of settling with a -6 dBFS tone at 503.9 kHz (bin 129). The bench prints every parameter it used, and writes them to `parameters.json` in its run folder. It runs its ten block decks in about 2.3 CPU-minutes a corner, and the loop itself at about 10000 cycles a second, against 1.3 cycles a second for the transistor modulator (mod_tone, 576 cycles in 7.2 CPU-minutes at tt).
+The figures are from the model bench of the same signoff run, over 65536 cycles after 1024 cycles of settling with a -6 dBFS tone at 503.9 kHz (bin 129). The bench prints every parameter it used, and writes them to `parameters.json` in its run folder. It runs its ten block decks in about 4.4 minutes a corner on the extracted cells, and the loop itself at about 10000 cycles a second, against 0.7 cycles a second for the transistor modulator (mod_tone, 576 cycles in 12.9 minutes at tt, in the CI run). The comparator's offset is that of its extraction (note "Comparator too slow once extracted"); it sits behind both integrators, so the loop divides it by their gain.
 
 ![model output spectra](plots/model_spectra.png)
 
 ![SNDR against input level](plots/model_level.png)
 
-At tt the model peaks at 67.2 dB SNDR at -3.5 dBFS. SNDR reaches 0 dB at -72.2 dBFS, so the dynamic range is 72.2 dB, and the loop overloads (SNDR 6 dB under its peak) at -1.6 dBFS. Each point is a model run of 16384 cycles at 531.25 kHz with noise and jitter, made by `doc/plots/plot_level.py` from the tt parameters of the signoff run above. The spectra are drawn by `doc/plots/plot_spectra.py` from the same run.
+At tt the model peaks at 68.2 dB SNDR at -5.0 dBFS. SNDR reaches 0 dB at -71.0 dBFS, so the dynamic range is 71.0 dB, and the loop overloads (SNDR 6 dB under its peak) at -1.7 dBFS. Each point is a model run of 16384 cycles at 531.25 kHz with noise and jitter, made by `doc/plots/plot_level.py` from the tt parameters of the CI run named under Performance. The spectra are drawn by `doc/plots/plot_spectra.py` from the same run.
 
 ## Model against transistors
 
@@ -102,7 +103,7 @@ The agreement row compares the first integrator's differential RMS swing over th
 
 ![OTA1 loaded gain and phase, extracted](plots/ota1_bode.png)
 
-OTA1 is loaded by its integrating capacitor at the trimmed code, R_2, R_s1 and its own CMFB sense resistors, with R_in and R_dac at its inputs. Its DC gain is 30.95, 30.78 and 29.00 dB and its unity-gain frequency 647, 385 and 643 MHz at tt, slow_cold and fast_hot, from the extracted layout (ota1_ac). Inside the first integrator its loop has 396, 238 and 472 MHz of unity gain with 88, 92 and 88 degrees of phase margin (int1_loop), and its CMFB 61, 65 and 65 degrees (ota1_cmfb). The plot is made by `doc/plots/plot_bode.py` from the ota1_ac runs of the signoff run above.
+OTA1 is loaded by its integrating capacitor at the trimmed code, R_2, R_s1 and its own CMFB sense resistors, with R_in and R_dac at its inputs. Its DC gain is 30.95, 30.76 and 29.01 dB and its unity-gain frequency 629, 368 and 626 MHz at tt, slow_cold and fast_hot, from the extracted layout (ota1_ac). Inside the first integrator its loop has 368, 220 and 440 MHz of unity gain with 88, 92 and 89 degrees of phase margin (int1_loop), and its CMFB 64, 66 and 67 degrees (ota1_cmfb). The plot is made by `doc/plots/plot_bode.py` from the ota1_ac runs of the CI run named under Performance.
 
 ## Power
 
@@ -145,7 +146,7 @@ Both input resistors load the first virtual ground, so OTA1's offset appears twi
 
 ## Noise
 
-The first integrator's input-referred noise from 10 kHz to 2 MHz is an estimate from a .noise analysis with the DAC held static, because ngspice has no periodic noise analysis and its devices are silent in transient. It is 64.4, 59.5 and 66.7 uVrms at tt, slow_cold and fast_hot with OTA1 extracted (int1_noise, row 120 uVrms), integrated at 200 points a decade. The input and DAC resistors give most of it (the split printed by `python3 -m budget`). The model adds this noise, thermal and flicker together, at its input, shaped to the same spectrum from 1 kHz to 1 GHz.
+The first integrator's input-referred noise from 10 kHz to 2 MHz is an estimate from a .noise analysis with the DAC held static, because ngspice has no periodic noise analysis and its devices are silent in transient. It is 64.4, 59.4 and 66.9 uVrms at tt, slow_cold and fast_hot with every cell extracted (int1_noise in the CI run, row 120 uVrms), integrated at 200 points a decade. The input and DAC resistors give most of it (the split printed by `python3 -m budget`). The model adds this noise, thermal and flicker together, at its input, shaped to the same spectrum from 1 kHz to 1 GHz.
 
 ## Layout
 
