@@ -64,7 +64,7 @@ ota1_mc: setup layout
 crossings: setup layout
 	crossings/run
 
-# once a corner, outside CI: 64 + 8192 cycles on transistors (about 70 CPU-minutes at tt) beside
+# once a corner, outside CI: 64 + 8192 cycles on transistors (about 165 CPU-minutes at tt) beside
 # the model's noise-free run over the same cycles (its long_ figures)
 mod_long: setup layout
 	signoff sim long/farloop_long.toml mod_long model --corner $(CORNER) -j 2 --out build/long-$(CORNER)

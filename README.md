@@ -72,7 +72,7 @@ The project's own rows from the same run:
 | R_in*C1 error with the code chosen at 27 C | within 6.5% | +1.0 | -6.2 | +4.4 |
 | R_2*C2 error with the code chosen at 27 C | within 6.5% | +1.3 | -4.9 | +2.7 |
 
-R_in*C1 at slow_cold keeps 0.3% of margin. The trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. OTA1 draws 0.54 mA and OTA2 0.29 mA at tt, and the whole modulator 3.34 mW at fast_hot. The models configuration took 33.9 minutes of wall time with six jobs (26.2 for the rows and 7.6 for the faults), while the analog configurations ran beside it with two jobs and a long transistor run took one more core.
+R_in*C1 at slow_cold keeps 0.3% of margin. The trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. By block at tt, with every cell extracted (`make power`, the mod_dc deck on a copy of the modulator with a 0 V source in each block's supply), the first integrator draws 0.543 mA, the second 0.293 mA, the comparator 0.037 mA and the retimer 0.114 mA, 0.987 mA and 1.78 mW from VDD in all, and the references 0.06 mW. The whole modulator takes 3.34 mW at fast_hot. The models configuration took 33.9 minutes of wall time with six jobs (26.2 for the rows and 7.6 for the faults), while the analog configurations ran beside it with two jobs and a long transistor run took one more core.
 
 ![integrator states and bitstream spectrum at tt](doc/plots/mod_tone_tt.png)
 
@@ -100,12 +100,12 @@ SNDR is judged on a model of the loop in `model/` (numpy and numba), whose param
 |---|---|
 | `make model` | the model bench at CORNER |
 | `make agree` | the agreement bench at CORNER |
-| `make mod_long CORNER=...` | 64 + 8192 cycles on transistors (about 70 CPU-minutes) beside the model's noise-free run over the same cycles, outside CI |
+| `make mod_long CORNER=...` | 64 + 8192 cycles on transistors (about 165 CPU-minutes with every cell extracted) beside the model's noise-free run over the same cycles, outside CI |
 | `make replay CORNER=...` | the first integrator on transistors driven by the model's bitstream, against the model's first integrator, outside CI |
 | `make spread CORNER=...` | the spread of one 8192-cycle record's HD3 and SNDR in the model over 40 input offsets, outside CI |
 | `make offset` | the model's untrimmed input-referred offset over 20 fixed-seed mismatch samples at tt, outside CI |
 
-The long transistor runs agree with the model's SNDR within 2 dB at every corner (68.84 against 67.11 dB at tt, 66.26 against 66.45 at slow_cold, 67.94 against 67.55 at fast_hot), as the datasheet details. At the crossing ff, 1.62 V, 85 C (`make mod_long CORNER=ff_hot_low_supply`, every drawn cell extracted) the transistors give 67.67 dB and -71.6 dBc of HD3 against the model's 69.17 dB and -76.6 dBc. One 8192-cycle harmonic reading spreads from -83.2 to -71.8 dBc over 40 model records that differ only by microvolts of input offset, and a replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (note "Third harmonic at ff, 1.62 V, 85 C against the model"). A planted fault in the summer's direct-path attenuator (summer_attenuator_tenfold) takes the model's SNDR to 52.0 to 58.0 dB with the fault planted in the drawn summer, and the sndr row catches it at every corner.
+The long transistor runs agree with the model's SNDR within 2 dB in every record, as the datasheet details. With every leaf cell extracted (`make mod_long CORNER=tt`, 163 CPU-minutes) the transistors give 67.30 dB and -72.7 dBc of HD3 at tt against the model's 68.97 dB and -76.8 dBc over the same cycles. With OTA1 alone extracted they gave 68.84 against 67.11 dB at tt, 66.26 against 66.45 at slow_cold and 67.94 against 67.55 at fast_hot; slow_cold and fast_hot were not rerun with every cell extracted. At the crossing ff, 1.62 V, 85 C (`make mod_long CORNER=ff_hot_low_supply`, every drawn cell extracted) the transistors give 67.67 dB and -71.6 dBc of HD3 against the model's 69.17 dB and -76.6 dBc. One 8192-cycle harmonic reading spreads from -83.2 to -71.8 dBc over 40 model records that differ only by microvolts of input offset, and a replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (note "Third harmonic at ff, 1.62 V, 85 C against the model"). A planted fault in the summer's direct-path attenuator (summer_attenuator_tenfold) takes the model's SNDR to 52.0 to 58.0 dB with the fault planted in the drawn summer, and the sndr row catches it at every corner.
 
 ## Quick start
 

@@ -84,18 +84,19 @@ At tt the model peaks at 68.2 dB SNDR at -5.0 dBFS. SNDR reaches 0 dB at -71.0 d
 
 ## Model against transistors
 
-`make mod_long CORNER=...` simulates the transistor modulator for 64 + 8192 cycles with a -6 dBFS tone at 531.25 kHz (bin 17), and the model over the same cycles and tone with noise and jitter off. The transistor runs were made once at each corner with OTA1 extracted (about 70 CPU-minutes each). Neither side has device noise or jitter, so the comparison is of quantization and distortion alone.
+`make mod_long CORNER=...` simulates the transistor modulator for 64 + 8192 cycles with a -6 dBFS tone at 531.25 kHz (bin 17), and the model over the same cycles and tone with noise and jitter off. The transistor runs were made once at each corner with OTA1 extracted (about 70 CPU-minutes each), and again at tt with every leaf cell extracted (163 CPU-minutes). Neither side has device noise or jitter, so the comparison is of quantization and distortion alone.
 
 | corner | SNDR, transistors (dB) | SNDR, model (dB) | difference (dB) | HD3, transistors (dBc) | HD3, model (dBc) |
 |---|---|---|---|---|---|
-| tt | 68.84 | 67.11 | -1.73 | -74.6 | -70.3 |
-| slow_cold | 66.26 | 66.45 | +0.19 | -71.8 | -77.1 |
-| fast_hot | 67.94 | 67.55 | -0.39 | -71.7 | -72.3 |
-| ff, 1.62 V, 85 C | 67.67 | 69.17 | +1.50 | -71.6 | -76.6 |
+| tt, OTA1 extracted | 68.84 | 67.11 | -1.73 | -74.6 | -70.3 |
+| tt, every leaf cell extracted | 67.30 | 68.97 | +1.67 | -72.7 | -76.8 |
+| slow_cold, OTA1 extracted | 66.26 | 66.45 | +0.19 | -71.8 | -77.1 |
+| fast_hot, OTA1 extracted | 67.94 | 67.55 | -0.39 | -71.7 | -72.3 |
+| ff, 1.62 V, 85 C, loop filter and DAC extracted | 67.67 | 69.17 | +1.50 | -71.6 | -76.6 |
 
-SNDR agrees within 2 dB at every corner, and the model is the lower of the two where they differ by more than 0.5 dB. The HD3 figures of one 8192-cycle record scatter by several dB. In-band quantization noise at about -68 dBc spreads over 64 bins, so the five bins of the third harmonic hold about -79 dBc of noise, within a few dB of the harmonic itself. The model's HD3 row is therefore taken over 65536 cycles, where the same five bins hold about 9 dB less noise. The transistor figures are from `signoff sim long/farloop_long.toml mod_long --corner tt,slow_cold,fast_hot` with OTA1 alone extracted, and the model's from the model bench of the signoff run of that time. The crossing's row is from `signoff sim long/farloop_long.toml mod_long model --corner ff_hot_low_supply` with OTA1, OTA2, both banks, both resistor arrays and the DAC extracted. There the model's own 8192-cycle readings spread from -83.2 to -71.8 dBc of HD3 (median -75.8) and from 66.0 to 70.9 dB of SNDR over 40 records that differ only by input offsets of 0 to 39 uV (`make spread CORNER=ff_hot_low_supply`), so the transistors' -71.6 dBc lies 0.2 dB above the greatest of those readings, at the edge of the spread rather than 5 dB beyond the model as the single comparison suggests. A replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (`make replay CORNER=ff_hot_low_supply`, note "Third harmonic at ff, 1.62 V, 85 C against the model").
+SNDR agrees within 2 dB in every record. With OTA1 alone extracted the model was the lower of the two at tt; with every cell extracted the transistors give 1.5 dB less SNDR and 1.9 dB more HD3 than before at tt, and the model 1.9 dB more SNDR and 6.5 dB less HD3, so the two have swapped places within the same 2 dB. The transistor run's HD3 of -72.7 dBc is a single 8192-cycle reading, whose scatter is described below. The HD3 figures of one 8192-cycle record scatter by several dB. In-band quantization noise at about -68 dBc spreads over 64 bins, so the five bins of the third harmonic hold about -79 dBc of noise, within a few dB of the harmonic itself. The model's HD3 row is therefore taken over 65536 cycles, where the same five bins hold about 9 dB less noise. The transistor figures are from `signoff sim long/farloop_long.toml mod_long --corner tt,slow_cold,fast_hot` with OTA1 alone extracted, and the model's from the model bench of the signoff run of that time. The tt row with every leaf cell extracted is from `make mod_long CORNER=tt` (`signoff sim long/farloop_long.toml mod_long model --corner tt`) on the working tree that was committed as 9ff1af8, with the floorplan's loads and the kit inverter on dout from its schematic; its model figures are the model bench's noise-free run over the same cycles in that command, and the picture below is drawn by `doc/plots/plot_swings.py` from its waves. The crossing's row is from `signoff sim long/farloop_long.toml mod_long model --corner ff_hot_low_supply` with OTA1, OTA2, both banks, both resistor arrays and the DAC extracted. There the model's own 8192-cycle readings spread from -83.2 to -71.8 dBc of HD3 (median -75.8) and from 66.0 to 70.9 dB of SNDR over 40 records that differ only by input offsets of 0 to 39 uV (`make spread CORNER=ff_hot_low_supply`), so the transistors' -71.6 dBc lies 0.2 dB above the greatest of those readings, at the edge of the spread rather than 5 dB beyond the model as the single comparison suggests. A replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (`make replay CORNER=ff_hot_low_supply`, note "Third harmonic at ff, 1.62 V, 85 C against the model").
 
-The agreement row compares the first integrator's differential RMS swing over the mod_dc run (+0.25 FS, cycles 32 to 288, the same trim). Transistors and model give 107.7 and 102.0 mV at tt (5.2%), 127.8 and 125.3 mV at slow_cold (1.9%), and 80.3 and 83.3 mV at fast_hot (3.7%). The transistor run starts from its operating point with both integrators at the rails and is still ringing out of it at cycle 32, so the model takes up the run there, from the node voltages and the DAC bit of the same waves. Both bitstreams have the same mean at tt and slow_cold (0.2578), and differ by two bits in 256 at fast_hot.
+The agreement row compares the first integrator's differential RMS swing over the mod_dc run (+0.25 FS, cycles 32 to 288, the same trim). Transistors and model give 94.5 and 99.6 mV at tt (5.4%), 187.9 and 187.1 mV at slow_cold (0.4%), and 117.9 and 114.9 mV at fast_hot (2.6%), in the CI run named under Performance. The transistor run starts from its operating point with both integrators at the rails and is still ringing out of it at cycle 32, so the model takes up the run there, from the node voltages and the DAC bit of the same waves. At cycle 32, y1 still holds 463, 1095 and 615 mV at tt, slow_cold and fast_hot. Both bitstreams have the same mean at tt (0.2578) and fast_hot (0.2656), and differ by two bits in 256 at slow_cold.
 
 ![integrator swings of the long transistor run](plots/long_swings_tt.png)
 
