@@ -15,7 +15,7 @@ The loop is a cascade of integrators with feedforward. A compensated resistive s
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh clone of commit 3f4d4c7 of 2026-12-22, which differs from this one only in documents. Its `signoff run signoff/farloop.toml -j 6` ended in SIGNOFF PASS (18 of 18 rows, 3 of 3 planted faults). Every leaf cell (OTA1, OTA2, both banks, both resistor arrays, the summer, the comparator, the retimer and the DAC switches) is simulated from its extracted layout in every bench, with the wire loads between blocks from the floorplan, and signoff names no part of the modulator as simulated from its schematic. The kit inverter that loads dout is the kit's drawn cell, extracted. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh clone of commit 211f350 of 2026-12-23, which differs from this one only in documents. An earlier CI run on commit 3f4d4c7 (the same circuits, benches and configurations) gave every figure identically. Its `signoff run signoff/farloop.toml -j 6` ended in SIGNOFF PASS (18 of 18 rows, 3 of 3 planted faults). Every leaf cell (OTA1, OTA2, both banks, both resistor arrays, the summer, the comparator, the retimer and the DAC switches) is simulated from its extracted layout in every bench, with the wire loads between blocks from the floorplan, and signoff names no part of the modulator as simulated from its schematic. The kit inverter that loads dout is the kit's drawn cell, extracted. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The project's own rows from the same run:
 | R_in*C1 error with the code chosen at 27 C | within 6.5% | +1.0 | -6.2 | +4.4 |
 | R_2*C2 error with the code chosen at 27 C | within 6.5% | +1.3 | -4.9 | +2.7 |
 
-R_in*C1 at slow_cold keeps 0.3% of margin. The trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. By block at tt, with every cell extracted (`make power`, the mod_dc deck on a copy of the modulator with a 0 V source in each block's supply), the first integrator draws 0.543 mA, the second 0.293 mA, the comparator 0.037 mA and the retimer 0.114 mA, 0.987 mA and 1.78 mW from VDD in all, and the references 0.06 mW. The whole modulator takes 3.34 mW at fast_hot. The models configuration took 33.9 minutes of wall time with six jobs (26.2 for the rows and 7.6 for the faults), while the analog configurations ran beside it with two jobs and a long transistor run took one more core.
+R_in*C1 at slow_cold keeps 0.3% of margin. The trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. By block at tt, with every cell extracted (`make power`, the mod_dc deck on a copy of the modulator with a 0 V source in each block's supply), the first integrator draws 0.543 mA, the second 0.293 mA, the comparator 0.037 mA and the retimer 0.114 mA, 0.987 mA and 1.78 mW from VDD in all, and the references 0.06 mW. The whole modulator takes 3.34 mW at fast_hot. The models configuration took 27.8 minutes of wall time with six jobs (20.6 for the rows and 7.2 for the faults), while the analog configurations ran beside it with two jobs.
 
 ![integrator states and bitstream spectrum at tt](doc/plots/mod_tone_tt.png)
 
@@ -80,17 +80,17 @@ The plot is made by `doc/plots/plot_tone.py` from the waves of a `make mod_tone`
 
 | bench | time of one run at tt |
 |---|---|
-| mod_tone | 12.9 min |
-| mod_start | 9.5 min |
-| mod_dc | 8.6 min |
+| mod_tone | 10.4 min |
+| mod_start | 7.5 min |
+| mod_dc | 5.7 min |
 | ota1_mc | 5.3 s per sample, 40 samples (OTA1 schematic, an earlier record) |
-| quant | 26 s |
-| ota1_ac, ota1_cmfb, int1_loop, int1_noise, int2_loop, ota2_cmfb | 9 to 18 s each |
+| quant | 20 s |
+| ota1_ac, ota1_cmfb, int1_loop, int1_noise, int2_loop, ota2_cmfb | 8 to 19 s each |
 | summer_lag, trim | 2 s or less each |
-| model | 5.2 min, of which the block decks 4.4 min and the loop 7 s |
-| agree | 10.7 min, of which mod_dc 7.0 min |
+| model | 3.4 min, of which the block decks 3.3 min and the loop 6 s |
+| agree | 9.1 min, of which mod_dc 5.7 min |
 
-These are the wall times of the runs at tt in the CI run above, each ngspice run on one thread with eight or nine runs sharing the 8 cores, so close to their CPU time. They include bank trim and the post scripts. The transistor benches take about 1.7 times as long as with OTA1 alone extracted (mod_tone 7.2 CPU-minutes then).
+These are the wall times of the runs at tt in the CI run above, each ngspice run on one thread with up to eight runs on the 8 cores, so close to their CPU time. They include bank trim and the post scripts. The transistor benches take about 1.3 to 1.4 times as long as with OTA1 alone extracted (mod_tone 7.2 CPU-minutes then).
 
 ## Loop model
 
@@ -133,7 +133,7 @@ and run the tests with
 
 All four analog configurations end in SIGNOFF PASS in the CI run above. OTA1's gain is 30.95, 30.76 and 29.01 dB and OTA2's CMFB phase margin 83.0, 68.8 and 85.1 degrees at tt, slow_cold and fast_hot, quantizer_logic counts no error at any corner, and dc_mean reads 0.78, 2.34 and 0.78% FS. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row does not depend on the first integrator's cells. The planted layout faults are a matrix string drawn with three gates in OTA1, OTA2 drawn with OTA1's sense capacitors, and a via left where inp's track crosses the comparator's grounded dummy gate, and LVS fails on each. The three circuit faults of the models configuration are planted in the drawn views (review row B2): the comparator's input pair on the other inputs and the retimer's slave gate on the other clock phase, each in both the schematic and the layout script so that LVS still matches (quantizer_logic fails at every corner), and the summer's attenuator drawn ten times too long (sndr fails at every corner).
 
-`.ci/run` on a fresh clone of commit 3f4d4c7 with an empty HOME passed in 2174 s (36.2 minutes) of wall time, with 157.5 minutes of user CPU, on the 8 cores of this machine while one long transistor run (`make mod_long`) took one of them. It installs the Python packages (about 1 minute), draws the layout, runs the tests (2 minutes), and then runs the models configuration with six jobs (33.9 minutes) while the four analog configurations run one after another beside it with two jobs (the modulator's 14.6 minutes, the others under a minute each).
+`.ci/run` on a fresh clone of commit 211f350 with an empty HOME passed in 1805 s (30.1 minutes) of wall time, with 128.1 minutes of user CPU, on the 8 cores of this machine with nothing else running. It installs the Python packages (about 1 minute), draws the layout, runs the tests (2 minutes), and then runs the models configuration with six jobs (27.8 minutes: 20.6 for the rows and 7.2 for the faults) while the four analog configurations run one after another beside it with two jobs (the modulator's 10.5 minutes, the others under a minute each). The earlier run on 3f4d4c7, with one long transistor run sharing a core, took 36.2 minutes.
 
 | corner | process | VDD | temperature | R and C |
 |---|---|---|---|---|

@@ -51,7 +51,7 @@ The benches drive the clock from 50 Ohm with 50 ps edges, each input through 100
 | startup | at most 1000 | ns | 161.7 | 165.2 | 169.5 | transistors | +831 (fast_hot) |
 | quantizer_logic | at most 0 | cycles | 0 | 0 | 0 | extracted | +0 (tt) |
 
-The table is written by `python3 doc/rows.py` from the `values.csv` of the `signoff run signoff/farloop.toml -j 6` in the CI run on a fresh clone of commit 3f4d4c7 (2026-12-22), which ended in SIGNOFF PASS with every leaf cell extracted; this datasheet differs from that commit in documents only. The margin is taken at the worst corner, and a negative margin marks a missed stretch row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.5 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. SNDR at slow_cold is 1.1 dB under its figure on the schematics (65.04 dB), because the extracted summer's pole and the integrators' in-loop unity gains add excess delay there (README, Results). The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode.
+The table is written by `python3 doc/rows.py` from the `values.csv` of the `signoff run signoff/farloop.toml -j 6` in the CI run on a fresh clone of commit 211f350 (2026-12-23), which ended in SIGNOFF PASS with every leaf cell extracted; this datasheet differs from that commit in documents only. The CI run on commit 3f4d4c7, whose run folders drew the plots below, gave the same values.csv. The margin is taken at the worst corner, and a negative margin marks a missed stretch row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.5 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. SNDR at slow_cold is 1.1 dB under its figure on the schematics (65.04 dB), because the extracted summer's pole and the integrators' in-loop unity gains add excess delay there (README, Results). The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode.
 
 ## Loop model
 
@@ -74,7 +74,7 @@ The model steps the loop's state equations at 64 fixed sub-steps a clock period 
 | comparator offset / hysteresis (mV) | -1.17 / 0.26 | -0.26 / 0.08 | -2.62 / 0.24 |
 | input-referred noise, 10 kHz to 2 MHz (uVrms) | 64.3 | 59.2 | 66.7 |
 
-The figures are from the model bench of the same signoff run, over 65536 cycles after 1024 cycles of settling with a -6 dBFS tone at 503.9 kHz (bin 129). The bench prints every parameter it used, and writes them to `parameters.json` in its run folder. It runs its ten block decks in about 4.4 minutes a corner on the extracted cells, and the loop itself at about 10000 cycles a second, against 0.7 cycles a second for the transistor modulator (mod_tone, 576 cycles in 12.9 minutes at tt, in the CI run). The comparator's offset is that of its extraction (note "Comparator too slow once extracted"); it sits behind both integrators, so the loop divides it by their gain.
+The figures are from the model bench of the same signoff run, over 65536 cycles after 1024 cycles of settling with a -6 dBFS tone at 503.9 kHz (bin 129). The bench prints every parameter it used, and writes them to `parameters.json` in its run folder. It runs its ten block decks in about 3.3 CPU-minutes a corner on the extracted cells, and the loop itself at about 10000 cycles a second, against about 1 cycle a second for the transistor modulator (mod_tone, 640 cycles in 10.4 minutes at tt, in the CI run). The comparator's offset is that of its extraction (note "Comparator too slow once extracted"); it sits behind both integrators, so the loop divides it by their gain.
 
 ![model output spectra](plots/model_spectra.png)
 
