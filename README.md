@@ -15,7 +15,7 @@ The loop is a cascade of integrators with feedforward. A compensated resistive s
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh clone of commit 211f350 of 2026-12-23, which differs from this one only in documents. An earlier CI run on commit 3f4d4c7 (the same circuits, benches and configurations) gave every figure identically. Its `signoff run signoff/farloop.toml -j 6` ended in SIGNOFF PASS (18 of 18 rows, 3 of 3 planted faults). Every leaf cell (OTA1, OTA2, both banks, both resistor arrays, the summer, the comparator, the retimer and the DAC switches) is simulated from its extracted layout in every bench, with the wire loads between blocks from the floorplan, and signoff names no part of the modulator as simulated from its schematic. The kit inverter that loads dout is the kit's drawn cell, extracted. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh clone of commit 211f350 of 2026-12-23, which differs from this one only in documents. An earlier CI run on commit 3f4d4c7 (the same circuits, benches and configurations) gave every figure identically. The run's `signoff run signoff/farloop.toml -j 6` on 211f350 ended in SIGNOFF PASS (18 of 18 rows, 3 of 3 planted faults). Every leaf cell (OTA1, OTA2, both banks, both resistor arrays, the summer, the comparator, the retimer and the DAC switches) is simulated from its extracted layout in every bench, with the wire loads between blocks from the floorplan, and signoff names no part of the modulator as simulated from its schematic. The kit inverter that loads dout is the kit's drawn cell, extracted. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
