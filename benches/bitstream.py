@@ -11,6 +11,7 @@ PERIOD = 1 / 256e6
 STATES = ("v(dout)", "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)")
 COLUMNS = STATES + ("v(vdd)", "v(vrefp_s)", "v(vrefn_s)", "i(vdd)", "i(vrp)", "i(vrm)")
 LONG_SETTLE, LONG_COUNT, LONG_TONE_BIN = 64, 8192, 17
+DC_SETTLE, DC_COUNT = 32, 256          # the dc run's window, shared by its power split
 SUPPLY_PREFIX = "i(v.xdut.vsupply_"
 
 
@@ -98,7 +99,7 @@ def power_mw(waves, start, stop):
 
 
 def dc_figures(waves, vdd):
-    settle, count, level = 32, 256, 0.25
+    settle, count, level = DC_SETTLE, DC_COUNT, 0.25
     time = waves["time"]
     bits = sample_bits(time, waves["v(dout)"], 0.0, settle + count, vdd / 2)[settle:]
     start, stop = settle * PERIOD, (settle + count) * PERIOD
@@ -112,18 +113,18 @@ def dc_figures(waves, vdd):
 def block_figures(waves, vdd):
     """dc_figures, and the mean current of each block whose supply the bench splits out."""
     figures = dc_figures(waves, vdd)
-    settle, count = 32, 256
     time = waves["time"]
+    start, stop = DC_SETTLE * PERIOD, (DC_SETTLE + DC_COUNT) * PERIOD
     blocks = [name for name in waves if name.startswith(SUPPLY_PREFIX)]
     if not blocks:
         raise WaveError(f"no {SUPPLY_PREFIX}... column")
     total = 0.0
     for name in blocks:
-        current = 1e3 * mean_over(time, waves[name], settle * PERIOD, (settle + count) * PERIOD)
+        current = 1e3 * mean_over(time, waves[name], start, stop)
         figures[f"{name[len(SUPPLY_PREFIX):].rstrip(')')}_ma"] = current
         total += current
     figures["blocks_ma"] = total
-    figures["supply_ma"] = -1e3 * mean_over(time, waves["i(vdd)"], settle * PERIOD, (settle + count) * PERIOD)
+    figures["supply_ma"] = -1e3 * mean_over(time, waves["i(vdd)"], start, stop)
     return figures
 
 

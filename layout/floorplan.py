@@ -63,7 +63,7 @@ def read_cell(path):
     layout.read(path)
     top = layout.top_cell()
     box = top.dbbox()
-    label_layers = {key for key in LABELS.values()}
+    label_layers = set(LABELS.values())
     pins = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -136,7 +136,7 @@ def picture(gds_folder, out):
         block = core.create_cell(name)
         block.copy_tree(source)
         if how:
-            where = kdb.DCplxTrans(1.0, 0.0, True, x + box.right, y - box.bottom) * kdb.DCplxTrans(1.0, 180.0, False, 0, 0)
+            where = kdb.DCplxTrans(1.0, 180.0, True, x + box.right, y - box.bottom)    # mirrored about the y axis
         else:
             where = kdb.DCplxTrans(1.0, 0.0, False, x - box.left, y - box.bottom)
         top.insert(kdb.DCellInstArray(block.cell_index(), where))
