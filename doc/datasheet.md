@@ -143,7 +143,7 @@ There is no offset trim, so the offset is reported untrimmed. `make offset` runs
 | OTA2, at its input (mV) | -0.08 | 1.64 | -2.58 | +3.21 |
 | comparator, at the sum node (mV) | -0.97 | 12.9 | -23.0 | +26.6 |
 
-Both input resistors load the first virtual ground, so OTA1's offset appears twice over at the input, and it sets nearly all of the modulator's offset. The offsets of OTA2 and the comparator are divided by the gain ahead of them. The worst sample, 3.6 mV, is 0.45% of full scale. The figures are from `signoff sim long/farloop_long.toml offset --corner tt --samples 20`, samples 1 to 20, on the working tree of commit 1f81c1d, when every cell was simulated from its schematic (the comparator with its earlier, smaller input pair). It has not been rerun with the cells extracted.
+Both input resistors load the first virtual ground, so OTA1's offset appears twice over at the input, and it sets nearly all of the modulator's offset. The offsets of OTA2 and the comparator are divided by the gain ahead of them. The worst sample, 3.6 mV, is 0.45% of full scale. The figures are from `signoff sim long/farloop_long.toml offset --corner tt --samples 20`, samples 1 to 20, on the working tree of commit 1f81c1d, when OTA1 alone was extracted and every other cell was simulated from its schematic (the comparator with its earlier, smaller input pair). It has not been rerun with the cells extracted.
 
 ## Noise
 
