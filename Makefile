@@ -1,12 +1,12 @@
 CONFIG := signoff/farloop.toml
 CORNER := tt
 VENV := build/venv
-SPICE_BENCHES := mod_dc mod_tone mod_start ota1_ac ota1_cmfb ota2_cmfb int1_loop int2_loop int1_noise quant summer_lag trim
+SPICE_BENCHES := mod_dc mod_tone mod_start mod_pd mod_wake mod_reset mod_recover ota1_ac ota1_cmfb ota2_cmfb int1_loop int2_loop int1_noise quant summer_lag trim
 
 # benches' post scripts run python3 from the same path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout layout_plots wiring budget test signoff crossings ota1_mc model agree mod_long offset replay spread power floorplan $(SPICE_BENCHES)
+.PHONY: setup layout layout_plots wiring budget test signoff crossings ota1_mc model agree mod_long offset replay spread power floorplan pd_record $(SPICE_BENCHES)
 
 setup: $(VENV)/installed
 
@@ -73,6 +73,10 @@ mod_long: setup layout
 power: setup layout
 	python3 benches/supply_split.py cells/top/farloop.spice build/power/farloop.spice
 	signoff sim long/farloop_long.toml mod_power --corner tt --out build/power-tt
+
+# power-down currents with the clock running and held low, at the three corners and at ff, 1.98 V, -40 C, outside CI
+pd_record: setup layout
+	signoff sim long/farloop_long.toml mod_pd mod_pd_stopped --corner tt,slow_cold,fast_hot,ff_cold_rc_low -j 4 --out build/pd-record
 
 # the model's untrimmed input-referred offset over fixed mismatch samples
 offset: setup layout

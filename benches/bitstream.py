@@ -138,20 +138,121 @@ def tone_figures(waves, vdd):
     return figures
 
 
-def start_figures(waves, vdd, ramp=1e-6):
-    time = waves["time"]
-    vcm = vdd / 2
-    inside = np.ones(len(time), dtype=bool)
+def settled_states(waves, vcm):
+    """Both outputs' common modes within 60 mV of mid-supply and both integrators inside their swing."""
+    inside = np.ones(len(waves["time"]), dtype=bool)
     for name, swing in (("y1", 0.18), ("y2", 0.25)):
         positive = waves[f"v(xdut.{name}p)"]
         negative = waves[f"v(xdut.{name}n)"]
         inside &= np.abs((positive + negative) / 2 - vcm) <= 0.060
         inside &= np.abs(positive - negative) / 2 <= swing
-    settle = settle_time(time, ramp, inside)
+    return inside
+
+
+def start_figures(waves, vdd, ramp=1e-6):
+    time = waves["time"]
+    vcm = vdd / 2
+    settle = settle_time(time, ramp, settled_states(waves, vcm))
     figures = {"settled": 0.0 if settle is None else 1.0}
     # never settled: report the whole window, a lower bound that fails the row
     figures["settle_ns"] = 1e9 * (time[-1] - ramp if settle is None else settle)
     figures.update(swing_figures(waves, time[-1] - 256 * PERIOD, time[-1], vcm))
+    return figures
+
+
+def control_edge(waves, name, vdd, rising):
+    """The one time a control pin crosses mid-supply in the given direction."""
+    level = waves[name] > vdd / 2
+    steps = np.nonzero(level[1:] != level[:-1])[0]
+    wanted = [k for k in steps if level[k + 1] == rising]
+    if len(wanted) != 1:
+        raise WaveError(f"{name} has {len(wanted)} {'rising' if rising else 'falling'} edges, not one")
+    k = wanted[0]
+    time, values = waves["time"], waves[name]
+    return float(time[k] + (vdd / 2 - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
+
+
+def window_error(waves, vdd, first_edge, count, level=0.25):
+    """Error of the mean of count bits decided from the rising edge at first_edge on, in % FS."""
+    bits = sample_bits(waves["time"], waves["v(dout)"], first_edge, count, vdd / 2)
+    return dc_error_pct(bits, level), np.mean(bits)
+
+
+def next_edge(instant):
+    return np.ceil(instant / PERIOD - 1e-6) * PERIOD
+
+
+BANKS = {"c1p": ("vgp", "y1n"), "c1n": ("vgn", "y1p"), "c2p": ("xint2.vg2p", "y2n"), "c2n": ("xint2.vg2n", "y2p")}
+
+
+def bank_states(waves, instant):
+    """Voltage across each integrating bank (virtual ground less output) at an instant, in mV."""
+    time = waves["time"]
+    figures = {}
+    for bank, (top, bottom) in BANKS.items():
+        across = waves[f"v(xdut.{top})"] - waves[f"v(xdut.{bottom})"]
+        figures[f"{bank}_state_mv"] = 1e3 * float(np.interp(instant, time, across))
+    figures["state_mv"] = max(abs(value) for value in figures.values())
+    return figures
+
+
+PD_WINDOW = (32, 96)
+PD_NODES = ("v(xdut.clkq)", "v(xdut.q)", "v(xdut.dpp)", "v(xdut.dpn)", "v(xdut.dnn)", "v(xdut.dnp)")
+
+
+def pd_figures(waves, vdd):
+    """Mean supply and reference currents in power-down over PD_WINDOW cycles, and how far the
+    quantizer's clock, its output and the dac gates move meanwhile."""
+    time = waves["time"]
+    start, stop = PD_WINDOW[0] * PERIOD, PD_WINDOW[1] * PERIOD
+    if time[-1] < stop:
+        raise WaveError(f"the run ends at {time[-1] * 1e9:.1f} ns, before its window at {stop * 1e9:.1f} ns")
+    window = (time >= start) & (time <= stop)
+    if np.any(waves["v(pd)"][window] < 0.9 * vdd):
+        raise WaveError("pd is not held high over the window")
+    positive = 1e6 * mean_over(time, waves["i(vrp)"], start, stop)
+    negative = 1e6 * mean_over(time, waves["i(vrm)"], start, stop)
+    figures = {"vdd_ua": -1e6 * mean_over(time, waves["i(vdd)"], start, stop),
+               "vrefp_ua": positive, "vrefn_ua": negative, "reference_ua": abs(positive) + abs(negative)}
+    for name in PD_NODES:
+        values = waves[name][window]
+        figures[f"{name[7:-1]}_swing_mv"] = 1e3 * float(np.max(values) - np.min(values))
+    figures["dout_mv"] = 1e3 * float(np.max(waves["v(dout)"][window]))
+    return figures
+
+
+def wake_figures(waves, vdd):
+    """Time from pd's fall until the loop's states settle, as mod_start reads it, then the mean of
+    the next 256 bits."""
+    time = waves["time"]
+    release = control_edge(waves, "v(pd)", vdd, rising=False)
+    settle = settle_time(time, release, settled_states(waves, vdd / 2))
+    if settle is None:
+        raise WaveError(f"the states never settle in the {1e9 * (time[-1] - release):.0f} ns after pd falls")
+    start = next_edge(release + settle)
+    error, mean = window_error(waves, vdd, start, DC_COUNT)
+    figures = {"wake_ns": 1e9 * settle, "mean": mean, "mean_error_pct_fs": error}
+    figures.update(swing_figures(waves, start, start + DC_COUNT * PERIOD, vdd / 2))
+    return figures
+
+
+def reset_figures(waves, vdd):
+    """Bank states as rst falls, then the dc run's window counted from the release."""
+    release = control_edge(waves, "v(rst)", vdd, rising=False)
+    figures = bank_states(waves, release - 0.2e-9)
+    first = next_edge(release - 0.2e-9) + DC_SETTLE * PERIOD
+    figures["mean_error_pct_fs"], figures["mean"] = window_error(waves, vdd, first, DC_COUNT)
+    figures.update(swing_figures(waves, first, first + DC_COUNT * PERIOD, vdd / 2))
+    return figures
+
+
+def recover_figures(waves, vdd):
+    """After an overload: bank states at the end of 8 cycles of rst, then the 256 bits from its fall."""
+    release = control_edge(waves, "v(rst)", vdd, rising=False)
+    figures = {"reset_ns": 1e9 * (release - control_edge(waves, "v(rst)", vdd, rising=True))}
+    figures.update(bank_states(waves, release - 0.2e-9))
+    first = next_edge(release - 0.2e-9)
+    figures["mean_error_pct_fs"], figures["mean"] = window_error(waves, vdd, first, DC_COUNT)
     return figures
 
 
@@ -170,8 +271,11 @@ def long_figures(waves, vdd, settle=LONG_SETTLE, count=LONG_COUNT, tone_bin=LONG
     return figures
 
 
-MODES = {"dc": dc_figures, "power": block_figures, "tone": tone_figures, "start": start_figures, "long": long_figures}
-MODE_COLUMNS = {"long": STATES}
+MODES = {"dc": dc_figures, "power": block_figures, "tone": tone_figures, "start": start_figures, "long": long_figures,
+         "pd": pd_figures, "wake": wake_figures, "reset": reset_figures, "recover": recover_figures}
+STATE_COLUMNS = tuple(f"v(xdut.{node})" for pair in BANKS.values() for node in pair)
+MODE_COLUMNS = {"long": STATES, "pd": COLUMNS + ("v(pd)",) + PD_NODES, "wake": COLUMNS + ("v(pd)",),
+                "reset": COLUMNS + ("v(rst)",) + STATE_COLUMNS, "recover": COLUMNS + ("v(rst)",) + STATE_COLUMNS}
 
 
 def main(argv):

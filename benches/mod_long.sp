@@ -12,6 +12,10 @@ rvdd vdd_s vdd 0.1
 vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {period/2 - 50p} {period})
 rclk clk_s clk 50
 
+* powered up, out of reset
+vpd pd 0 0
+vrst rst 0 0
+
 * -6 dbfs is 0.4 v differential peak; 17 cycles in the 8192-cycle record
 * input_offset moves the record to another bit pattern, to sample the spread of its harmonic readings
 vinp vinp_s vcm dc {input_offset/2} sin({input_offset/2} 0.2 531.25k)

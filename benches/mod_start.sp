@@ -11,6 +11,10 @@ rvdd vdd_s vdd 0.1
 vclk clk_s 0 pulse(0 {vdd} 1u 50p 50p {period/2 - 50p} {period})
 rclk clk_s clk 50
 
+* powered up, out of reset
+vpd pd 0 0
+vrst rst 0 0
+
 * +0.25 fs is 0.2 V differential
 vinp vinp_s vcm dc 0.1
 rinp vinp_s vinp 100

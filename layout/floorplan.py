@@ -46,8 +46,10 @@ ROUTES = {
     "q": ["xcmp.q", "xret.q"],
     "qb": ["xcmp.qb", "xret.qb"],
     "clkq": ["xret.clk", "xcmp.clk"],
-    "d": ["xret.d", "xdac.d"],
-    "db": ["xret.db", "xdac.db"],
+    "dpp": ["xret.dpp", "xdac.dpp"],
+    "dpn": ["xret.dpn", "xdac.dpn"],
+    "dnn": ["xret.dnn", "xdac.dnn"],
+    "dnp": ["xret.dnp", "xdac.dnp"],
 }
 
 

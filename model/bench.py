@@ -119,7 +119,7 @@ def agree_figures(parameters, runner):
                 for node in STATE_NODES]
     record = run(parameters, cycles=DC_CYCLES, settle=0, dc=DC_LEVEL * FULL_SCALE,
                  noise=False, jitter=False, start=(voltages, bits[DC_SETTLE - 1]))
-    return {
+    figures = {
         "int1_rms_transistors_mv": 1e3 * transistors,
         "int1_rms_model_mv": 1e3 * record.y1_rms,
         "int1_rms_error_pct": 100 * abs(record.y1_rms - transistors) / transistors,
@@ -127,6 +127,30 @@ def agree_figures(parameters, runner):
         "mean_model": float(np.mean(record.bits)),
         "start_y1_mv": 1e3 * voltages[1],
         "start_y2_mv": 1e3 * voltages[3],
+    }
+    figures.update(reset_agreement(parameters, runner, vdd))
+    return figures
+
+
+def reset_agreement(parameters, runner, vdd):
+    """The same comparison from rst's fall, where both loops start with their integrators empty:
+    the model from zero state with the bit that the transistors' DAC takes up at the release."""
+    runner.run("mod_reset", required=())
+    waves = bitstream.read_waves(runner.directory / "mod_reset" / "waves.txt", bitstream.MODE_COLUMNS["reset"])
+    period = parameters.period
+    release = bitstream.control_edge(waves, "v(rst)", vdd, rising=False)
+    first = bitstream.next_edge(release - 0.2e-9)
+    start, stop = first + DC_SETTLE * period, first + (DC_SETTLE + DC_CYCLES) * period
+    transistors = transistor_swing(waves, start, stop)
+    bits = bitstream.sample_bits(waves["time"], waves["v(dout)"], first - period, 1 + DC_SETTLE + DC_CYCLES, vdd / 2)
+    record = run(parameters, cycles=DC_CYCLES, settle=DC_SETTLE, dc=DC_LEVEL * FULL_SCALE,
+                 noise=False, jitter=False, start=([0.0] * len(STATE_NODES), bits[0]))
+    return {
+        "reset_int1_rms_transistors_mv": 1e3 * transistors,
+        "reset_int1_rms_model_mv": 1e3 * record.y1_rms,
+        "reset_int1_rms_error_pct": 100 * abs(record.y1_rms - transistors) / transistors,
+        "reset_mean_transistors": float(np.mean(bits[1 + DC_SETTLE:])),
+        "reset_mean_model": float(np.mean(record.bits)),
     }
 
 

@@ -9,7 +9,7 @@ erm vrefn_e 0 vdd 0 {0.5 - 0.4/vdd}
 vrm vrefn_e vrefn_s 0
 rrm vrefn_s vrefn 20
 
-xdut vinp vinn vrefp vrefn clk b1_0 b1_1 b1_2 b1_3 b2_0 b2_1 b2_2 b2_3 dout vdd 0 farloop
+xdut vinp vinn vrefp vrefn clk b1_0 b1_1 b1_2 b1_3 b2_0 b2_1 b2_2 b2_3 pd rst dout vdd 0 farloop
 xload dout 0 0 vdd vdd doutb sky130_fd_sc_hd__inv_1
 
 .include benches/common/trim.sp

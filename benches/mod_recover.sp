@@ -1,0 +1,31 @@
+farloop overloaded at 1.2 fs for 256 cycles, then reset for 8 cycles at +0.25 fs, then 256 cycles
+.include cells/top/farloop.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/common/modulator.sp
+.param period = {1/256meg}
+
+vdd vdd_s 0 {vdd}
+rvdd vdd_s vdd 0.1
+
+* clock, 50 ohm and 50 ps edges
+vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {period/2 - 50p} {period})
+rclk clk_s clk 50
+
+* rst from rising edge 256 to rising edge 264, 100 ps edges
+vpd pd 0 0
+vrst rst 0 pwl(0 0 {256*period} 0 {256*period + 100p} {vdd} {264*period - 100p} {vdd} {264*period} 0)
+
+* 1.2 fs is 0.96 v differential, stepped to +0.25 fs (0.2 v) as rst rises
+vinp vinp_s vcm pwl(0 0.48 {256*period} 0.48 {256*period + 100p} 0.1)
+rinp vinp_s vinp 100
+vinn vinn_s vcm pwl(0 -0.48 {256*period} -0.48 {256*period + 100p} -0.1)
+rinn vinn_s vinn 100
+
+.control
+save v(rst)
+tran 50p 2036n
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vdd) v(vrefp_s) v(vrefn_s) i(vdd) i(vrp) i(vrm) v(xdut.vgp) v(xdut.vgn) v(xdut.xint2.vg2p) v(xdut.xint2.vg2n) v(xdut.sump) v(xdut.sumn) v(rst)
+.endc
+.end

@@ -1,0 +1,31 @@
+farloop started from reset, +0.25 fs dc input, rst for 8 cycles, then 32 + 256 cycles
+.include cells/top/farloop.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/common/modulator.sp
+.param period = {1/256meg}
+
+vdd vdd_s 0 {vdd}
+rvdd vdd_s vdd 0.1
+
+* clock, 50 ohm and 50 ps edges
+vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {period/2 - 50p} {period})
+rclk clk_s clk 50
+
+* rst falls with rising edge 8, 100 ps edge
+vpd pd 0 0
+vrst rst 0 pwl(0 {vdd} {8*period - 100p} {vdd} {8*period} 0)
+
+* +0.25 fs is 0.2 V differential
+vinp vinp_s vcm dc 0.1
+rinp vinp_s vinp 100
+vinn vinn_s vcm dc -0.1
+rinn vinn_s vinn 100
+
+.control
+save v(rst)
+tran 50p 1160n
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vdd) v(vrefp_s) v(vrefn_s) i(vdd) i(vrp) i(vrm) v(xdut.vgp) v(xdut.vgn) v(xdut.xint2.vg2p) v(xdut.xint2.vg2n) v(xdut.sump) v(xdut.sumn) v(rst)
+.endc
+.end
