@@ -6,7 +6,7 @@ SPICE_BENCHES := mod_dc mod_tone mod_start mod_pd mod_wake mod_reset mod_recover
 # benches' post scripts run python3 from the same path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout layout_plots wiring budget test signoff crossings ota1_mc model agree mod_long offset replay spread power floorplan pd_record $(SPICE_BENCHES)
+.PHONY: setup layout layout_plots wiring budget test signoff crossings ota1_mc model agree mod_long offset replay spread power floorplan pd_record modes_plot $(SPICE_BENCHES)
 
 setup: $(VENV)/installed
 
@@ -77,6 +77,11 @@ power: setup layout
 # power-down currents with the clock running and held low, at the three corners and at ff, 1.98 V, -40 C, outside CI
 pd_record: setup layout
 	signoff sim long/farloop_long.toml mod_pd mod_pd_stopped --corner tt,slow_cold,fast_hot,ff_cold_rc_low -j 4 --out build/pd-record
+
+# power-down, wake-up and reset in one run at tt, and its timing picture
+modes_plot: setup layout
+	signoff sim long/farloop_long.toml mod_modes --corner tt --out build/modes
+	python3 doc/plots/plot_modes.py build/modes/spec/mod_modes
 
 # the model's untrimmed input-referred offset over fixed mismatch samples
 offset: setup layout
