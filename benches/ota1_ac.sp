@@ -24,8 +24,8 @@ cw_inn inn 0 8.0f
 xdut inp inn outp outn vdd 0 ota1
 
 * c1 at the trimmed code, to the virtual ground held at vcm
-xc1p vcm outn b1_0 b1_1 b1_2 b1_3 vdd 0 bank1
-xc1n vcm outp b1_0 b1_1 b1_2 b1_3 vdd 0 bank1
+xc1p vcm outn b1_0 b1_1 b1_2 b1_3 0 vdd 0 bank1
+xc1n vcm outp b1_0 b1_1 b1_2 b1_3 0 vdd 0 bank1
 
 * r_2 into ota2's virtual ground, r_s1 into the summer
 xr2 outp outn vcm vcm 0 resistor2

@@ -1,4 +1,4 @@
-.subckt bank2 top bot b0 b1 b2 b3 vdd vss
+.subckt bank2 top bot b0 b1 b2 b3 rst vdd vss
 * top is the virtual-ground side, so the switches see the least swing
 
 * fixed part, two equal pieces at the ends of the unit rows
@@ -41,4 +41,8 @@ xi2n b2n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xi2p b2n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xi3n b3n b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xi3p b3n b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* reset gate, top on the shared middle contact
+xr0 top rst bot vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.7 ad=0.218 as=0.435 pd=0.29 ps=2.08 $ native, so two fingers of 1.5 um give 1.4 to 1.6 kohm at mid-supply at every corner, where 10 mv at 3.3 ua allows 3 kohm
+xr1 top rst bot vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.7 ad=0.218 as=0.435 pd=0.29 ps=2.08 $ l of 0.7 rather than 0.5 keeps the channel shut at fast_hot with 0.4 v across the bank
 .ends bank2

@@ -25,12 +25,12 @@ eb2_3 b2_3 0 vdd 0 {b2_3}
 vtrim trim vcm dc 0 ac 1
 xrtrim1 trim vcm vcm vcm tr1 vcm 0 resistor1
 vmr1 tr1 vcm 0
-xbtrim1 tc1 trim b1_0 b1_1 b1_2 b1_3 vdd 0 bank1
+xbtrim1 tc1 trim b1_0 b1_1 b1_2 b1_3 0 vdd 0 bank1
 vmc1 tc1 vcm 0
 cw_trim1 tc1 trim 15f
 xrtrim2 trim vcm tr2 vcm 0 resistor2
 vmr2 tr2 vcm 0
-xbtrim2 tc2 trim b2_0 b2_1 b2_2 b2_3 vdd 0 bank2
+xbtrim2 tc2 trim b2_0 b2_1 b2_2 b2_3 0 vdd 0 bank2
 vmc2 tc2 vcm 0
 cw_trim2 tc2 trim 8f
 

@@ -1,11 +1,11 @@
-.subckt integrator1 vinp vinn dacp dacn vgp vgn y1p y1n b0 b1 b2 b3 vdd vss
+.subckt integrator1 vinp vinn dacp dacn vgp vgn y1p y1n b0 b1 b2 b3 pd rst vdd vss
 
 * r_in and r_dac in one array
 xres vinp vinn dacp dacn vgp vgn vss resistor1
 
 * integrating capacitors, r_in*c1 = t/g1 = 15.6 ns
-xc1p vgp y1n b0 b1 b2 b3 vdd vss bank1
-xc1n vgn y1p b0 b1 b2 b3 vdd vss bank1
+xc1p vgp y1n b0 b1 b2 b3 rst vdd vss bank1
+xc1n vgn y1p b0 b1 b2 b3 rst vdd vss bank1
 
 xota vgp vgn y1p y1n vdd vss ota1
 

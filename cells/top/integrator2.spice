@@ -1,11 +1,11 @@
-.subckt integrator2 y1p y1n y2p y2n b0 b1 b2 b3 vdd vss
+.subckt integrator2 y1p y1n y2p y2n b0 b1 b2 b3 pd rst vdd vss
 
 * r_2
 xres y1p y1n vg2p vg2n vss resistor2
 
 * integrating capacitors, r_2*c2 = t*g1/g2 = 12.2 ns
-xc2p vg2p y2n b0 b1 b2 b3 vdd vss bank2
-xc2n vg2n y2p b0 b1 b2 b3 vdd vss bank2
+xc2p vg2p y2n b0 b1 b2 b3 rst vdd vss bank2
+xc2n vg2n y2p b0 b1 b2 b3 rst vdd vss bank2
 
 xota vg2p vg2n y2p y2n vdd vss ota2
 
