@@ -2,8 +2,8 @@
 * top is the virtual-ground side, so the switches see the least swing
 
 * fixed part, two equal pieces at the ends of the unit rows
-xf0 top bot sky130_fd_pr__cap_mim_m3_1 w=10.765 l=7.61 $ 170 fF each, which with the drawn plates' own coupling (about 21 fF) make 0.72 of 0.521 pF less about 15 fF of ota miller and outer wiring
-xf1 top bot sky130_fd_pr__cap_mim_m3_1 w=10.765 l=7.61
+xf0 top bot sky130_fd_pr__cap_mim_m3_1 w=10.75 l=7.61 $ 170 fF each, which with the drawn plates' own coupling (about 21 fF) make 0.72 of 0.521 pF less about 15 fF of ota miller and outer wiring
+xf1 top bot sky130_fd_pr__cap_mim_m3_1 w=10.75 l=7.61
 
 * equal unit squares, bit k on 2^k of them
 xc0_0 u0 bot sky130_fd_pr__cap_mim_m3_1 w=3.305 l=3.305 $ 24 fF, one step of 0.048 of nominal (25 fF) with its drawn plate and stub coupling

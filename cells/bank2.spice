@@ -2,8 +2,8 @@
 * top is the virtual-ground side, so the switches see the least swing
 
 * fixed part, two equal pieces at the ends of the unit rows
-xf0 top bot sky130_fd_pr__cap_mim_m3_1 w=5.975 l=5.03 $ 64 fF each, which with the drawn plates' own coupling (about 11 fF) make 0.72 of 0.2035 pF less about 8 fF of ota miller and outer wiring
-xf1 top bot sky130_fd_pr__cap_mim_m3_1 w=5.975 l=5.03
+xf0 top bot sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.03 $ 64 fF each, which with the drawn plates' own coupling (about 11 fF) make 0.72 of 0.2035 pF less about 8 fF of ota miller and outer wiring
+xf1 top bot sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.03
 
 * equal unit squares, bit k on 2^k of them
 xc0_0 u0 bot sky130_fd_pr__cap_mim_m3_1 w=2.015 l=2.015 $ 9.4 fF, one step of 0.048 of nominal (9.8 fF) with its drawn plate and stub coupling

@@ -2,14 +2,14 @@ import os
 import sys
 
 from primitives import (
-    CONTACT, RING, Canvas, diff_contacts, mim_array, mos_row, poly_contact, row_length, snap, strap,
+    CONTACT, RING, Canvas, diff_contacts, kdb, mim_array, mos_row, poly_contact, row_length, snap, strap,
     tap_strip, via,
 )
 
 # capm sides in um, set on the extracted bank, whose plate coupling adds about 4% to a unit and 20 fF to the fixed part
 SIZES = {
-    "bank1": {"unit": 3.305, "fixed": 10.765},
-    "bank2": {"unit": 2.015, "fixed": 5.975},
+    "bank1": {"unit": 3.305, "fixed": 10.75},
+    "bank2": {"unit": 2.015, "fixed": 5.95},
 }
 GAP = 1.0                                 # capm to capm, room for one met4 stub
 # unit columns, upper and lower slot by bit, d for the dummy
@@ -22,6 +22,14 @@ N_WIDTH, P_WIDTH, LENGTH = 0.42, 0.84, 0.15
 INVERTER = 2 * CONTACT + LENGTH
 INVERTER_PITCH = INVERTER + 0.47
 CLEAR = 0.6
+
+# reset gate, a native 3.3 v nfet of two fingers around top, below the left fixed piece
+RESET_WIDTH, RESET_LENGTH = 1.5, 0.7
+RESET_Y0 = 0.75
+RESET_STRAP_GAP = 0.3
+RESET_OFFSET = 0.5                        # top contact right of the stub's via stack
+HVI_MARGIN = 0.25
+MARKERS = {"hvi": (75, 20), "lvid": (81, 60)}
 
 # rows, in um from the block's bottom edge
 LINE_N = [1.0 + 0.6 * bit for bit in range(4)]
@@ -137,6 +145,55 @@ def inverter(cv, bit, xs, n_yc, rails):
     return drain
 
 
+def marker(cv, name, x0, y0, x1, y1):
+    cv.cell.shapes(cv.layer(name, MARKERS)).insert(kdb.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+
+
+def reset_gate(cv, top_x, plate):
+    # contacts bot, top, bot, so the virtual ground sees one shared contact
+    pitch = CONTACT + RESET_LENGTH
+    top_c = snap(top_x + RESET_OFFSET)
+    contacts = [top_c - pitch, top_c, top_c + pitch]
+    x0, x1 = contacts[0] - CONTACT / 2, contacts[-1] + CONTACT / 2
+    y0, y1 = RESET_Y0, RESET_Y0 + RESET_WIDTH
+    cv.box("diff", x0, y0, x1, y1)
+    for xc in contacts:
+        diff_contacts(cv, xc, y0, y1)
+
+    # gates and their strap, with the rst contact over the left bot contact
+    strap_y0 = y1 + RESET_STRAP_GAP
+    strap_y1 = strap_y0 + 0.33
+    strap_yc = (strap_y0 + strap_y1) / 2
+    for xc in contacts[:-1]:
+        gate = xc + CONTACT / 2
+        cv.box("poly", gate, y0 - 0.13, gate + RESET_LENGTH, strap_y1)
+    cv.box("poly", contacts[0] - 0.165, strap_y0, contacts[1] + CONTACT / 2 + RESET_LENGTH, strap_y1)
+    poly_contact(cv, contacts[0], strap_yc)
+    cv.box("npc", contacts[0] - 0.185, strap_yc - 0.185, contacts[0] + 0.185, strap_yc + 0.185)
+
+    # thick oxide and the native implant, every poly edge inside the oxide
+    cv.box("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    cv.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    marker(cv, "lvid", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    marker(cv, "hvi", x0 - HVI_MARGIN, y0 - HVI_MARGIN, x1 + HVI_MARGIN, strap_y1 + 0.22)
+
+    # top up to its line, bot joined in met2 and up to the plate in met3
+    cv.box("met1", top_c - 0.13, y1, top_c + 0.13, TOP_Y)
+    via(cv, 1, top_c, TOP_Y)
+    bot_y = (y0 + y1) / 2
+    for xc in (contacts[0], contacts[-1]):
+        via(cv, 1, xc, bot_y)
+    cv.box("met2", contacts[0] - 0.16, bot_y - 0.15, contacts[-1] + 0.16, bot_y + 0.15)
+    via(cv, 2, contacts[-1], bot_y)
+    cv.box("met3", contacts[-1] - 0.2, bot_y - 0.165, contacts[-1] + 0.2, plate.bottom + 0.5)
+
+    # rst out to the left edge
+    via(cv, 1, contacts[0], strap_yc)
+    rst_x = RING + 0.5
+    cv.box("met2", rst_x - 0.15, strap_yc - 0.15, contacts[0] + 0.16, strap_yc + 0.15)
+    return top_c, (rst_x, strap_yc)
+
+
 def switches(cv, x0, x1, groups, inverter_x0):
     top = TOP_STRIP + RING
 
@@ -194,8 +251,10 @@ def build(name, path):
     x1 = max(plate.right, inverter_x0 + 3 * INVERTER_PITCH + INVERTER + CLEAR + RING)
     block = switches(cv, 0.0, x1, groups, inverter_x0)
 
+    top_c, rst_at = reset_gate(cv, top_x[0], plate)
+
     # stubs onto their lines, units on the p row's and top on the n row's
-    cv.box("met2", top_x[0] - 0.2, TOP_Y - 0.15, top_x[1] + 0.2, TOP_Y + 0.15)
+    cv.box("met2", min(top_x[0], top_c) - 0.2, TOP_Y - 0.15, top_x[1] + 0.2, TOP_Y + 0.15)
     for net, x in stubs:
         y = TOP_Y if net == "top" else UNIT_Y
         cv.box("met4", x - STUB / 2, y - 0.2, x + STUB / 2, plate.bottom - 0.4)
@@ -210,6 +269,8 @@ def build(name, path):
     for bit in range(4):
         x, y = block["line_x"], LINE_N[bit]
         cv.label("met2", f"b{bit}", x, y, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    x, y = rst_at
+    cv.label("met2", "rst", x, y, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     for net, (low, high) in block["rails"].items():
         cv.label("met1", net, 1.0, (low + high) / 2, 0.5, low, 1.5, high)
 
