@@ -23,12 +23,13 @@ INVERTER = 2 * CONTACT + LENGTH
 INVERTER_PITCH = INVERTER + 0.47
 CLEAR = 0.6
 
-# reset gate, a native 3.3 v nfet of two fingers around top, below the left fixed piece
+# reset gate, a native 3.3 v nfet of two fingers around top, left of the plate so that both
+# terminals reach their plates directly
 RESET_WIDTH, RESET_LENGTH = 1.5, 0.7
-RESET_Y0 = 0.75
+RESET_X0 = RING + 0.6
 RESET_STRAP_GAP = 0.3
-RESET_OFFSET = 0.5                        # top contact right of the stub's via stack
 HVI_MARGIN = 0.25
+RESET_ROOM = 2 * CONTACT + CONTACT + 2 * RESET_LENGTH + 2 * HVI_MARGIN + 0.6
 MARKERS = {"hvi": (75, 20), "lvid": (81, 60)}
 
 # rows, in um from the block's bottom edge
@@ -149,13 +150,13 @@ def marker(cv, name, x0, y0, x1, y1):
     cv.cell.shapes(cv.layer(name, MARKERS)).insert(kdb.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
 
 
-def reset_gate(cv, top_x, plate):
+def reset_gate(cv, plate, fixed_x0):
     # contacts bot, top, bot, so the virtual ground sees one shared contact
     pitch = CONTACT + RESET_LENGTH
-    top_c = snap(top_x + RESET_OFFSET)
-    contacts = [top_c - pitch, top_c, top_c + pitch]
+    contacts = [RESET_X0 + CONTACT / 2 + k * pitch for k in range(3)]
     x0, x1 = contacts[0] - CONTACT / 2, contacts[-1] + CONTACT / 2
-    y0, y1 = RESET_Y0, RESET_Y0 + RESET_WIDTH
+    y0 = plate.bottom
+    y1 = y0 + RESET_WIDTH
     cv.box("diff", x0, y0, x1, y1)
     for xc in contacts:
         diff_contacts(cv, xc, y0, y1)
@@ -177,21 +178,27 @@ def reset_gate(cv, top_x, plate):
     marker(cv, "lvid", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
     marker(cv, "hvi", x0 - HVI_MARGIN, y0 - HVI_MARGIN, x1 + HVI_MARGIN, strap_y1 + 0.22)
 
-    # top up to its line, bot joined in met2 and up to the plate in met3
-    cv.box("met1", top_c - 0.13, y1, top_c + 0.13, TOP_Y)
-    via(cv, 1, top_c, TOP_Y)
-    bot_y = (y0 + y1) / 2
+    # bot joined low in met2 and into the plate's edge in met3
+    bot_y = y0 + 0.3
     for xc in (contacts[0], contacts[-1]):
         via(cv, 1, xc, bot_y)
     cv.box("met2", contacts[0] - 0.16, bot_y - 0.15, contacts[-1] + 0.16, bot_y + 0.15)
     via(cv, 2, contacts[-1], bot_y)
-    cv.box("met3", contacts[-1] - 0.2, bot_y - 0.165, contacts[-1] + 0.2, plate.bottom + 0.5)
+    cv.box("met3", contacts[-1] - 0.165, bot_y - 0.165, plate.left + 0.3, bot_y + 0.165)
+
+    # top high, up to met4 and into the fixed piece's top plate
+    top_y = y1 - 0.35
+    via(cv, 1, contacts[1], top_y)
+    via(cv, 2, contacts[1], top_y)
+    via(cv, 3, contacts[1], top_y)
+    cv.box("met3", contacts[1] - 0.25, top_y - 0.25, contacts[1] + 0.25, top_y + 0.25)
+    cv.box("met4", contacts[1] - 0.165, top_y - 0.2, fixed_x0 + 1.0, top_y + 0.2)
 
     # rst out to the left edge
     via(cv, 1, contacts[0], strap_yc)
-    rst_x = RING + 0.5
+    rst_x = RING
     cv.box("met2", rst_x - 0.15, strap_yc - 0.15, contacts[0] + 0.16, strap_yc + 0.15)
-    return top_c, (rst_x, strap_yc)
+    return (rst_x, strap_yc)
 
 
 def switches(cv, x0, x1, groups, inverter_x0):
@@ -244,17 +251,18 @@ def build(name, path):
 
     # capacitors above the switch row, whose height is fixed
     block_top = TOP_STRIP + RING + 0.18
-    plate, stubs = capacitors(cv, sizes, RING + CLEAR + 0.2, block_top + 1.2)
+    fixed_x0 = RING + CLEAR + 0.2 + RESET_ROOM
+    plate, stubs = capacitors(cv, sizes, fixed_x0, block_top + 1.2)
     groups = switch_groups(stubs)
     top_x = [x for net, x in stubs if net == "top"]
     inverter_x0 = top_x[1] + 1.0
     x1 = max(plate.right, inverter_x0 + 3 * INVERTER_PITCH + INVERTER + CLEAR + RING)
     block = switches(cv, 0.0, x1, groups, inverter_x0)
 
-    top_c, rst_at = reset_gate(cv, top_x[0], plate)
+    rst_at = reset_gate(cv, plate, fixed_x0)
 
     # stubs onto their lines, units on the p row's and top on the n row's
-    cv.box("met2", min(top_x[0], top_c) - 0.2, TOP_Y - 0.15, top_x[1] + 0.2, TOP_Y + 0.15)
+    cv.box("met2", top_x[0] - 0.2, TOP_Y - 0.15, top_x[1] + 0.2, TOP_Y + 0.15)
     for net, x in stubs:
         y = TOP_Y if net == "top" else UNIT_Y
         cv.box("met4", x - STUB / 2, y - 0.2, x + STUB / 2, plate.bottom - 0.4)
