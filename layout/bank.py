@@ -7,6 +7,7 @@ from primitives import (
 )
 
 # capm sides in um, set on the extracted bank, whose plate coupling adds about 4% to a unit and 20 fF to the fixed part
+# the fixed pieces also give back the 0.4 fF that the reset gate adds across the bank
 SIZES = {
     "bank1": {"unit": 3.305, "fixed": 10.75},
     "bank2": {"unit": 2.015, "fixed": 5.95},
@@ -29,7 +30,7 @@ RESET_WIDTH, RESET_LENGTH = 1.5, 0.7
 RESET_X0 = RING + 0.6
 RESET_STRAP_GAP = 0.3
 HVI_MARGIN = 0.25
-RESET_ROOM = 2 * CONTACT + CONTACT + 2 * RESET_LENGTH + 2 * HVI_MARGIN + 0.6
+RESET_ROOM = 3 * CONTACT + 2 * RESET_LENGTH + 2 * HVI_MARGIN + 0.6
 MARKERS = {"hvi": (75, 20), "lvid": (81, 60)}
 
 # rows, in um from the block's bottom edge

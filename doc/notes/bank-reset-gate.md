@@ -13,3 +13,19 @@ At slow_cold the nfet's source sits 0.81 V above the substrate, and the body eff
 
 ## Fix
 The gate is one native nfet_03v3_nvt of two 1.5 µm fingers, l = 0.7 µm, with top on the shared middle contact. Its threshold is near zero, so rst at the supply turns it on at every corner and it needs no pfet or inverter. At l = 0.5 µm the channel leaked 0.9 nA at fast_hot with bot 0.4 V below top. At 0.7 µm it leaks about 1 pA, which is the junctions' own leakage. The schematic gate alone gives 1.43, 1.57 and 1.63 kΩ at slow_cold, tt and fast_hot, with 1.2 fF on top and 1.6 fF on bot when off. The device is thick oxide, so it is drawn in its own hvi island with lvtn and the native marker (81/60), and its poly stays inside the hvi.
+
+# Reset gate wiring on bot
+
+## Failure
+The gate was first drawn at the bottom of the switch row, under the left fixed piece, with bot carried up to the plate by a met3 strap across the whole row. `signoff extract signoff/ota1.toml bank1` and an AC comparison with the bank before the gate (top and bot driven together at 10 MHz, tt) gave 1.5 fF added to top and 3.3 fF added to bot, of which about 1.5 fF was the strap's coupling to vss, vdd and rst.
+
+## Fix
+The gate now stands left of the plate, at the plate's height. Bot enters the met3 plate's edge and top reaches the left fixed piece's met4 top plate, so neither needs a long wire. The extracted banks then give these figures against the banks without the gate.
+
+| corner | on-resistance at mid-supply (kΩ) | added to top (fF) | added to bot (fF) | top-to-bot leakage, 0.4 V across (pA) |
+|---|---|---|---|---|
+| slow_cold | 1.45 | 1.54 | 2.57 | 1.6 |
+| tt | 1.57 | 1.52 | 2.57 | 1.8 |
+| fast_hot | 1.63 | 1.49 | 2.54 | 2.2 |
+
+Bot stays about 0.55 fF over its 2 fF budget, about 1.6 fF of it in the device's own end junctions and overlap. Two fingers of 1.2 µm bring it to 2.05 to 2.26 fF but raise the on-resistance to 1.84 kΩ at slow_cold and 2.03 kΩ at fast_hot, where the reset bench would keep only about 2 mV of margin, so the 1.5 µm fingers are kept. The gate also adds about 0.4 fF across each bank, which the fixed pieces give back (10.75 and 5.95 µm wide, from 10.765 and 5.975), as in the note on the bank span. The trim search still picks codes 6, 1 and 13 at tt, slow_cold and fast_hot.
