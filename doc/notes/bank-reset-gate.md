@@ -24,8 +24,8 @@ The gate now stands left of the plate, at the plate's height. Bot enters the met
 
 | corner | on-resistance at mid-supply (kΩ) | added to top (fF) | added to bot (fF) | top-to-bot leakage, 0.4 V across (pA) |
 |---|---|---|---|---|
-| slow_cold | 1.45 | 1.54 | 2.57 | 1.6 |
-| tt | 1.57 | 1.52 | 2.57 | 1.8 |
-| fast_hot | 1.63 | 1.49 | 2.54 | 2.2 |
+| slow_cold | 1.45 | 1.70 | 2.68 | 1.6 |
+| tt | 1.57 | 1.68 | 2.57 | 1.8 |
+| fast_hot | 1.63 | 1.64 | 2.44 | 2.2 |
 
-Bot stays about 0.55 fF over its 2 fF budget, about 1.6 fF of it in the device's own end junctions and overlap. Two fingers of 1.2 µm bring it to 2.05 to 2.26 fF but raise the on-resistance to 1.84 kΩ at slow_cold and 2.03 kΩ at fast_hot, where the reset bench would keep only about 2 mV of margin, so the 1.5 µm fingers are kept. The gate also adds about 0.4 fF across each bank, which the fixed pieces give back (10.75 and 5.95 µm wide, from 10.765 and 5.975), as in the note on the bank span. The trim search still picks codes 6, 1 and 13 at tt, slow_cold and fast_hot.
+The figures are bank1's, and bank2's are within 0.01 fF of them. The leakage is the change in top's current, so it holds the gate's own junction leakage as well. Bot stays 0.44 to 0.68 fF over its 2 fF budget, about 1.6 fF of it in the device's own end junctions and overlap. Two fingers of 1.2 µm bring it to 2.05 to 2.26 fF but raise the on-resistance to 1.84 kΩ at slow_cold and 2.03 kΩ at fast_hot, where the reset bench would keep only about 2 mV of margin, so the 1.5 µm fingers are kept. The gate also adds about 0.4 fF across each bank, which the fixed pieces give back (10.75 and 5.95 µm wide, from 10.765 and 5.975), as in the note on the bank span. The trim search still picks codes 6, 1 and 13 at tt, slow_cold and fast_hot.
