@@ -53,8 +53,8 @@ xcsn srcn inn sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
 
 * quantizer
 xcomp inp inn clk q qb vdd vss comparator
-xret clkin q qb d db clk dout vdd vss retimer
-xdac d db vrefp vrefn dacp dacn vdd vss dac
+xret clkin q qb dpp dpn dnn dnp clk dout 0 0 vdd vss retimer
+xdac dpp dpn dnn dnp vrefp vrefn dacp dacn vdd vss dac
 
 * dac loads: r_dac into the first integrator's virtual grounds, and the direct-path attenuator
 xres cm cm dacp dacn outp outn vss resistor1
@@ -69,7 +69,7 @@ xload dout vss vss vddl vddl doutb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(srcp) v(srcn) v(clk) v(q) v(qb) v(d) v(db) v(dacp) v(dacn) i(vsup) v(vdd)
+save v(inp) v(inn) v(srcp) v(srcn) v(clk) v(q) v(qb) v(dpp) v(dpn) v(dnn) v(dnp) v(dacp) v(dacn) i(vsup) v(vdd)
 tran 10p 161n
 
 * the pattern's bits, compared at rising edge k and seen at the dac after falling edge k

@@ -1,11 +1,37 @@
-.subckt retimer clkin q qb d db clk dout vdd vss
+.subckt retimer clkin q qb dpp dpn dnn dnp clk dout pd rst vdd vss
 * each finger as drawn, with its drawn junctions
 
-* clock buffer, one half in each row
-xc1n1 ck1 clkin vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08 $ 3 um in all, sized for c2 and the wiring of ck1; still light on the 50 ohm source
-xc1n2 ck1 clkin vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08
-xc1n3 ck1 clkin vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08
-xc1n4 ck1 clkin vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08
+* power-down and reset levels, drawn once in each row
+xqpdn qpdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xqpdp qpdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xqenn1 qen pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ en is pd nor rst
+xqenp1 qenh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xqenn2 qen rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xqenp2 qen rst qenh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xqoffn qoff qen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xqoffp qoff qen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xbpdn bpdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xqpdn
+xbpdp bpdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xqpdp
+xbenn1 ben pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xqenn1
+xbenp1 benh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xqenp1
+xbenn2 ben rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xqenn2
+xbenp2 ben rst benh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xqenp2
+xboffn boff ben vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xqoffn
+xboffp boff ben vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xqoffp
+
+* clock buffer, one half in each row; the first stage is a nand of clkin and pd's inverse
+xc1f1 qckf qpdb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78 $ footer, 3.2 um in each row so the stack keeps the falling edge of ck1
+xc1f2 qckf qpdb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78
+xc1f3 bckf bpdb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78
+xc1f4 bckf bpdb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78
+xc1u1 ck1 qpdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ holds ck1 high in power-down, minimum
+xc1u2 ck1 qpdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xc1u3 ck1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xc1u4 ck1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xc1n1 ck1 clkin qckf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ 4 um in all, one more than the inverter had, for the footer in series
+xc1n2 ck1 clkin qckf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xc1n3 ck1 clkin bckf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xc1n4 ck1 clkin bckf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 xc1p1 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ twice the n width
 xc1p2 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 xc1p3 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
@@ -101,25 +127,48 @@ xxsqp bs1 qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xxsbn qs1 bs1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xxsqn
 xxsbp qs1 bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xxsqp
 
-* dac drivers, cross-coupled again at d and db
-* the drivers' p to n ratio of 3.75 makes the rising gate edge early enough to cancel the nfet dac switch
-* turning on later than the pfet, so dacp and dacn cross within a few ps at every corner
-xdn1 d qs1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ 2 um in all, about 45 ff of dac switch gates
-xdn2 d qs1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xdp1 d qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08 $ 7.5 um in all, sets the dac rise against fall delay
-xdp2 d qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08
-xdbn1 db bs1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ matches xdn
-xdbn2 db bs1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xdbp1 db bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08 $ matches xdp
-xdbp2 db bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08
-xxdn db d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, only pulls the crossing together
-xxdp db d vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 2.4 times the n width
-xxdbn d db vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xxdn
-xxdbp d db vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches xxdp
+* dac drivers, one for each switch gate; with en low the nand pulls its pfet gate high and the nor
+* holds its nfet gate low
+xnpf1 qdf qen vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78 $ footer of the nand, wider than its stack partner
+xnpf2 qdf qen vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78
+xnpu1 dnp qen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ static, minimum
+xnpu2 dnp qen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xnpn1 dnp qs1 qdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ 3 um in series with the footer, falling edge into about 45 ff of pfet switch gate
+xnpn2 dnp qs1 qdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+xnpp1 dnp qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08 $ 7.5 um in all, as the shared driver had
+xnpp2 dnp qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08
+xnnn dnn qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ the nfet switch's gate is about 5 ff; falls as fast as the nand output
+xnnp dnn qs1 qdh vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ in series with the header, sets the rising edge that turns the nfet switch on
+xnnh1 qdh qoff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ header of the nor
+xnnh2 qdh qoff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xnnd1 dnn qoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ static, minimum
+xnnd2 dnn qoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xppf1 bdf ben vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78 $ matches xnpf
+xppf2 bdf ben vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78
+xppu1 dpp ben vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ matches xnpu
+xppu2 dpp ben vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xppn1 dpp bs1 bdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ matches xnpn
+xppn2 dpp bs1 bdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+xppp1 dpp bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08 $ matches xnpp
+xppp2 dpp bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08
+xpnn dpn bs1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matches xnnn
+xpnp dpn bs1 bdh vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xnnp
+xpnh1 bdh boff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ matches xnnh
+xpnh2 bdh boff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xpnd1 dpn boff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ matches xnnd
+xpnd2 dpn boff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
-* output, with a matching dummy on the other slave to keep its load equal
+* output, low in power-down, with a matching dummy on the other slave to keep its load equal
 xon dout qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one kit inverter of load
-xop dout qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the n width
+xop dout qs1 qoh vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the n width
+xoh1 qoh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ header, 1.68 um in all
+xoh2 qoh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+xod1 dout pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ static, minimum
+xod2 dout pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xyn spare bs1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xon
-xyp spare bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches xop
+xyp spare bs1 boh vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches xop
+xyh1 boh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ matches xoh
+xyh2 boh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+xyd1 spare pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ matches xod
+xyd2 spare pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 .ends retimer
