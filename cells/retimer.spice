@@ -20,22 +20,22 @@ xboffn boff ben vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xboffp boff ben vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xqoffp
 
 * clock buffer, one half in each row; the first stage is a nand of clkin and pd's inverse
-xc1f1 qckf qpdb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78 $ footer, 3.2 um in each row so the stack keeps the falling edge of ck1
-xc1f2 qckf qpdb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78
-xc1f3 bckf bpdb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78
-xc1f4 bckf bpdb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78
-xc1u1 ck1 qpdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ holds ck1 high in power-down, minimum
-xc1u2 ck1 qpdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xc1u3 ck1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xc1u4 ck1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xc1n1 ck1 clkin qckf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ 4 um in all, one more than the inverter had, for the footer in series
-xc1n2 ck1 clkin qckf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xc1n3 ck1 clkin bckf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xc1n4 ck1 clkin bckf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xc1p1 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ twice the n width
-xc1p2 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-xc1p3 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-xc1p4 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+xc1f1 qckf qpdb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.435 pd=2.04 ps=3.58 $ footer, 3 um in each row, as wide as the clkin fingers it feeds
+xc1f2 qckf qpdb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.435 pd=2.04 ps=3.58
+xc1f3 bckf bpdb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.435 pd=2.04 ps=3.58
+xc1f4 bckf bpdb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.435 pd=2.04 ps=3.58
+xc1u1 ck1 qpdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.405 pd=3.58 ps=2.04 $ holds ck1 high in power-down; as wide as the clkin pfets, which share its diffusion
+xc1u2 ck1 qpdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.405 pd=3.58 ps=2.04
+xc1u3 ck1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.405 pd=3.58 ps=2.04
+xc1u4 ck1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.405 pd=3.58 ps=2.04
+xc1n1 ck1 clkin qckf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04 $ 6 um in all, twice the inverter's 3 um, for the footer in series
+xc1n2 ck1 clkin qckf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04
+xc1n3 ck1 clkin bckf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04
+xc1n4 ck1 clkin bckf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04
+xc1p1 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04 $ twice the n width
+xc1p2 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04
+xc1p3 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04
+xc1p4 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04
 xc2n1 clk ck1 vss vss sky130_fd_pr__nfet_01v8 w=1.125 l=0.15 ad=0.16312 as=0.32625 pd=1.415 ps=2.83 $ 9 um in all: the comparator tail and resets, both flip-flops and about 15 ff of clock wiring
 xc2n2 clk ck1 vss vss sky130_fd_pr__nfet_01v8 w=1.125 l=0.15 ad=0.16312 as=0.16312 pd=1.415 ps=1.415
 xc2n3 clk ck1 vss vss sky130_fd_pr__nfet_01v8 w=1.125 l=0.15 ad=0.16312 as=0.16312 pd=1.415 ps=1.415
@@ -129,32 +129,32 @@ xxsbp qs1 bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 * dac drivers, one for each switch gate; with en low the nand pulls its pfet gate high and the nor
 * holds its nfet gate low
-xnpf1 qdf qen vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78 $ footer of the nand, wider than its stack partner
-xnpf2 qdf qen vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78
-xnpu1 dnp qen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ static, minimum
-xnpu2 dnp qen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xnpf1 qdf qen vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ footer of the nand, one finger on each side of the stack
+xnpf2 qdf qen vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xnpu1 dnp qen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xnpu2 dnp qen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnpn1 dnp qs1 qdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ 3 um in series with the footer, falling edge into about 45 ff of pfet switch gate
 xnpn2 dnp qs1 qdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 xnpp1 dnp qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08 $ 7.5 um in all, as the shared driver had
 xnpp2 dnp qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08
 xnnn dnn qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ the nfet switch's gate is about 5 ff; falls as fast as the nand output
 xnnp dnn qs1 qdh vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ in series with the header, sets the rising edge that turns the nfet switch on
-xnnh1 qdh qoff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ header of the nor
-xnnh2 qdh qoff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xnnh1 qdh qoff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ header of the nor
+xnnh2 qdh qoff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 xnnd1 dnn qoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ static, minimum
 xnnd2 dnn qoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xppf1 bdf ben vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78 $ matches xnpf
-xppf2 bdf ben vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.232 as=0.464 pd=1.89 ps=3.78
-xppu1 dpp ben vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ matches xnpu
-xppu2 dpp ben vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xppf1 bdf ben vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matches xnpf
+xppf2 bdf ben vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xppu1 dpp ben vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xnpu
+xppu2 dpp ben vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xppn1 dpp bs1 bdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ matches xnpn
 xppn2 dpp bs1 bdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 xppp1 dpp bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08 $ matches xnpp
 xppp2 dpp bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08
 xpnn dpn bs1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matches xnnn
 xpnp dpn bs1 bdh vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xnnp
-xpnh1 bdh boff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ matches xnnh
-xpnh2 bdh boff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xpnh1 bdh boff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ matches xnnh
+xpnh2 bdh boff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 xpnd1 dpn boff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ matches xnnd
 xpnd2 dpn boff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 

@@ -77,13 +77,13 @@ def build(path):
         via(cv, 1, x, y_ref)
     cv.box("met2", sources[0] - 0.16, y_ref - 0.15, sources[-1] + 0.16, y_ref + 0.15)
 
-    # gates up to met2 above the rings: db to xpp and xpn, d to xnn and xnp
+    # each switch's gate up to its own met2 landing above the rings
     y_gate = left["ring"][3] + WELL + 0.5
-    for one, other in ((left, pn), (nn, right)):
-        for x, y in (one["gate"], other["gate"]):
-            cv.box("met1", x - 0.13, y, x + 0.13, y_gate)
-            via(cv, 1, x, y_gate)
-        cv.box("met2", one["gate"][0] - 0.16, y_gate - 0.15, other["gate"][0] + 0.16, y_gate + 0.15)
+    gates = {"dpp": left["gate"], "dpn": pn["gate"], "dnn": nn["gate"], "dnp": right["gate"]}
+    for x, y in gates.values():
+        cv.box("met1", x - 0.13, y, x + 0.13, y_gate)
+        via(cv, 1, x, y_gate)
+        cv.box("met2", x - 0.2, y_gate - 0.15, x + 0.2, y_gate + 0.15)
 
     # rails: vdd along the well rings' bottoms, vss on the substrate ring's bottom
     y_vdd = left["ring"][1]
@@ -96,8 +96,9 @@ def build(path):
     cv.cuts("mcon", ring_x0 + 0.4, y_vss + 0.06, ring_x1 - 0.4, y_vss + RING - 0.06, 0.17, 0.19)
 
     # ports
-    for net, x0, x1, y in (("db", left["gate"][0], pn["gate"][0], y_gate), ("d", nn["gate"][0], right["gate"][0], y_gate),
-                           ("outp", left["contacts"][1], pn["contacts"][0], y_out),
+    for net, (x, _) in gates.items():
+        cv.label("met2", net, x, y_gate, x - 0.2, y_gate - 0.15, x + 0.2, y_gate + 0.15)
+    for net, x0, x1, y in (("outp", left["contacts"][1], pn["contacts"][0], y_out),
                            ("outn", nn["contacts"][1], right["contacts"][1], y_out),
                            ("vrefp", sources[0], sources[-1], y_ref)):
         xc = (x0 + x1) / 2

@@ -4,12 +4,14 @@ import sys
 from primitives import CONTACT, INNER, Canvas, diff_contacts, kdb, poly_contact, tap_strip, via
 
 # The upper row holds half of the clock buffer and the flip-flop on q; the lower row is drawn as its
-# mirror image about the vss rail, so qs1 and bs1, d and db carry the same wiring. In the upper row
-# bs1 and db name the lower row's nodes, which the cross-coupled inverters take as gates.
+# mirror image about the vss rail, so qs1 and bs1 and the dac gates carry the same wiring. In the upper row
+# bs1 names the lower row's slave node, which the cross-coupled inverters take as gates.
 # A stage is an n and a p diffusion on one set of columns: contacts by net, [gate] or [n gate/p gate].
 # "rail" is vss below and vdd above, and "<rail" or "rail>" is a rail contact lengthened on that side.
+# A contact "n/p" has a net of its own on each diffusion, and "-" leaves a diffusion without one.
 STAGES = [
-    ("c1", 0.75, 1.5, "rail [clkin] ck1 [clkin] rail"),
+    ("power_down", 0.42, 0.42, "rail [pd] qpdb"),
+    ("c1", 1.5, 1.5, "rail/ck1 [qpdb] <qckf/rail [clkin] ck1 [clkin] qckf/rail> [qpdb] rail/ck1"),
     ("c2", 1.125, 2.25, "rail [ck1] clk [ck1] rail [ck1] clk [ck1] rail"),
     ("c3", 1, 2, "rail [clk] clkn [clk] rail"),
     ("master", 0.42, 0.42, "q [clk/clkn] qm1 [qm2] [clkn/clk] <rail"),
@@ -17,17 +19,23 @@ STAGES = [
     ("slave_gate", 0.75, 1.5, "qm2 [clkn/clk] qs1 [clkn/clk] qm2 [clkn/clk] qs1 [clkn/clk] qm2"),
     ("slave_hold", 0.42, 0.42, "qs2 [qs1] rail> [clk/clkn] [qs2] qs1"),
     ("slave_cross", 0.42, 0.84, "qs1 [bs1] rail"),
-    ("output", 0.84, 1.68, "rail [qs1] dout"),
-    ("driver", 1.0, 3.75, "rail [qs1] d [qs1] rail"),
-    ("driver_cross", 0.5, 1.2, "d [db] rail"),
+    ("output", 0.84, 1.68, "rail/qoh [qs1] dout"),
+    ("output_gate", 0.42, 0.84, "rail [pd] dout/qoh [pd] rail"),
+    ("enable_header", 0.42, 0.42, "rail [pd] qen/qenh"),
+    ("enable", 0.42, 0.42, "rail/qenh [rst] qen"),
+    ("off", 0.42, 0.42, "rail [qen] qoff"),
+    ("nand_footer", 1.6, 0.42, "rail [qen] qdf/dnp"),
+    ("nand", 1.5, 3.75, "qdf/rail [qs1] dnp [qs1] qdf/rail"),
+    ("nand_footer_right", 1.6, 0.42, "qdf/dnp [qen] rail"),
+    ("nor", 0.75, 3.0, "rail/qdh [qs1] dnn"),
+    ("nor_header", 0.42, 1.5, "rail [qoff] dnn/qdh [qoff] rail"),
 ]
 LENGTH = 0.15
 WIDEN = 0.25            # keeps a rail strip clear of the outward contact of the clocked gate beside it
 OFFSET = 0.2            # a channel contact stands beside its gate, clear of the next column's strip
 STAGE_GAP = 0.4
-LEFT = 1.5              # room for the power-down gate in front of the buffer
+LEFT = 0.8
 SLAVE_LINKS = (0.5, 1.5)
-DAC_LINKS = (0.5, 2.0)  # the vdd strap runs between them
 
 # heights above the vss rail's centre line, upper row
 RAIL = 0.45
@@ -39,16 +47,27 @@ P_BOTTOM = N_TOP + 1.7
 CLOCK_P = {"clk": P_BOTTOM + 1.95, "clkn": P_BOTTOM + 2.65}
 VDD_RAIL = (P_BOTTOM + 3.95, P_BOTTOM + 4.6)
 N_TAP = (P_BOTTOM + 4.1, P_BOTTOM + 4.45)
+FOOTER_BAR = 0.7        # met1 under the n rows joining a nand's footer to its stack
+OVER_P = P_BOTTOM + 0.6
 
 # met2 tracks: nets with a gate contact on the channel's two levels, the others over the diffusions,
 # so the strips across the channel stay short; the clock nets have their own tracks outside the rows
 TRACK_Y = {"clkin": CHANNEL[0], "clk": CHANNEL[0], "qm2": CHANNEL[0], "qs2": CHANNEL[0], "bs1": CHANNEL[0],
-           "db": CHANNEL[0], "ck1": CHANNEL[1], "qm1": CHANNEL[1], "qs1": CHANNEL[1],
-           "d": N_TOP - 0.25, "q": P_BOTTOM + 0.21, "dout": P_BOTTOM + 0.6}
+           "qen": CHANNEL[0], "dnp": CHANNEL[0], "dnn": CHANNEL[0],
+           "ck1": CHANNEL[1], "qm1": CHANNEL[1], "qs1": CHANNEL[1],
+           "dout": N_TOP - 0.25, "q": P_BOTTOM + 0.21, "qoh": OVER_P, "qenh": OVER_P, "qdh": OVER_P}
+FOOTERS = ("qckf", "qdf")
+
+# the static levels run above the p rows and land on their gates from above: pd on met3 across the
+# whole cell, the others on met2 where no clock track runs. A stage that both takes and makes a level
+# has its output below its input, so the input's landing clears the output's riser.
+LEVELS = {"pd": ("met3", P_BOTTOM + 3.15), "rst": ("met2", P_BOTTOM + 3.15), "qpdb": ("met2", P_BOTTOM + 2.5),
+          "qen": ("met2", P_BOTTOM + 2.5), "qoff": ("met2", P_BOTTOM + 1.9)}
 PAD = 0.165
 STRIP = 0.13            # rail strips
 CROSS = 0.08            # strips across the channel, narrow to keep neighbouring columns from coupling
 TRACK = 0.1
+CLEAR = 0.14            # metal spacing
 
 
 def parse(text):
@@ -56,21 +75,23 @@ def parse(text):
     for token in text.split():
         if token.startswith("["):
             nets = token.strip("[]").split("/")
-            items.append(("gate", nets[0], nets[-1]))
+            items.append(("gate", nets[0], nets[-1], None))
         else:
             side = "left" if token.startswith("<") else "right" if token.endswith(">") else None
-            items.append(("contact", token.strip("<>"), side))
+            nets = token.strip("<>").split("/")
+            items.append(("contact", nets[0], nets[-1], side))
     return items
 
 
-def diffusion(cv, x0, y0, y1, items):
+def diffusion(cv, x0, y0, y1, items, row):
     """One diffusion of contacts and gates; returns each item's centre and the right edge."""
     x, centres, previous = x0, [], None
-    for kind, net, extra in items:
+    for kind, n_net, p_net, extra in items:
         if kind == "contact":
             left = WIDEN if extra == "left" else 0.0
             centres.append(x + left + CONTACT / 2)
-            diff_contacts(cv, centres[-1], y0, y1)
+            if (n_net if row == "n" else p_net) != "-":
+                diff_contacts(cv, centres[-1], y0, y1)
             x += CONTACT + (WIDEN if extra else 0.0)
         else:
             if previous == "gate":
@@ -82,8 +103,40 @@ def diffusion(cv, x0, y0, y1, items):
     return centres, x
 
 
-def crosses(item):
-    return item[0] == "contact" and item[1] != "rail"
+def signal(net):
+    return net not in ("rail", "-")
+
+
+def channel_metal(item):
+    """Span of a contact column's met1 in the channel, or None."""
+    kind, n_net, p_net, _ = item
+    if kind != "contact":
+        return None
+    if signal(n_net) and n_net == p_net:
+        return (N_TOP, P_BOTTOM)
+    low = TRACK_Y[n_net] + 0.16 if signal(n_net) and N_TOP < TRACK_Y.get(n_net, 0) < P_BOTTOM else None
+    high = TRACK_Y[p_net] - 0.16 if signal(p_net) and N_TOP < TRACK_Y.get(p_net, 0) < P_BOTTOM else None
+    if low is None and high is None:
+        return None
+    return (N_TOP if low is not None else high, P_BOTTOM if high is not None else low)
+
+
+def metal_above(item, p_top):
+    """Span of a contact column's met1 above its p diffusion, or None."""
+    kind, n_net, p_net, _ = item
+    if kind != "contact":
+        return None
+    if p_net == "rail":
+        return (p_top, VDD_RAIL[0])
+    if p_net in LEVELS:
+        return (p_top, LEVELS[p_net][1] + 0.16)
+    if p_net in CLOCK_P:
+        return (p_top, CLOCK_P[p_net] + 0.16)
+    return None
+
+
+def blocks(span, y, half=PAD):
+    return span is not None and span[0] < y + half + CLEAR and span[1] > y - half - CLEAR
 
 
 def pad(cv, x, y):
@@ -92,41 +145,99 @@ def pad(cv, x, y):
     via(cv, 1, x, y)
 
 
+def landing(cv, net, x, y):
+    """A level's gate contact from poly up to its own metal."""
+    pad(cv, x, y)
+    cv.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    if LEVELS[net][0] == "met3":
+        via(cv, 2, x, y)
+
+
+def riser(cv, net, x, y0):
+    """A level's output contact up to its own metal."""
+    y = LEVELS[net][1]
+    cv.box("met1", x - CROSS, y0, x + CROSS, y + 0.16)
+    via(cv, 1, x, y)
+    if LEVELS[net][0] == "met3":
+        via(cv, 2, x, y)
+
+
 def stage(cv, x0, n_width, p_width, items, points):
     n_y0, p_y1 = N_TOP - n_width, P_BOTTOM + p_width
-    centres, x1 = diffusion(cv, x0, n_y0, N_TOP, items)
-    diffusion(cv, x0, P_BOTTOM, p_y1, items)
+    centres, x1 = diffusion(cv, x0, n_y0, N_TOP, items, "n")
+    diffusion(cv, x0, P_BOTTOM, p_y1, items, "p")
 
-    # contacts: rails outward, every other net across the channel, the clock nets on to their tracks
-    for (kind, net, _), x in zip(items, centres):
+    # contacts: rails outward, shared nets across the channel, a net on one diffusion only to its own
+    # track, footers down to their bar, levels up to theirs, the clock nets on to their tracks
+    for (kind, n_net, p_net, _), x in zip(items, centres):
         if kind != "contact":
             continue
-        if net == "rail":
+        if n_net == "rail":
             cv.box("met1", x - STRIP, RAIL - 0.1, x + STRIP, n_y0)
+        elif n_net in FOOTERS:
+            cv.box("met1", x - STRIP, FOOTER_BAR - 0.09, x + STRIP, n_y0)
+            points.setdefault((n_net, "footer"), []).append(x)
+        if p_net == "rail":
             cv.box("met1", x - STRIP, p_y1, x + STRIP, VDD_RAIL[0] + 0.1)
-            continue
-        low, high = CLOCK_N.get(net, N_TOP), CLOCK_P.get(net, P_BOTTOM)
-        cv.box("met1", x - CROSS, low - 0.16, x + CROSS, high + 0.16)
-        if net in TRACK_Y:
-            via(cv, 1, x, TRACK_Y[net])
-            points.setdefault((net, TRACK_Y[net]), []).append(x)
-        if net in CLOCK_N:
-            for y in (CLOCK_N[net], CLOCK_P[net]):
-                via(cv, 1, x, y)
-                points.setdefault((net, y), []).append(x)
+        elif p_net in LEVELS:
+            riser(cv, p_net, x, p_y1)
+            points.setdefault((p_net, "level"), []).append(x)
+        if signal(n_net) and n_net == p_net:
+            low, high = CLOCK_N.get(n_net, N_TOP), CLOCK_P.get(n_net, P_BOTTOM)
+            cv.box("met1", x - CROSS, low - 0.16, x + CROSS, high + 0.16)
+            if n_net in CLOCK_N:
+                for y in (CLOCK_N[n_net], CLOCK_P[n_net]):
+                    via(cv, 1, x, y)
+                    points.setdefault((n_net, y), []).append(x)
+        else:
+            span = channel_metal((kind, n_net, p_net, None))
+            if span is not None:
+                cv.box("met1", x - CROSS, span[0] - 0.16 if span[0] > N_TOP else N_TOP - 0.16,
+                       x + CROSS, span[1] + 0.16 if span[1] < P_BOTTOM else P_BOTTOM + 0.16)
+        if signal(p_net) and p_net != n_net and TRACK_Y.get(p_net, 0) > p_y1 - 0.16:
+            cv.box("met1", x - STRIP, p_y1 - 0.1, x + STRIP, TRACK_Y[p_net] + 0.16)
+        for net in {n_net, p_net}:
+            if net in TRACK_Y:
+                via(cv, 1, x, TRACK_Y[net])
+                points.setdefault((net, TRACK_Y[net]), []).append(x)
 
     # gates: a shared gate's contact in the channel, beside the gate on the side with no strip there;
-    # two fingers of one net are joined by a poly bar under the strip between them
+    # two fingers of one net are joined by a poly bar under the strip between them. A level's gate
+    # runs up past the p diffusion to its landing, on a column with no metal above.
     gates = [(index, item, x) for index, (item, x) in enumerate(zip(items, centres)) if item[0] == "gate"]
     done = set()
-    for index, (_, n_net, p_net), x in gates:
+    for index, (_, n_net, p_net, _), x in gates:
         if index in done:
             continue
-        twin = [other for other in gates if other[0] != index and other[1][1:] == (n_net, p_net)]
+        twin = [other for other in gates if other[0] != index and other[1][1:3] == (n_net, p_net)]
+        done.update(other_index for other_index, _, _ in twin)
+        xs = [x] + [other_x for _, _, other_x in twin]
+        if n_net == p_net and n_net in LEVELS:
+            y = LEVELS[n_net][1]
+            for each in xs:
+                cv.box("poly", each - LENGTH / 2, n_y0 - 0.13, each + LENGTH / 2, y)
+            first, last = min(xs), max(xs)
+            columns = [(item, cx) for item, cx in zip(items, centres) if item[0] == "contact"]
+            inside = [cx for item, cx in columns if first < cx < last and not blocks(metal_above(item, p_y1), y)]
+            if inside:
+                xc = inside[len(inside) // 2]
+            else:
+                left = [item for item, cx in columns if cx < first]
+                right = [item for item, cx in columns if cx > last]
+                if right and not blocks(metal_above(right[0], p_y1), y):
+                    xc = last + OFFSET
+                elif left and not blocks(metal_above(left[-1], p_y1), y):
+                    xc = first - OFFSET
+                else:
+                    raise ValueError(f"no room for the landing of {n_net}")
+            cv.box("poly", min(first - LENGTH / 2, xc - PAD), y - PAD, max(last + LENGTH / 2, xc + PAD), y + PAD)
+            landing(cv, n_net, xc, y)
+            points.setdefault((n_net, "level"), []).append(xc)
+            continue
         if n_net == p_net:
             cv.box("poly", x - LENGTH / 2, n_y0 - 0.13, x + LENGTH / 2, p_y1 + 0.13)
             y = TRACK_Y[n_net]
-            left, right = (crosses(items[index + step]) for step in (-1, 1))
+            left, right = (blocks(channel_metal(items[index + step]), y) for step in (-1, 1))
             if left and right:
                 raise ValueError(f"no room for the contact of gate {n_net}")
             side = 1 if left else -1
@@ -136,11 +247,9 @@ def stage(cv, x0, n_width, p_width, items, points):
             for other_index, _, other_x in twin:
                 cv.box("poly", other_x - LENGTH / 2, n_y0 - 0.13, other_x + LENGTH / 2, p_y1 + 0.13)
                 cv.box("poly", min(xc, other_x) - PAD, y - PAD, max(xc, other_x) + PAD, y + PAD)
-                done.add(other_index)
             continue
 
         # clocked: the n gate's contact below its diffusion, the p gate's above
-        xs = [x] + [other_x for _, _, other_x in twin]
         xc = (min(xs) + max(xs)) / 2
         for net, y, y_edge in ((n_net, CLOCK_N[n_net], N_TOP + 0.13), (p_net, CLOCK_P[p_net], P_BOTTOM - 0.13)):
             for each in xs:
@@ -148,11 +257,11 @@ def stage(cv, x0, n_width, p_width, items, points):
             cv.box("poly", min(xs) - LENGTH / 2, y - PAD, max(xs) + LENGTH / 2, y + PAD)
             pad(cv, xc, y)
             points.setdefault((net, y), []).append(xc)
-        done.update(other_index for other_index, _, _ in twin)
 
     found = {}
-    for (kind, net, _), x in zip(items, centres):
-        found.setdefault(net, []).append(x)
+    for (kind, n_net, p_net, _), x in zip(items, centres):
+        key = n_net if n_net == p_net else f"{n_net}/{p_net}"
+        found.setdefault(key, []).append(x)
     return found, x1
 
 
@@ -182,19 +291,29 @@ def build(path):
         x = end + STAGE_GAP
         if name == "slave_cross":
             slave_links = [end + offset for offset in SLAVE_LINKS]
-    dac_links = [end + offset for offset in DAC_LINKS]
-    vdd_x = sum(dac_links) / 2
-    right = dac_links[-1] + 0.8
-    first, last = bounds["c1"][0], bounds["driver_cross"][1]
+    rst_x, pd_x = end + 0.5, end + 1.1
+    vdd_x = pd_x + 0.8
+    right = vdd_x + 0.6
+    first, last = bounds[STAGES[0][0]][0], bounds[STAGES[-1][0]][1]
 
-    # channel and clock tracks, met2; the ports run out to the cell's edges
-    for net, ends in (("q", [0.16]), ("d", [right - 0.16]), ("dout", [right - 0.16]),
-                      ("bs1", slave_links), ("qs1", slave_links), ("db", dac_links)):
-        points[(net, TRACK_Y[net])] += ends
+    # channel, clock and level tracks; q runs out to the cell's edge, rst and pd on to the links that
+    # join the two rows' copies
+    points[("q", TRACK_Y["q"])] += [0.16]
+    for net in ("bs1", "qs1"):
+        points[(net, TRACK_Y[net])] += slave_links
+    points[("rst", "level")] += [rst_x]
+    points[("pd", "level")] += [pd_x]
     for (net, y), xs in points.items():
-        track(cv, "met2", min(xs), max(xs), y)
+        if y == "footer":
+            cv.box("met1", min(xs) - STRIP, FOOTER_BAR - 0.09, max(xs) + STRIP, FOOTER_BAR + 0.09)
+        elif y == "level":
+            layer, y = LEVELS[net]
+            half = 0.15 if layer == "met3" else TRACK
+            cv.box(layer, min(xs) - 0.16, y - half, max(xs) + 0.16, y + half)
+        else:
+            track(cv, "met2", min(xs), max(xs), y)
 
-    # buffer outputs and input down to the axis, where the lower row's halves join them
+    # buffer outputs and input down to the axis, where the lower row's halves join them; rst and pd too
     c1_pad = points[("clkin", TRACK_Y["clkin"])][0]
     ck1_x = found["c1"]["ck1"][0]
     clk_x, clkn_x = found["c2"]["clk"][0], found["c3"]["clkn"][0]
@@ -202,6 +321,9 @@ def build(path):
     cv.box("met2", ck1_x - 0.08, 0, ck1_x + 0.08, TRACK_Y["ck1"])
     cv.box("met2", clk_x - 0.16, 0, clk_x + 0.16, CLOCK_N["clk"])
     cv.box("met2", clkn_x - 0.16, 0, clkn_x + 0.16, CLOCK_N["clkn"])
+    cv.box("met2", rst_x - TRACK, 0, rst_x + TRACK, LEVELS["rst"][1])
+    via(cv, 2, pd_x, LEVELS["pd"][1])
+    cv.box("met2", pd_x - TRACK, 0, pd_x + TRACK, LEVELS["pd"][1])
 
     # implants, contact cuts in the poly, n well and its tap under the vdd rail
     n_bottom = min(N_TOP - n_width for _, n_width, _, _ in STAGES)
@@ -218,7 +340,7 @@ def build(path):
     cv.cuts("mcon", 0.5, N_TAP[0] + 0.06, right - 0.5, N_TAP[1] - 0.06, 0.17, 0.19)
     cv.box("nwell", 0, P_BOTTOM - 0.4, right, N_TAP[1] + 0.3)
 
-    # vdd strap from rail to rail at the driver end
+    # vdd strap from rail to rail past the drivers
     vdd_y = sum(VDD_RAIL) / 2
     via(cv, 1, vdd_x, vdd_y)
     via(cv, 2, vdd_x, vdd_y)
@@ -231,25 +353,29 @@ def build(path):
     cv.box("met1", 0, -RAIL, right, RAIL)
     cv.cuts("mcon", 0.5, -0.2, right - 0.5, 0.2, 0.17, 0.19)
 
-    # cross-coupled nets: each row's own node down to the other row's copy, both links the same length
-    for (x_one, net_one, x_other, net_other) in ((slave_links[0], "bs1", slave_links[1], "qs1"),
-                                                 (dac_links[0], "db", dac_links[1], "d")):
-        for x_link, upper, lower in ((x_one, TRACK_Y[net_one], -TRACK_Y[net_other]),
-                                     (x_other, TRACK_Y[net_other], -TRACK_Y[net_one])):
-            via(cv, 2, x_link, upper)
-            via(cv, 2, x_link, lower)
-            cv.box("met3", x_link - 0.15, lower, x_link + 0.15, upper)
+    # cross-coupled slave nodes: each row's own node down to the other row's copy, both links the same length
+    for x_link, upper, lower in ((slave_links[0], TRACK_Y["bs1"], -TRACK_Y["qs1"]),
+                                 (slave_links[1], TRACK_Y["qs1"], -TRACK_Y["bs1"])):
+        via(cv, 2, x_link, upper)
+        via(cv, 2, x_link, lower)
+        cv.box("met3", x_link - 0.15, lower, x_link + 0.15, upper)
 
     # clock in and out at the comparator's side
     cv.box("met2", 0, -TRACK, c1_pad + TRACK, TRACK)
     cv.box("met3", 0, -0.15, clk_x, 0.15)
     via(cv, 2, clk_x, 0)
 
-    # ports
+    # ports; the lower row's nand and nor drive the dac's outp switches
+    dnp_x, dnn_x = found["nand"]["dnp"][0], found["nor"]["dnn"][0]
+    dout_x = found["output"]["dout"][0]
+    pd_start, rst_start = min(points[("pd", "level")]), min(points[("rst", "level")])
     ports = [("clkin", 0.15, 0, "met2", TRACK), ("clk", 0.15, 0, "met3", 0.15),
              ("q", 0.15, TRACK_Y["q"], "met2", TRACK), ("qb", 0.15, -TRACK_Y["q"], "met2", TRACK),
-             ("d", right - 0.15, TRACK_Y["d"], "met2", TRACK), ("db", right - 0.15, -TRACK_Y["d"], "met2", TRACK),
-             ("dout", right - 0.15, TRACK_Y["dout"], "met2", TRACK), ("vss", right / 2, 0, "met1", RAIL),
+             ("dnp", dnp_x, TRACK_Y["dnp"], "met2", TRACK), ("dpp", dnp_x, -TRACK_Y["dnp"], "met2", TRACK),
+             ("dnn", dnn_x, TRACK_Y["dnn"], "met2", TRACK), ("dpn", dnn_x, -TRACK_Y["dnn"], "met2", TRACK),
+             ("dout", dout_x, TRACK_Y["dout"], "met2", TRACK),
+             ("pd", pd_start, LEVELS["pd"][1], "met3", 0.15), ("rst", rst_start, LEVELS["rst"][1], "met2", TRACK),
+             ("vss", right / 2, 0, "met1", RAIL),
              ("vdd", right / 2, vdd_y, "met1", 0.3), ("vdd", right / 2, -vdd_y, "met1", 0.3)]
     for net, x, y, layer, half in ports:
         cv.label(layer, net, x, y, x - 0.15, y - half, x + 0.15, y + half)
