@@ -24,18 +24,18 @@ xc1f1 qckf qpdb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.435 p
 xc1f2 qckf qpdb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.435 pd=2.04 ps=3.58
 xc1f3 bckf bpdb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.435 pd=2.04 ps=3.58
 xc1f4 bckf bpdb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.435 pd=2.04 ps=3.58
-xc1u1 ck1 qpdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.405 pd=3.58 ps=2.04 $ holds ck1 high in power-down; as wide as the clkin pfets, which share its diffusion
-xc1u2 ck1 qpdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.405 pd=3.58 ps=2.04
-xc1u3 ck1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.405 pd=3.58 ps=2.04
-xc1u4 ck1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.405 pd=3.58 ps=2.04
+xc1u1 ck1 qpdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.54 pd=4.58 ps=2.54 $ holds ck1 high in power-down; as wide as the clkin pfets, which share its diffusion
+xc1u2 ck1 qpdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.54 pd=4.58 ps=2.54
+xc1u3 ck1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.54 pd=4.58 ps=2.54
+xc1u4 ck1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.54 pd=4.58 ps=2.54
 xc1n1 ck1 clkin qckf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04 $ 6 um in all, twice the inverter's 3 um, for the footer in series
 xc1n2 ck1 clkin qckf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04
 xc1n3 ck1 clkin bckf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04
 xc1n4 ck1 clkin bckf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04
-xc1p1 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04 $ twice the n width
-xc1p2 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04
-xc1p3 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04
-xc1p4 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.405 pd=1.79 ps=2.04
+xc1p1 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.54 pd=2.29 ps=2.54 $ twice the n width
+xc1p2 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.54 pd=2.29 ps=2.54
+xc1p3 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.54 pd=2.29 ps=2.54
+xc1p4 ck1 clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.54 pd=2.29 ps=2.54
 xc2n1 clk ck1 vss vss sky130_fd_pr__nfet_01v8 w=1.125 l=0.15 ad=0.16312 as=0.32625 pd=1.415 ps=2.83 $ 9 um in all: the comparator tail and resets, both flip-flops and about 15 ff of clock wiring
 xc2n2 clk ck1 vss vss sky130_fd_pr__nfet_01v8 w=1.125 l=0.15 ad=0.16312 as=0.16312 pd=1.415 ps=1.415
 xc2n3 clk ck1 vss vss sky130_fd_pr__nfet_01v8 w=1.125 l=0.15 ad=0.16312 as=0.16312 pd=1.415 ps=1.415
@@ -137,12 +137,18 @@ xnpn1 dnp qs1 qdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd
 xnpn2 dnp qs1 qdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 xnpp1 dnp qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08 $ 7.5 um in all, as the shared driver had
 xnpp2 dnp qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08
-xnnn dnn qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ the nfet switch's gate is about 5 ff; falls as fast as the nand output
-xnnp dnn qs1 qdh vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ in series with the header, sets the rising edge that turns the nfet switch on
-xnnh1 qdh qoff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ header of the nor
-xnnh2 qdh qoff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+xnnn1 dnn qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 $ the nfet switch's gate is about 5 ff; falls as fast as the nand output
+xnnn2 dnn qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78
+xnnp1 dnn qs1 qdh vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ 3 um in series with the header: the nfet switch turns on late in its gate's rise, so that edge comes early
+xnnp2 dnn qs1 qdh vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+xnnh1 qdh qoff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ header of the nor, 6 um in four fingers
+xnnh2 qdh qoff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+xnnh3 qdh qoff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+xnnh4 qdh qoff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 xnnd1 dnn qoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ static, minimum
-xnnd2 dnn qoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xnnd2 dnn qoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xnnd3 dnn qoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xnnd4 dnn qoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xppf1 bdf ben vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matches xnpf
 xppf2 bdf ben vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xppu1 dpp ben vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xnpu
@@ -151,12 +157,18 @@ xppn1 dpp bs1 bdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd
 xppn2 dpp bs1 bdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 xppp1 dpp bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08 $ matches xnpp
 xppp2 dpp bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08
-xpnn dpn bs1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matches xnnn
-xpnp dpn bs1 bdh vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xnnp
+xpnn1 dpn bs1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 $ matches xnnn
+xpnn2 dpn bs1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78
+xpnp1 dpn bs1 bdh vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ matches xnnp
+xpnp2 dpn bs1 bdh vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 xpnh1 bdh boff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ matches xnnh
-xpnh2 bdh boff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+xpnh2 bdh boff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+xpnh3 bdh boff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+xpnh4 bdh boff vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 xpnd1 dpn boff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ matches xnnd
-xpnd2 dpn boff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xpnd2 dpn boff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xpnd3 dpn boff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xpnd4 dpn boff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 * output, low in power-down, with a matching dummy on the other slave to keep its load equal
 xon dout qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one kit inverter of load

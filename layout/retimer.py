@@ -11,7 +11,7 @@ from primitives import CONTACT, INNER, Canvas, diff_contacts, kdb, poly_contact,
 # A contact "n/p" has a net of its own on each diffusion, and "-" leaves a diffusion without one.
 STAGES = [
     ("power_down", 0.42, 0.42, "rail [pd] qpdb"),
-    ("c1", 1.5, 1.5, "rail/ck1 [qpdb] <qckf/rail [clkin] ck1 [clkin] qckf/rail> [qpdb] rail/ck1"),
+    ("c1", 1.5, 2.0, "rail/ck1 [qpdb] <qckf/rail [clkin] ck1 [clkin] qckf/rail> [qpdb] rail/ck1"),
     ("c2", 1.125, 2.25, "rail [ck1] clk [ck1] rail [ck1] clk [ck1] rail"),
     ("c3", 1, 2, "rail [clk] clkn [clk] rail"),
     ("master", 0.42, 0.42, "q [clk/clkn] qm1 [qm2] [clkn/clk] <rail"),
@@ -27,8 +27,8 @@ STAGES = [
     ("nand_footer", 1.6, 0.42, "rail [qen] qdf/dnp"),
     ("nand", 1.5, 3.75, "qdf/rail [qs1] dnp [qs1] qdf/rail"),
     ("nand_footer_right", 1.6, 0.42, "qdf/dnp [qen] rail"),
-    ("nor", 0.75, 3.0, "rail/qdh [qs1] dnn"),
-    ("nor_header", 0.42, 1.5, "rail [qoff] dnn/qdh [qoff] rail"),
+    ("nor", 0.6, 1.5, "rail/qdh [qs1] dnn [qs1] rail/qdh"),
+    ("nor_header", 0.42, 1.5, "rail [qoff] dnn/qdh [qoff] rail [qoff] dnn/qdh [qoff] rail"),
 ]
 LENGTH = 0.15
 WIDEN = 0.25            # keeps a rail strip clear of the outward contact of the clocked gate beside it
@@ -61,7 +61,7 @@ FOOTERS = ("qckf", "qdf")
 # the static levels run above the p rows and land on their gates from above: pd on met3 across the
 # whole cell, the others on met2 where no clock track runs. A stage that both takes and makes a level
 # has its output below its input, so the input's landing clears the output's riser.
-LEVELS = {"pd": ("met3", P_BOTTOM + 3.15), "rst": ("met2", P_BOTTOM + 3.15), "qpdb": ("met2", P_BOTTOM + 2.5),
+LEVELS = {"pd": ("met3", P_BOTTOM + 3.15), "rst": ("met2", P_BOTTOM + 3.15), "qpdb": ("met2", P_BOTTOM + 2.6),
           "qen": ("met2", P_BOTTOM + 2.5), "qoff": ("met2", P_BOTTOM + 1.9)}
 PAD = 0.165
 STRIP = 0.13            # rail strips
