@@ -30,7 +30,7 @@ xcsn srcn inn sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
 
 * comparator with its latch, loaded by the retimer
 xcomp inp inn clk q qb vdd vss comparator
-xret clkin q qb dret dbret clk dout vdd vss retimer
+xret clkin q qb dpp dpn dnn dnp clk dout 0 0 vdd vss retimer
 
 .nodeset v(q)=0 v(qb)={vdd}
 

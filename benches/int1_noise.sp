@@ -10,7 +10,7 @@ erp vrefp_e 0 vdd 0 {0.5 + 0.4/vdd}
 rrp vrefp_e vrefp 20
 erm vrefn_e 0 vdd 0 {0.5 - 0.4/vdd}
 rrm vrefn_e vrefn 20
-xdac vdd 0 vrefp vrefn dacp dacn vdd 0 dac
+xdac 0 0 vdd vdd vrefp vrefn dacp dacn vdd 0 dac
 
 * inputs through 100 ohm, vsig is the differential input that the noise is referred to; the
 * differential dc is closed through edm against the static dac current, and rdm's noise is

@@ -24,9 +24,9 @@ rq q_s q 100
 rqb qb_s qb 100
 
 * retimer and dac as in the modulator, crossed so that a high bit pulls y1 down
-xret clk q qb d db clkq dout vdd 0 retimer
+xret clk q qb dpp dpn d dnp clkq dout 0 0 vdd 0 retimer
 xload dout 0 0 vdd vdd doutb sky130_fd_sc_hd__inv_1
-xdac d db vrefp vrefn dacp dacn vdd 0 dac
+xdac dpp dpn d dnp vrefp vrefn dacp dacn vdd 0 dac
 cw_clkq clkq 0 0.9f
 cw_dacp dacp 0 10.7f
 cw_dacn dacn 0 10.7f

@@ -11,7 +11,7 @@ erp vrefp_e 0 vdd 0 {0.5 + 0.4/vdd}
 rrp vrefp_e vrefp 20
 erm vrefn_e 0 vdd 0 {0.5 - 0.4/vdd}
 rrm vrefn_e vrefn 20
-xdac vdd 0 vrefp vrefn dacp dacn vdd 0 dac
+xdac 0 0 vdd vdd vrefp vrefn dacp dacn vdd 0 dac
 
 * inputs through 100 ohm; the differential dc of y1 is closed below 1 hz against the static dac current
 edm dmo 0 y1p y1n 1

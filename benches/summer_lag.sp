@@ -19,7 +19,7 @@ vrp vrefp vcm dc 0.4 ac 0
 vrm vrefn vcm dc -0.4 ac 0
 vd d 0 {vdd}
 vdb db 0 0
-xdac d db vrefp vrefn dacp dacn vdd 0 dac
+xdac db db d d vrefp vrefn dacp dacn vdd 0 dac
 xres vcm vcm dacn dacp vgp vgn 0 resistor1
 rvgp vgp vcm 10
 rvgn vgn vcm 10
