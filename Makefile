@@ -38,7 +38,8 @@ wiring: layout
 	signoff extract signoff/quantizer.toml comparator
 	python3 layout/wiring.py build/extracted/comparator.spice outl outr inp inn
 	signoff extract signoff/quantizer.toml retimer
-	python3 layout/wiring.py build/extracted/retimer.spice d db clk
+	python3 layout/wiring.py build/extracted/retimer.spice dpp dnp
+	python3 layout/wiring.py build/extracted/retimer.spice dpn dnn clk
 
 budget: setup
 	python3 -m budget --corner $(CORNER)
