@@ -4,7 +4,7 @@
 * power-down and reset levels, drawn once in each row
 xqpdn qpdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 xqpdp qpdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xqenn1 qen pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ en is pd nor rst
+xqenn1 qen pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ en is pd nor rst, minimum
 xqenp1 qenh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xqenn2 qen rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xqenp2 qen rst qenh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -129,7 +129,7 @@ xxsbp qs1 bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 * dac drivers, one for each switch gate; with en low the nand pulls its pfet gate high and the nor
 * holds its nfet gate low
-xnpf1 qdf qen vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ footer of the nand, one finger on each side of the stack
+xnpf1 qdf qen vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ footer of the nand, 3.2 um in all, one finger on each side of the stack
 xnpf2 qdf qen vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xnpu1 dnp qen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 xnpu2 dnp qen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -137,7 +137,7 @@ xnpn1 dnp qs1 qdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd
 xnpn2 dnp qs1 qdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 xnpp1 dnp qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08 $ 7.5 um in all, as the shared driver had
 xnpp2 dnp qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=0.54375 as=1.0875 pd=4.04 ps=8.08
-xnnn1 dnn qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 $ the nfet switch's gate is about 5 ff; falls as fast as the nand output
+xnnn1 dnn qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 $ 1.2 um in all for the nfet switch's gate of about 5 ff
 xnnn2 dnn qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78
 xnnp1 dnn qs1 qdh vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ 3 um in series with the header: the nfet switch turns on late in its gate's rise, so that edge comes early
 xnnp2 dnn qs1 qdh vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58
@@ -173,7 +173,7 @@ xpnd4 dpn boff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218
 * output, low in power-down, with a matching dummy on the other slave to keep its load equal
 xon dout qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one kit inverter of load
 xop dout qs1 qoh vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the n width
-xoh1 qoh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ header, 1.68 um in all
+xoh1 qoh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ header, 1.68 um in all, so dout still rises within a few hundred ps
 xoh2 qoh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 xod1 dout pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ static, minimum
 xod2 dout pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
