@@ -7,8 +7,8 @@ from primitives import CONTACT, INNER, Canvas, diff_contacts, kdb, poly_contact,
 # mirror image about the vss rail, so qs1 and bs1 and the dac gates carry the same wiring. In the upper row
 # bs1 names the lower row's slave node, which the cross-coupled inverters take as gates.
 # A stage is an n and a p diffusion on one set of columns: contacts by net, [gate] or [n gate/p gate].
-# "rail" is vss below and vdd above, and "<rail" or "rail>" is a rail contact lengthened on that side.
-# A contact "n/p" has a net of its own on each diffusion, and "-" leaves a diffusion without one.
+# "rail" is vss below and vdd above, "<" or ">" lengthens a contact on that side, and a contact "n/p"
+# has a net of its own on each diffusion.
 STAGES = [
     ("power_down", 0.42, 0.42, "rail [pd] qpdb"),
     ("c1", 1.5, 2.0, "rail/ck1 [qpdb] <qckf/rail [clkin] ck1 [clkin] qckf/rail> [qpdb] rail/ck1"),
@@ -31,7 +31,7 @@ STAGES = [
     ("nor_header", 0.42, 1.5, "rail [qoff] dnn/qdh [qoff] rail [qoff] dnn/qdh [qoff] rail"),
 ]
 LENGTH = 0.15
-WIDEN = 0.25            # keeps a rail strip clear of the outward contact of the clocked gate beside it
+WIDEN = 0.25            # keeps a strip or a gate clear of the gate contact beside the lengthened contact
 OFFSET = 0.2            # a channel contact stands beside its gate, clear of the next column's strip
 STAGE_GAP = 0.4
 LEFT = 0.8
@@ -83,15 +83,14 @@ def parse(text):
     return items
 
 
-def diffusion(cv, x0, y0, y1, items, row):
+def diffusion(cv, x0, y0, y1, items):
     """One diffusion of contacts and gates; returns each item's centre and the right edge."""
     x, centres, previous = x0, [], None
     for kind, n_net, p_net, extra in items:
         if kind == "contact":
             left = WIDEN if extra == "left" else 0.0
             centres.append(x + left + CONTACT / 2)
-            if (n_net if row == "n" else p_net) != "-":
-                diff_contacts(cv, centres[-1], y0, y1)
+            diff_contacts(cv, centres[-1], y0, y1)
             x += CONTACT + (WIDEN if extra else 0.0)
         else:
             if previous == "gate":
@@ -104,7 +103,7 @@ def diffusion(cv, x0, y0, y1, items, row):
 
 
 def signal(net):
-    return net not in ("rail", "-")
+    return net != "rail"
 
 
 def channel_metal(item):
@@ -164,8 +163,8 @@ def riser(cv, net, x, y0):
 
 def stage(cv, x0, n_width, p_width, items, points):
     n_y0, p_y1 = N_TOP - n_width, P_BOTTOM + p_width
-    centres, x1 = diffusion(cv, x0, n_y0, N_TOP, items, "n")
-    diffusion(cv, x0, P_BOTTOM, p_y1, items, "p")
+    centres, x1 = diffusion(cv, x0, n_y0, N_TOP, items)
+    diffusion(cv, x0, P_BOTTOM, p_y1, items)
 
     # contacts: rails outward, shared nets across the channel, a net on one diffusion only to its own
     # track, footers down to their bar, levels up to theirs, the clock nets on to their tracks
