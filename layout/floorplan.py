@@ -24,8 +24,8 @@ PLACEMENT = {
     "xc2n": ("bank2", 120.5, 105.0),
     "xdac": ("dac", 2.0, 22.0),
     "xret": ("retimer", 18.0, 0.0, "mirror"),
-    "xcmp": ("comparator", 44.0, 0.0, "mirror"),
-    "xsum": ("summer", 56.0, 0.0),
+    "xcmp": ("comparator", 56.0, 0.0, "mirror"),
+    "xsum": ("summer", 68.0, 0.0),
 }
 
 # the pins of each net; its route is the shortest tree of horizontal and vertical runs that joins them
