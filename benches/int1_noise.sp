@@ -24,7 +24,7 @@ vsig vinp_s vinp_t dc 0 ac 1
 rinp vinp_t vinp 100
 rinn vinn_s vinn 100
 
-xint1 vinp vinn dacn dacp vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd 0 integrator1
+xint1 vinp vinn dacn dacp vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 0 0 vdd 0 integrator1
 
 * r_2 into ota2's virtual ground, r_s1 into the summer
 xr2 y1p y1n vcm vcm 0 resistor2

@@ -37,7 +37,7 @@ rinp vinp_s vinp 100
 vinn vinn_s vcm dc 0 sin(0 -0.2 {frequency})
 rinn vinn_s vinn 100
 
-xint1 vinp vinn dacn dacp vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd 0 integrator1
+xint1 vinp vinn dacn dacp vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 0 0 vdd 0 integrator1
 
 * r_2 into ota2's virtual ground at the common mode, and the summer with its dac attenuator, which
 * loads the dac switches as in the modulator; y2 is held at the common mode

@@ -22,8 +22,8 @@ einn vinn_s vcm dmf 0 500
 rinp vinp_s vinp 100
 rinn vinn_s vinn 100
 
-xint1 vinp vinn dacn dacp vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd 0 integrator1
-xint2 y1p y1n y2p y2n b2_0 b2_1 b2_2 b2_3 vdd 0 integrator2
+xint1 vinp vinn dacn dacp vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 0 0 vdd 0 integrator1
+xint2 y1p y1n y2p y2n b2_0 b2_1 b2_2 b2_3 0 0 vdd 0 integrator2
 
 * summer branches, r_s1 and r_s2
 xrs1p y1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29

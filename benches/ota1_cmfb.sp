@@ -21,7 +21,7 @@ einn vinn_s vcm dmf 0 500
 rinp vinp_s vinp 100
 rinn vinn_s vinn 100
 
-xint1 vinp vinn dacn dacp vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 vdd 0 integrator1
+xint1 vinp vinn dacn dacp vgp vgn y1p y1n b1_0 b1_1 b1_2 b1_3 0 0 vdd 0 integrator1
 
 * r_2 into ota2's virtual ground, r_s1 into the summer
 xr2 y1p y1n vcm vcm 0 resistor2

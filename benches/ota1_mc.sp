@@ -21,7 +21,7 @@ xres rinp rinn rdacp rdacn inp inn 0 resistor1
 cw_inp inp 0 5.6f
 cw_inn inn 0 8.0f
 
-xdut inp inn outp outn vdd 0 ota1
+xdut inp inn outp outn 0 vdd 0 ota1
 
 * c1 at the trimmed code, to the virtual ground held at vcm
 xc1p vcm outn b1_0 b1_1 b1_2 b1_3 vdd 0 bank1

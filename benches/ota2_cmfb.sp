@@ -19,7 +19,7 @@ ry1n y1n_s y1n 500
 xr2 y1p y1n vg2p vg2n 0 resistor2
 xc2p vg2p y2n b2_0 b2_1 b2_2 b2_3 vdd 0 bank2
 xc2n vg2n y2p b2_0 b2_1 b2_2 b2_3 vdd 0 bank2
-xota vg2p vg2n y2p y2n vdd 0 ota2
+xota vg2p vg2n y2p y2n 0 vdd 0 ota2
 cw_vg2p vg2p 0 5.3f
 cw_vg2n vg2n 0 7.4f
 cw_y2p y2p 0 18.1f

@@ -1,6 +1,6 @@
 ota2 output current against differential input and output, cmfb working
 .include benches/common/ota_curve.sp
 
-xdut inp inn outp outn vdd 0 ota2
+xdut inp inn outp outn 0 vdd 0 ota2
 
 .end

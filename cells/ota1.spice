@@ -1,4 +1,4 @@
-.subckt ota1 inp inn outp outn vdd vss
+.subckt ota1 inp inn outp outn pd vdd vss
 
 * half a, inp to outn
 xman11 outn inp an11 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 1.38 ms per side at slow_cold against 1.2 needed, four in series for gain
@@ -69,7 +69,7 @@ xmbp43 bp42 inn bp43 vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35
 xmbp44 bp43 inn vtop vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * shared header and footer, driven by the cmfb
-xhead vtop vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about 20 mv drop at slow_cold
+xhead vtop vhead vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about 20 mv drop at slow_cold
 xfoot vbot vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 70 mv drop at slow_cold, where the cmfb holds its gate near 0.67 v
 
 * output common-mode sense
@@ -79,20 +79,30 @@ xcsp outp vcms sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 ff, keeps the sense pole 
 xcsn outn vcms sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * mid-supply reference
-xrdh vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm each, 9 ua
+xrdh vdiv vref vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm each, 9 ua
 xrdl vref vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * inverter pair into an inverter mirror, so their trip points cancel
 xcrefn vctrl vref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel for matching and gain
-xcrefp vctrl vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcrefp vctrl vref vcmfb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcsenn mir vcms vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the reference inverter
-xcsenp mir vcms vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcsenp mir vcms vcmfb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmirn mir mir vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode-connected, matched to the output inverter
-xcmirp mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmirp mir mir vcmfb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcoutn vctrl mir vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcoutp vctrl mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcoutp vctrl mir vcmfb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dominant pole, with a zero against the output common-mode pole
 xrz vctrl vz vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, phase lead at the common-mode crossing
 xcc vz vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pf
+
+* power-down: vctrl to vss turns the footer off, the header's gate is switched to vdd, and the cmfb
+* and divider lose their supply, so that no path through the matrix is left to the loads outside
+xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static, minimum size
+xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=0.25 leaks four decades less than 0.15 at fast_hot
+xpdctl vctrl pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PLACEHOLDER
+xgate vctrl pdb vhead vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PLACEHOLDER
+xpdhead vhead pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PLACEHOLDER
+xpdcmfb vcmfb pd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ PLACEHOLDER
+xpddiv vdiv pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PLACEHOLDER
 .ends ota1

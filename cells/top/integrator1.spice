@@ -1,4 +1,4 @@
-.subckt integrator1 vinp vinn dacp dacn vgp vgn y1p y1n b0 b1 b2 b3 vdd vss
+.subckt integrator1 vinp vinn dacp dacn vgp vgn y1p y1n b0 b1 b2 b3 pd rst vdd vss
 
 * r_in and r_dac in one array
 xres vinp vinn dacp dacn vgp vgn vss resistor1
@@ -7,7 +7,7 @@ xres vinp vinn dacp dacn vgp vgn vss resistor1
 xc1p vgp y1n b0 b1 b2 b3 vdd vss bank1
 xc1n vgn y1p b0 b1 b2 b3 vdd vss bank1
 
-xota vgp vgn y1p y1n vdd vss ota1
+xota vgp vgn y1p y1n pd vdd vss ota1
 
 * wire loads between the blocks, each route's length in the floorplan (layout/floorplan.py) at 0.1 fF/um; ota1's own wiring is in its extraction
 cw_vgp vgp vss 5.6f

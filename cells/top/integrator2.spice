@@ -1,4 +1,4 @@
-.subckt integrator2 y1p y1n y2p y2n b0 b1 b2 b3 vdd vss
+.subckt integrator2 y1p y1n y2p y2n b0 b1 b2 b3 pd rst vdd vss
 
 * r_2
 xres y1p y1n vg2p vg2n vss resistor2
@@ -7,7 +7,7 @@ xres y1p y1n vg2p vg2n vss resistor2
 xc2p vg2p y2n b0 b1 b2 b3 vdd vss bank2
 xc2n vg2n y2p b0 b1 b2 b3 vdd vss bank2
 
-xota vg2p vg2n y2p y2n vdd vss ota2
+xota vg2p vg2n y2p y2n pd vdd vss ota2
 
 * wire loads between the blocks, each route's length in the floorplan (layout/floorplan.py) at 0.1 fF/um; the cells' own wiring is in their extractions
 cw_vg2p vg2p vss 5.3f
