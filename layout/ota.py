@@ -22,6 +22,8 @@ HALF_NET = {"a": "inp", "b": "inn"}
 DRAIN_NET = {"a": "outn", "b": "outp"}
 DUMMY_GAP = 0.075                        # poly to diffusion
 CLEAR = 0.6                              # devices to tap ring
+HEAD_REACH = 0.45                        # header gate contact beyond the header's outer diffusion edge
+END_ROOM = 0.4                           # added at each row end, so that contact keeps li.3 to the ring
 
 
 def matrix(cv, size, x_matrix, y_bottom):
@@ -36,7 +38,7 @@ def matrix(cv, size, x_matrix, y_bottom):
     # header and footer split between the row ends, so both halves see the same source path
     left = x_matrix - side - head_len
     right = x_matrix + length + side + head_len
-    ring_x0, ring_x1 = left - CLEAR - RING, right + CLEAR + RING
+    ring_x0, ring_x1 = left - CLEAR - END_ROOM - RING, right + CLEAR + END_ROOM + RING
 
     # n block: matrix row and footers, tops aligned, straps above
     n_ring_y0 = y_bottom
@@ -87,24 +89,29 @@ def matrix(cv, size, x_matrix, y_bottom):
     npc_n = (n_strap_yc - 0.185, n_strap_yc + 0.185)
     npc_p = (p_strap_yc - 0.185, p_strap_yc + 0.185)
     cv.box("npc", left - 0.1, npc_n[0], right + 0.1, npc_n[1])
-    cv.box("npc", left - 0.1, npc_p[0], right + 0.1, npc_p[1])
+    cv.box("npc", left - HEAD_REACH - 0.2, npc_p[0], right + HEAD_REACH + 0.2, npc_p[1])
     centres = []
     for (x0, x1), (px0, px1) in zip(n_spans, p_spans):
         xc = (x0 + x1) / 2
         centres.append(xc)
         strap(cv, x0, x1, n_strap, [xc])
         strap(cv, px0, px1, p_strap, [xc])
-    foot_centres, head_centres = [], []
-    for spans, strap_y, out in ((fl_spans, n_strap, foot_centres), (fr_spans, n_strap, foot_centres),
-                                (hl_spans, p_strap, head_centres), (hr_spans, p_strap, head_centres)):
+    foot_centres = []
+    for spans in (fl_spans, fr_spans):
         xc = (spans[0][0] + spans[-1][1]) / 2
-        out.append(xc)
-        strap(cv, spans[0][0], spans[-1][1], strap_y, [xc])
+        foot_centres.append(xc)
+        strap(cv, spans[0][0], spans[-1][1], n_strap, [xc])
+
+    # header gates contacted beyond the row ends, because a via between the straps and the p row
+    # would land on a header source
+    head_contacts = [head_left - HEAD_REACH, head_right + head_len + HEAD_REACH]
+    strap(cv, head_contacts[0] - 0.165, hl_spans[-1][1], p_strap, [head_contacts[0]])
+    strap(cv, hr_spans[0][0], head_contacts[1] + 0.165, p_strap, [head_contacts[1]])
 
     # gap buses between the blocks, met2
     bus = {}
-    gap_y = [n_strap_yc + 0.5, n_strap_yc + 1.2, n_strap_yc + 1.9]
-    for net, yc in zip(("inp", "inn", "vctrl"), gap_y):
+    gap_y = [n_strap_yc + 0.5, n_strap_yc + 1.2, n_strap_yc + 1.9, n_strap_yc + 2.6]
+    for net, yc in zip(("inp", "inn", "vctrl", "vhead"), gap_y):
         bus[net] = yc
         cv.box("met2", ring_x0, yc - 0.2, ring_x1, yc + 0.2)
 
@@ -115,9 +122,9 @@ def matrix(cv, size, x_matrix, y_bottom):
     for xc in foot_centres:
         cv.box("met1", xc - 0.13, n_strap_yc, xc + 0.13, bus["vctrl"] + 0.16)
         via(cv, 1, xc, bus["vctrl"])
-    for xc in head_centres:
-        cv.box("met1", xc - 0.13, bus["vctrl"] - 0.16, xc + 0.13, p_strap_yc)
-        via(cv, 1, xc, bus["vctrl"])
+    for xc in head_contacts:
+        cv.box("met1", xc - 0.13, p_strap_yc, xc + 0.13, bus["vhead"] + 0.16)
+        via(cv, 1, xc, bus["vhead"])
 
     # row buses, met2: vbot over the n row, vtop and the outputs over the p row
     # both outputs run the full width, so their wiring capacitance is the same
@@ -234,13 +241,110 @@ def cmfb(cv, x0, y0):
     points["rails"] = rails
     return points
 
+# power-down switches, between the matrix and the cmfb: a standard-vt n row with the lvt pass gate
+# beside it, and a standard-vt p row with the supply switches. The pass gate's vhead contact stands
+# under the p row's, so one met3 column takes both to the header gates
+PD_N, PD_GATE, PD_P, PD_FINGER = 1.0, 2.0, 1.0, 8.0
+PD_NL, PD_PL = 0.15, 0.25
+PD_SWITCHES = 7                          # four fingers of the cmfb switch, then three of the divider's
+CMFB_VCTRL_Y = RING + CLEAR + CMFB_N + 1.4 + CMFB_P / 2
+
+
+def power_down(cv, x0, y0):
+    inner = x0 + RING + CLEAR
+    small_x = inner + 0.44
+    big_x = small_x + row_length([1, 1], PD_PL) + 0.5
+    std_x = big_x - 0.3
+    x1 = big_x + row_length([1] * PD_SWITCHES, PD_PL) + CLEAR + RING
+
+    # n block: pass gate (vctrl, vhead, vctrl) and the pull-down with the inverter's nfet (pdb, vss, vctrl)
+    n_top = y0 + RING + CLEAR + PD_GATE
+    gate, gate_spans, n_strap_yc, n_strap = mos_row(cv, inner, n_top - PD_GATE, PD_GATE, PD_NL, [1, 1], "top")
+    std, std_spans, _, _ = mos_row(cv, std_x, n_top - PD_N, PD_N, PD_NL, [1, 1], "top")
+    n_ring_y1 = n_strap[1] + 0.4 + RING
+    tap_ring(cv, "p", x0, y0, x1, n_ring_y1)
+    gate_end = inner + row_length([1, 1], PD_NL)
+    std_end = std_x + row_length([1, 1], PD_NL)
+    cv.box("nsdm", inner - 0.125, n_top - PD_GATE - 0.125, std_end + 0.125, n_top + 0.125)
+    cv.box("lvtn", inner - 0.18, n_top - PD_GATE - 0.18, gate_end + 0.18, n_top + 0.18)
+
+    # p block: inverter's pfet and the header pull-up (vhead, vdd, pdb), then the supply switches
+    nwell_y0 = n_ring_y1 + 0.4
+    p_ring_y0 = nwell_y0 + 0.18
+    y_bottom_p = p_ring_y0 + RING + 0.4 + STRAP + STRAP_GAP
+    small, small_spans, p_strap_yc, p_strap = mos_row(cv, small_x, y_bottom_p, PD_P, PD_PL, [1, 1], "bottom")
+    big, big_spans, _, _ = mos_row(cv, big_x, y_bottom_p, PD_FINGER, PD_PL, [1] * PD_SWITCHES, "bottom")
+    p_ring_y1 = y_bottom_p + PD_FINGER + CLEAR + RING
+    tap_ring(cv, "n", x0, p_ring_y0, x1, p_ring_y1)
+    cv.box("nwell", x0 - 0.18, nwell_y0, x1 + 0.18, p_ring_y1 + 0.18)
+    cv.box("psdm", small_x - 0.125, y_bottom_p - 0.125, big[-1] + CONTACT / 2 + 0.125, y_bottom_p + PD_FINGER + 0.125)
+
+    # gates: pass gate contacted past its row, pd across the p row and down to the n row
+    gate_contact = gate_end + 0.4
+    pd_x = std[1]
+    strap(cv, gate_spans[0][0], gate_contact + 0.165, n_strap, [gate_contact])
+    strap(cv, std_spans[0][0], std_spans[-1][1], n_strap, [pd_x])
+    head_gate = (small_spans[0][0] + small_spans[0][1]) / 2
+    strap(cv, head_gate - 0.165, head_gate + 0.165, p_strap, [head_gate])
+    strap(cv, small_spans[1][0], big_spans[-1][1], p_strap, [pd_x])
+    cv.box("npc", gate_contact - 0.3, n_strap_yc - 0.185, pd_x + 0.3, n_strap_yc + 0.185)
+    cv.box("npc", head_gate - 0.3, p_strap_yc - 0.185, pd_x + 0.3, p_strap_yc + 0.185)
+    cv.box("met1", pd_x - 0.13, n_strap_yc, pd_x + 0.13, p_strap_yc)
+    label_y = (n_strap[1] + p_strap[0]) / 2
+    cv.label("met1", "pd", pd_x, label_y, pd_x - 0.13, label_y - 0.2, pd_x + 0.13, label_y + 0.2)
+
+    # rails over the tap strips
+    rails = {"vss": (y0, y0 + RING + 0.3), "vdd": (p_ring_y1 - RING - 0.3, p_ring_y1)}
+    for ya, yb in rails.values():
+        cv.box("met1", x0, ya, x1, yb)
+    cv.cuts("mcon", x0 + 0.4, y0 + 0.06, x1 - 0.4, y0 + RING - 0.06, 0.17, 0.19)
+    cv.cuts("mcon", x0 + 0.4, p_ring_y1 - RING + 0.06, x1 - 0.4, p_ring_y1 - 0.06, 0.17, 0.19)
+    cv.box("met1", std[1] - 0.13, rails["vss"][0], std[1] + 0.13, n_top - PD_N)
+    for xc in [small[1]] + big[0::2]:
+        top = y_bottom_p + (PD_P if xc == small[1] else PD_FINGER)
+        cv.box("met1", xc - 0.13, top, xc + 0.13, rails["vdd"][1])
+
+    # vctrl: both pass gate sources and the pull-down drain, up to the bus that crosses here
+    for xc in (gate[0], gate[2], std[2]):
+        cv.box("met1", xc - 0.13, n_top, xc + 0.13, CMFB_VCTRL_Y + 0.16)
+        via(cv, 1, xc, CMFB_VCTRL_Y)
+
+    # pdb: one met1 run between the vctrl vias and the p straps
+    pdb_y = (CMFB_VCTRL_Y + 0.16 + p_strap[0]) / 2
+    cv.box("met1", head_gate - 0.13, pdb_y - 0.15, std[0] + 0.13, pdb_y + 0.15)
+    cv.box("met1", head_gate - 0.13, pdb_y, head_gate + 0.13, p_strap_yc)
+    cv.box("met1", small[2] - 0.13, pdb_y, small[2] + 0.13, y_bottom_p)
+    cv.box("met1", gate_contact - 0.13, n_strap_yc, gate_contact + 0.13, pdb_y)
+    cv.box("met1", std[0] - 0.13, n_top, std[0] + 0.13, pdb_y)
+
+    # vhead: via stacks on the pass gate's drain and the pull-up's, under one met3 column
+    column = gate[1]
+    low, high = n_top - PD_GATE / 2, y_bottom_p + PD_P / 2
+    for yc in (low, high):
+        via(cv, 1, column, yc)
+        via(cv, 2, column, yc)
+    cv.box("met3", column - 0.15, low - 0.15, column + 0.15, high + 0.15)
+
+    # switched supplies: vcmfb and vdiv buses over the switch row
+    cmfb_y, div_y = y_bottom_p + 1.0, y_bottom_p + 2.0
+    for xc in big[1:4:2]:
+        via(cv, 1, xc, cmfb_y)
+    for xc in big[5::2]:
+        via(cv, 1, xc, div_y)
+    cv.box("met2", big[1] - 0.16, cmfb_y - 0.3, x1, cmfb_y + 0.3)
+    cv.box("met2", big[5] - 0.16, div_y - 0.3, big[7] + 0.16, div_y + 0.3)
+    via(cv, 2, big[7], div_y)
+    return {"box": (x0, y0, x1, p_ring_y1 + 0.18), "rails": rails, "column": (column, high),
+            "vcmfb": cmfb_y, "vdiv": (big[7], div_y)}
+
+
 def resistors(cv, x, y):
     # abba and cddc give each matched pair one centroid, so a gradient along the row moves both alike
     # rz and the sense resistors' vcms ends stand nearest the cmfb, because a femtofarad of wiring
     # on vctrl or vcms costs far more common-mode phase margin than one on the outputs
     found = res_array(cv, x, y, 25, "." + "EE" + "." + "ABBA" * 8 + "." + "CDDC" * 2 + ".")
     a, b, c, d, e = (found[letter] for letter in "ABCDE")
-    pads = {"outp": a["b"], "outn": b["b"], "vdd": c["a"], "vctrl": e["a"], "vz": e["b"]}
+    pads = {"outp": a["b"], "outn": b["b"], "vdiv": c["a"], "vctrl": e["a"], "vz": e["b"]}
     for net, one, other in (("vcms", a["a"], b["a"]), ("vref", c["b"], d["b"])):
         pads[net] = cv.box("met1", min(one.left, other.left), one.bottom, max(one.right, other.right), one.top)
 
@@ -258,16 +362,22 @@ def build(name, path):
     core = matrix(cv, size, 5.0, 0.0)
     ring_x0, _, ring_x1, _ = core["box"]
     bus = core["bus"]
-    fb = cmfb(cv, ring_x1 + 1.0, 0.0)
-    fb_x0, _, fb_x1, fb_top = fb["box"]
 
-    # channel between the cmfb and the resistors: met3 drops into met3 tracks below everything
-    drop = {"vref": fb["reference"]["gate"][0], "vdd": fb_x1 - 0.5, "outn": fb_x1 + 2.8, "outp": fb_x1 + 3.6}
-    track = {"outp": -1.0, "outn": -2.0, "vdd": -2.7, "vref": -3.4}
+    # power-down block 1.7 um from the matrix and the cmfb, so its nwell keeps nwell.2a to both
+    off = power_down(cv, ring_x1 + 1.7, 0.0)
+    fb = cmfb(cv, off["box"][2] + 1.7, 0.0)
+    fb_x0, _, fb_x1, fb_top = fb["box"]
+    assert abs(fb["vctrl_y"] - CMFB_VCTRL_Y) < 1e-9
+
+    # channel between the cmfb and the resistors: met3 drops into met3 tracks below everything;
+    # vdiv drops from the power-down block and runs lowest, under the vref drop
+    drop = {"vref": fb["reference"]["gate"][0], "vdiv": off["vdiv"][0], "outn": fb_x1 + 2.8, "outp": fb_x1 + 3.6}
+    track = {"outp": -1.0, "outn": -2.0, "vref": -2.7, "vdiv": -3.4}
     vz_y = -4.3
     res = resistors(cv, fb_x1 + 4.4, 0.0)
 
-    # supplies: vss rails joined across to the resistor ring, the cmfb's vdd rail strapped to the matrix's
+    # supplies: vss rails joined across to the resistor ring, the power-down block's vdd rail strapped
+    # to the matrix's; the cmfb's rail and well are vcmfb
     vss = core["rails"]["vss"]
     vdd = core["rails"]["vdd"]
     cv.box("met1", ring_x1, vss[0], fb_x0, vss[1])
@@ -275,26 +385,37 @@ def build(name, path):
     cv.box("met1", fb_x1, vss[0], ring_left.right, vss[1])
     via_stack(cv, kdb.DBox(ring_left.left, ring_left.bottom, ring_left.right, ring_left.bottom + 4.0), "li", "met1")
     strap_x = ring_x1 + 0.5
-    cv.box("met1", strap_x - 0.2, fb["rails"]["vdd"][0], strap_x + 0.2, vdd[1])
-    cv.box("met1", strap_x - 0.2, fb["rails"]["vdd"][0], fb_x0 + 0.3, fb["rails"]["vdd"][1])
+    rail = off["rails"]["vdd"]
+    cv.box("met1", strap_x - 0.2, min(rail[0], vdd[0]), strap_x + 0.2, max(rail[1], vdd[1]))
+    cv.box("met1", strap_x - 0.2, rail[0], off["box"][0] + 0.3, rail[1])
     cv.box("met1", ring_x1 - 0.3, vdd[0], strap_x + 0.2, vdd[1])
+    cmfb_x = fb_x0 + 0.3
+    cmfb_rail = sum(fb["rails"]["vdd"]) / 2
+    cv.box("met2", off["box"][2] - 0.1, off["vcmfb"] - 0.3, cmfb_x + 0.16, off["vcmfb"] + 0.3)
+    cv.box("met2", cmfb_x - 0.16, cmfb_rail, cmfb_x + 0.16, off["vcmfb"])
+    via(cv, 1, cmfb_x, cmfb_rail)
 
-    # vctrl: cmfb bus over its p row, jogged up to the matrix gap bus and straight on to rz
+    # vctrl: cmfb bus over its p row and the power-down block, jogged up to the matrix gap bus and
+    # straight on to rz
     jog_x = ring_x1 + 0.5
     rz_x = res["vctrl"].center().x
     cv.box("met2", jog_x - 0.2, fb["vctrl_y"] - 0.2, rz_x + 0.2, fb["vctrl_y"] + 0.2)
     cv.box("met2", jog_x - 0.2, fb["vctrl_y"] - 0.2, jog_x + 0.2, bus["vctrl"] + 0.2)
     cv.box("met2", ring_x1 - 0.1, bus["vctrl"] - 0.2, jog_x + 0.2, bus["vctrl"] + 0.2)
 
+    # vhead: gap bus out to the power-down block's column
+    column, column_y = off["column"]
+    cv.box("met2", ring_x1 - 0.1, bus["vhead"] - 0.2, column + 0.2, bus["vhead"] + 0.2)
+    via(cv, 2, column, bus["vhead"])
+    cv.box("met3", column - 0.15, column_y, column + 0.15, bus["vhead"] + 0.15)
+
     # drops: where each net enters its met3 column
     gate_y = fb["reference"]["gate"][1]
-    tops = {"vref": gate_y, "vdd": sum(fb["rails"]["vdd"]) / 2, "outn": bus["outn"], "outp": bus["outp"]}
+    tops = {"vref": gate_y, "vdiv": off["vdiv"][1], "outn": bus["outn"], "outp": bus["outp"]}
     sense_x = fb["sense"]["gate"][0]
     for x in (drop["vref"], sense_x):
         via(cv, 1, x, gate_y)
         via(cv, 2, x, gate_y)
-    via(cv, 1, drop["vdd"], tops["vdd"])
-    via(cv, 2, drop["vdd"], tops["vdd"])
     for net in ("outn", "outp"):
         cv.box("met2", ring_x1 - 0.1, bus[net] - 0.3, drop[net] + 0.2, bus[net] + 0.3)
         via(cv, 2, drop[net], bus[net])
