@@ -37,7 +37,7 @@ xsum y1p y1n y2p y2n dacp dacn sump sumn 0 summer
 set num_threads=1
 save v(vdd) v(vcm) v(o1p) v(o1n) v(o2p) v(o2n) v(y1p) v(y1n) v(y2p) v(y2n) v(xota1.vctrl) v(xota2.vctrl)
 + v(xint1.xota.vctrl) v(xint2.xota.vctrl) i(vdd1) i(vdd2) i(vdda) i(vddb)
-+ v(xota1.vcmfb) v(xota2.vcmfb) v(xota1.vdiv) v(xota2.vdiv) v(xota1.vhead)
++ v(xota1.vcmfb) v(xota2.vcmfb) v(xota1.vdiv)
 tran 1n 5u
 
 * pd state, averaged over its last half microsecond
@@ -60,29 +60,31 @@ meas tran pd_vctrl2_v find v(xota2.vctrl) at=2u
 meas tran pd_y1_v find v(y1p) at=2u
 meas tran pd_y2_v find v(y2p) at=2u
 
-* wake-up: the last time each output common mode leaves vdd/2 +- 60 mv, from pd's fall
+* wake-up: the last sample at which each output common mode is off vdd/2 by over 60 mv, from pd's
+* fall; a common mode that never leaves the band gives 0
 let e1 = abs((v(o1p) + v(o1n))/2 - v(vcm))
 let e2 = abs((v(o2p) + v(o2n))/2 - v(vcm))
 let ey1 = abs((v(y1p) + v(y1n))/2 - v(vcm))
 let ey2 = abs((v(y2p) + v(y2n))/2 - v(vcm))
-meas tran t1 when e1=0.06 cross=last
-meas tran t2 when e2=0.06 cross=last
-meas tran ty1 when ey1=0.06 cross=last
-meas tran ty2 when ey2=0.06 cross=last
-let wake_ota1_ns = 1e9*(t1 - 2.001e-6)
-let wake_ota2_ns = 1e9*(t2 - 2.001e-6)
-let wake_int1_ns = 1e9*(ty1 - 2.001e-6)
-let wake_int2_ns = 1e9*(ty2 - 2.001e-6)
+let after = time gt 2.001e-6
+let wake_ota1_ns = 1e9*vecmax(after*(e1 gt 0.06)*abs(time - 2.001e-6))
+let wake_ota2_ns = 1e9*vecmax(after*(e2 gt 0.06)*abs(time - 2.001e-6))
+let wake_int1_ns = 1e9*vecmax(after*(ey1 gt 0.06)*abs(time - 2.001e-6))
+let wake_int2_ns = 1e9*vecmax(after*(ey2 gt 0.06)*abs(time - 2.001e-6))
 echo "wake_ota1_ns = $&wake_ota1_ns"
 echo "wake_ota2_ns = $&wake_ota2_ns"
 echo "wake_int1_ns = $&wake_int1_ns"
 echo "wake_int2_ns = $&wake_int2_ns"
 
 * settled again at the end, so that no crossing is still to come
-meas tran end_cm1 find e1 at=5u
-meas tran end_cm2 find e2 at=5u
-meas tran end_y1 find ey1 at=5u
-meas tran end_y2 find ey2 at=5u
+let settled_ota1_mv = 1000*e1[length(e1) - 1]
+let settled_ota2_mv = 1000*e2[length(e2) - 1]
+let settled_int1_mv = 1000*ey1[length(ey1) - 1]
+let settled_int2_mv = 1000*ey2[length(ey2) - 1]
+echo "settled_ota1_mv = $&settled_ota1_mv"
+echo "settled_ota2_mv = $&settled_ota2_mv"
+echo "settled_int1_mv = $&settled_int1_mv"
+echo "settled_int2_mv = $&settled_int2_mv"
 meas tran a1 avg i(vdd1) from=4.5u to=5u
 meas tran a2 avg i(vdd2) from=4.5u to=5u
 let on_ota1_ua = -1e6*a1

@@ -82,7 +82,7 @@ xcsn outn vcms sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xrdh vdiv vref vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm each, 9 ua
 xrdl vref vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
-* inverter pair into an inverter mirror, so their trip points cancel
+* inverter pair into an inverter mirror, so their trip points cancel; p sides and well on vcmfb
 xcrefn vctrl vref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel for matching and gain
 xcrefp vctrl vref vcmfb vcmfb sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcsenn mir vcms vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the reference inverter
@@ -96,13 +96,13 @@ xcoutp vctrl mir vcmfb vcmfb sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58
 xrz vctrl vz vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, phase lead at the common-mode crossing
 xcc vz vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pf
 
-* power-down: vctrl to vss turns the footer off, the header's gate is switched to vdd, and the cmfb
-* and divider lose their supply, so that no path through the matrix is left to the loads outside
-xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
-xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.25 leaks four decades less than 0.15 at fast_hot
-xpdctl vctrl pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PLACEHOLDER
-xgate vctrl pdb vhead vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ PLACEHOLDER
-xpdhead vhead pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PLACEHOLDER
-xpdcmfb vcmfb pd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 ad=4.64 as=5.8 pd=33.16 ps=41.45 $ PLACEHOLDER
-xpddiv vdiv pd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=4.64 as=3.48 pd=33.16 ps=24.87 $ PLACEHOLDER
+* power-down: vctrl to vss turns the footer off and the header's gate goes to vdd, so no path through
+* the matrix is left to the loads outside; the cmfb, on its own well, and the divider lose their supply
+xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, so small; one diffusion with xpdctl
+xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ every pfet switch at l=0.25, which leaks four decades less than 0.15 at fast_hot
+xpdctl vctrl pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds vctrl and cc at vss
+xgate vctrl pdb vhead vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt to pass vctrl at slow_cold; 0.8 to 1.1 kohm puts the header gate's pole far above the cm crossing
+xpdhead vhead pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds the header gate at vdd against xgate's leakage
+xpdcmfb vcmfb pd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 ad=4.64 as=5.8 pd=33.16 ps=41.45 $ 4 mv drop at slow_cold, 15 mv at fast_hot; the cmfb's trip points move together
+xpddiv vdiv pd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=4.64 as=3.48 pd=33.16 ps=24.87 $ 2 mv drop, so vref and the output common mode sit 1 mv low
 .ends ota1
