@@ -19,11 +19,13 @@ xdac dpp dpn dnn dnp vrefp vrefn dacp dacn vdd vss dac
 * wire loads between the blocks, each route's length in the floorplan (layout/floorplan.py) at 0.1 fF/um; the dac's own 3 fF on each output is in its extraction
 cw_sump sump vss 3.1f
 cw_sumn sumn vss 4.7f
-cw_dacp dacp vss 10.7f
-cw_dacn dacn vss 10.7f
+cw_dacp dacp vss 11.9f
+cw_dacn dacn vss 11.9f
 cw_q q vss 1.2f
-cw_qb qb vss 1.9f
+cw_qb qb vss 2.0f
 cw_clkq clkq vss 0.9f
-cw_d d vss 2.8f
-cw_db db vss 3.8f
+cw_dpp dpp vss 4.8f
+cw_dpn dpn vss 4.2f
+cw_dnn dnn vss 3.5f
+cw_dnp dnp vss 3.4f
 .ends farloop
