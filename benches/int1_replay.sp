@@ -28,8 +28,8 @@ xret clk q qb dpp dpn d dnp clkq dout 0 0 vdd 0 retimer
 xload dout 0 0 vdd vdd doutb sky130_fd_sc_hd__inv_1
 xdac dpp dpn d dnp vrefp vrefn dacp dacn vdd 0 dac
 cw_clkq clkq 0 0.9f
-cw_dacp dacp 0 10.7f
-cw_dacn dacn 0 10.7f
+cw_dacp dacp 0 11.9f
+cw_dacn dacn 0 11.9f
 
 * -6 dbfs tone from time zero, through 100 ohm
 vinp vinp_s vcm dc 0 sin(0 0.2 {frequency})

@@ -18,8 +18,8 @@ vmin sinn rinn 0
 vmdp vcm rdacp 0
 vmdn vcm rdacn 0
 xres rinp rinn rdacp rdacn inp inn 0 resistor1
-cw_inp inp 0 5.6f
-cw_inn inn 0 8.0f
+cw_inp inp 0 5.9f
+cw_inn inn 0 8.3f
 
 xdut inp inn outp outn 0 vdd 0 ota1
 
@@ -31,8 +31,8 @@ xc1n vcm outp b1_0 b1_1 b1_2 b1_3 0 vdd 0 bank1
 xr2 outp outn vcm vcm 0 resistor2
 xrs1p outp vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
 xrs1n outn vcm 0 sky130_fd_pr__res_high_po w=0.35 l=99.29
-cw_outp outp 0 14.6f
-cw_outn outn 0 13.1f
+cw_outp outp 0 15.4f
+cw_outn outn 0 14.0f
 
 * output short for gm and c_in, 1 ff in normal runs
 vmsp outp shp 0

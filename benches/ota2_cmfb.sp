@@ -20,10 +20,10 @@ xr2 y1p y1n vg2p vg2n 0 resistor2
 xc2p vg2p y2n b2_0 b2_1 b2_2 b2_3 0 vdd 0 bank2
 xc2n vg2n y2p b2_0 b2_1 b2_2 b2_3 0 vdd 0 bank2
 xota vg2p vg2n y2p y2n 0 vdd 0 ota2
-cw_vg2p vg2p 0 5.3f
-cw_vg2n vg2n 0 7.4f
-cw_y2p y2p 0 18.1f
-cw_y2n y2n 0 12.1f
+cw_vg2p vg2p 0 5.7f
+cw_vg2n vg2n 0 7.8f
+cw_y2p y2p 0 17.9f
+cw_y2n y2n 0 11.8f
 
 * r_s2 into the summer
 xrs2p y2p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=88.87

@@ -51,3 +51,40 @@ def test_overlap_fails(monkeypatch):
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(floorplan.FloorplanError):
         floorplan.read_cell(str(tmp_path / "none.gds"))
+
+
+# every wire load copied into a cell or a bench, by its capacitor's name, and the net whose route it is
+COPIES = {
+    "cells/top/farloop.spice": None,
+    "cells/top/integrator1.spice": None,
+    "cells/top/integrator2.spice": None,
+    "benches/ota1_ac.sp": {"cw_inp": "vgp", "cw_inn": "vgn", "cw_outp": "y1p", "cw_outn": "y1n"},
+    "benches/ota1_mc.sp": {"cw_inp": "vgp", "cw_inn": "vgn", "cw_outp": "y1p", "cw_outn": "y1n"},
+    "benches/ota2_cmfb.sp": None,
+    "benches/summer_lag.sp": None,
+    "benches/int1_replay.sp": None,
+}
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def copied_loads():
+    for path, names in COPIES.items():
+        with open(os.path.join(ROOT, path)) as handle:
+            for line in handle:
+                fields = line.split()
+                if not fields or not fields[0].startswith("cw_") or fields[0].startswith("cw_trim"):
+                    continue
+                net = names[fields[0]] if names else fields[0][3:]
+                yield path, fields[0], net, float(fields[3].rstrip("f"))
+
+
+def test_copied_loads_match_the_floorplan():
+    gds = os.path.join(ROOT, "build", "gds")
+    cells = {cell: floorplan.read_cell(os.path.join(gds, f"{cell}.gds"))
+             for cell in sorted({where[0] for where in floorplan.PLACEMENT.values()})}
+    found = floorplan.loads(floorplan.place(cells)[1])
+    copies = list(copied_loads())
+    assert len(copies) == 36
+    wrong = [f"{path} {name} {value}f, floorplan {found[net][1]:.1f}f" for path, name, net, value in copies
+             if abs(value - round(found[net][1], 1)) > 1e-9]
+    assert not wrong, "\n".join(wrong)

@@ -10,8 +10,8 @@ xc2n vg2n y2p b0 b1 b2 b3 rst vdd vss bank2
 xota vg2p vg2n y2p y2n pd vdd vss ota2
 
 * wire loads between the blocks, each route's length in the floorplan (layout/floorplan.py) at 0.1 fF/um; the cells' own wiring is in their extractions
-cw_vg2p vg2p vss 5.3f
-cw_vg2n vg2n vss 7.4f
-cw_y2p y2p vss 18.1f
-cw_y2n y2n vss 12.1f
+cw_vg2p vg2p vss 5.7f
+cw_vg2n vg2n vss 7.8f
+cw_y2p y2p vss 17.9f
+cw_y2n y2n vss 11.8f
 .ends integrator2
