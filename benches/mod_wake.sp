@@ -15,6 +15,9 @@ rclk clk_s clk 50
 vpd pd 0 pwl(0 {vdd} {32.25*period} {vdd} {32.25*period + 100p} 0)
 vrst rst 0 0
 
+* the sr latch has had no decision since time zero, so its operating point is given one
+.nodeset v(xdut.q)={vdd} v(xdut.qb)=0
+
 * +0.25 fs is 0.2 V differential
 vinp vinp_s vcm dc 0.1
 rinp vinp_s vinp 100

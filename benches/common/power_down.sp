@@ -15,6 +15,9 @@ rclk clk_s clk 50
 vpd pd 0 {vdd}
 vrst rst 0 0
 
+* the sr latch has had no decision since time zero, so its operating point is given one
+.nodeset v(xdut.q)={vdd} v(xdut.qb)=0
+
 * -6 dbfs is 0.4 v differential peak
 vinp vinp_s vcm dc 0 sin(0 0.2 1meg)
 rinp vinp_s vinp 100

@@ -147,18 +147,18 @@ Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason
 
 | cell | contents | ports | drawn |
 |---|---|---|---|
-| ota1 | two 4x4 lvt inverter matrices, shared header and footer, inverter-pair CMFB with MIM compensation | inp inn outp outn vdd vss | yes |
-| ota2 | as ota1 at half the widths | inp inn outp outn vdd vss | yes |
-| bank1, bank2 | fixed MIM in two pieces plus 15 equal MIM units (2^k for bit k) behind transmission gates, 0.72 to 1.44 of nominal | top bot b0 b1 b2 b3 vdd vss | yes |
+| ota1 | two 4x4 lvt inverter matrices, shared header and footer, inverter-pair CMFB with MIM compensation, power-down switches | inp inn outp outn pd vdd vss | yes |
+| ota2 | as ota1 at half the widths | inp inn outp outn pd vdd vss | yes |
+| bank1, bank2 | fixed MIM in two pieces plus 15 equal MIM units (2^k for bit k) behind transmission gates, 0.72 to 1.44 of nominal, a native reset switch from top to bot | top bot b0 b1 b2 b3 rst vdd vss | yes |
 | summer | compensated divider of the two integrator outputs and the direct path, DAC attenuator | y1p y1n y2p y2n dacp dacn sump sumn vss | yes |
 | comparator | StrongARM latch, SR NAND latch | inp inn clk q qb vdd vss | yes |
-| retimer | clock buffer, falling-edge flip-flops, DAC drivers | clkin q qb d db clk dout vdd vss | yes |
+| retimer | clock buffer whose first stage is gated by pd, falling-edge flip-flops, a gated driver for each DAC switch | clkin q qb dpp dpn dnn dnp clk dout pd rst vdd vss | yes |
 | resistor1 | R_in and R_dac of both sides, one interleaved array of 0.69 um bars | inp inn dacp dacn outp outn vss | yes |
 | resistor2 | R_2 of both sides, one interleaved array of 0.69 um bars | inp inn outp outn vss | yes |
-| dac | four lvt switches to vrefp and vrefn in one row | d db vrefp vrefn outp outn vdd vss | yes |
-| integrator1 | resistor1, bank1 pair, OTA1 | vinp vinn dacp dacn vgp vgn y1p y1n b0..b3 vdd vss | parent |
-| integrator2 | resistor2, bank2 pair, OTA2 | y1p y1n y2p y2n b0..b3 vdd vss | parent |
-| farloop | the whole modulator | vinp vinn vrefp vrefn clk b1_0..b1_3 b2_0..b2_3 dout vdd vss | parent |
+| dac | four lvt switches to vrefp and vrefn in one row, each on its own gate | dpp dpn dnn dnp vrefp vrefn outp outn vdd vss | yes |
+| integrator1 | resistor1, bank1 pair, OTA1 | vinp vinn dacp dacn vgp vgn y1p y1n b0..b3 pd rst vdd vss | parent |
+| integrator2 | resistor2, bank2 pair, OTA2 | y1p y1n y2p y2n b0..b3 pd rst vdd vss | parent |
+| farloop | the whole modulator | vinp vinn vrefp vrefn clk b1_0..b1_3 b2_0..b2_3 pd rst dout vdd vss | parent |
 
 | element | per side | set by |
 |---|---|---|
@@ -257,17 +257,17 @@ The loads between blocks (`cw_*` in `cells/top/` and in the block benches that h
 
 | net | route (um) | wire (fF) |
 |---|---|---|
-| vgp, vgn | 56, 80 | 5.6, 8.0 |
-| y1p, y1n | 146, 131 | 14.6, 13.1 |
-| vg2p, vg2n | 53, 74 | 5.3, 7.4 |
-| y2p, y2n | 181, 121 | 18.1, 12.1 |
-| dacp, dacn | 107, 107 | 10.7, 10.7 |
+| vgp, vgn | 59, 83 | 5.9, 8.3 |
+| y1p, y1n | 154, 140 | 15.4, 14.0 |
+| vg2p, vg2n | 57, 78 | 5.7, 7.8 |
+| y2p, y2n | 179, 118 | 17.9, 11.8 |
+| dacp, dacn | 119, 119 | 11.9, 11.9 |
 | sump, sumn | 31, 47 | 3.1, 4.7 |
-| q, qb | 12, 19 | 1.2, 1.9 |
+| q, qb | 12, 20 | 1.2, 2.0 |
 | clkq | 9 | 0.9 |
-| d, db | 28, 38 | 2.8, 3.8 |
+| dpp, dpn, dnn, dnp | 48, 42, 35, 34 | 4.8, 4.2, 3.5, 3.4 |
 
-The twelve placed blocks (the ten leaf cells, with bank1 and bank2 twice each) cover 12693 um² of bounding boxes, and the floorplan's outline with a 5 um supply ring is 203.0 by 135.8 um, 27570 um². The y routes are long because OTA1's and OTA2's outputs leave at the middle of their cells and each reaches its bank above, the next resistor array and the summer below. Against the estimates made before the floorplan (2 to 10 fF a net), the y routes carry about three times as much, the virtual grounds and the DAC nets up to 4 fF more, and clkq 9 fF less. Every row in the Results section is simulated with these loads.
+The twelve placed blocks (the ten leaf cells, with bank1 and bank2 twice each) cover 13953 um² of bounding boxes, and the floorplan's outline with a 5 um supply ring is 225.9 by 135.8 um, 30674 um². The power-down devices widened each OTA by 11.4 um and the retimer by 11.6 um, so the right half of the top row and the comparator and summer moved right by as much (27570 um² before). A test (`tests/test_floorplan.py`) checks every copy of these loads in `cells/top/` and the block benches against the floorplan of the drawn cells. The y routes are long because OTA1's and OTA2's outputs leave at the middle of their cells and each reaches its bank above, the next resistor array and the summer below. Against the estimates made before the floorplan (2 to 10 fF a net), the y routes carry about three times as much, the virtual grounds and the DAC nets up to 4 fF more, and clkq 9 fF less. Every row in the Results section is simulated with these loads.
 
 ## Bank trim
 
