@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how much it matters, what was changed, and the test or run that now covers it. Findings R1 to R9 came from that review. D1 to D3 came from a second reading of the plan, made without simulation, and were then checked here with the shortest run that shows each one. L1 to L3 were found in the runs of the first circuit, P1 to P5 while OTA1 was drawn and extracted, and M1 and M2 while the loop model was built. L4 and L5 came from a reading of the records after the loop model, and B2 and B3 from the review of the plan for drawing every block.
+The plan was reviewed once before any design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how much it matters, what was changed, and the test or run that now covers it. Findings R1 to R9 came from that review. D1 to D3 came from a second reading of the plan, made without simulation, and were then checked here with the shortest run that shows each one. L1 to L3 were found in the runs of the first circuit, P1 to P5 while OTA1 was drawn and extracted, and M1 and M2 while the loop model was built. L4 and L5 came from a reading of the records after the loop model, B2 and B3 from the review of the plan for drawing every block, and E2 to E5 from the review of the plan for power-down and reset.
 
 Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` on the schematic unless stated otherwise. Figures that depend on a run are given in the datasheet table of the README with the run that made them.
 
@@ -112,13 +112,13 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
    * - P5
      - At ss, 1.62 V, 85 C with R and C high, mod_dc starts from an operating point with both integrators at the rails. With OTA1 extracted the loop needs one more overshoot to recover and settles near cycle 44 instead of 32, so the window's first cycles count a recovering loop. The mean error is 2.34% FS against 0.78% with the schematic OTA1 in the same deck.
      - costs margin on dc_mean at one crossing
-     - None yet. The row holds with 0.66% FS of margin there. Faster overload recovery (a clamp on the integrators) would be a change of the loop, left for a later review.
-     - mod_dc at the crossings (``make crossings``), and the same deck with ``--schematic``.
+     - mod_dc is kept as it is, so that nothing is eased. A reset pin now starts the loop from zero state (E5), and dc_mean_from_reset reads the same 256-cycle window counted from rst's fall, with no recovery tail in it.
+     - mod_dc at the crossings (``make crossings``), and mod_reset (row dc_mean_from_reset at every corner).
    * - M1
      - The agree bench's transistor run starts from the operating point with the clock stopped, where both integrators sit at the rails, and rings out of it until about cycle 45. With the model started from zero, the first integrator's RMS swing over cycles 32 to 288 disagreed by 13.0% at tt and 12.4% at slow_cold.
      - blocks agreement
-     - The model takes up the transistors' run at cycle 32, from the node voltages and the DAC bit of the same waves (model agreement note). Agreement is then 5.2, 1.9 and 3.7%.
-     - agree at every corner.
+     - The model takes up the transistors' run at cycle 32, from the node voltages and the DAC bit of the same waves (model agreement note). Agreement is then 5.2, 1.9 and 3.7%. The agree bench also prints the comparison started from reset on both sides (mod_reset's run against the model from zero state), which needs no hand-over.
+     - agree at every corner (row agreement, and its reset_ figures printed beside it).
    * - M2
      - The first-integrator noise from .noise integrated at 20 points a decade reads 3.6% high against its own spectrum, so the noise the model adds would not be the noise the row reports.
      - understates the noise margin by 3.6%
@@ -144,3 +144,24 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
      - would leave the hd3 stretch row on an incomplete model
      - No change to the model, and the gap is bounded rather than closed. The kit's res_high_po has no voltage coefficient in ngspice, a transistor replay of the first integrator with the model's bitstream matches the model within -93 dBc at 3f, and one 8192-cycle reading spreads from -83.2 to -71.8 dBc over 40 model records (note "Third harmonic at ff, 1.62 V, 85 C against the model"). Later records read -73.9 dBc (OTA1 extracted) and -71.6 dBc (every loop-filter cell extracted), the latter 0.2 dB above the greatest model reading.
      - ``make mod_long``, ``make replay`` and ``make spread`` with CORNER=ff_hot_low_supply.
+   * - E2
+     - Wake-up and overload recovery judged on 32-cycle block means. One bit moves such a mean by 6.25% FS, so a block meets 3% FS only with exactly the ideal count of ones, and the rows would pass or fail on the bit pattern.
+     - blocks two new rows, flaps in CI
+     - Wake-up is read by mod_start's definition (output common modes within 60 mV of mid-supply, both integrators inside their swing), and every mean after it, or after rst's fall, is a 256-cycle mean.
+     - mod_wake, mod_reset and mod_recover at every corner (rows wake_up, wake_mean, dc_mean_from_reset, overload_reset_mean), and the known-answer windows in ``tests/test_modes.py``.
+   * - E3
+     - Power-down with the clock running. Gating the clock after the retimer's first stage leaves that stage toggling its node, about 10 uA at fast_hot, the whole budget.
+     - blocks the pd row at fast_hot
+     - The retimer's first clock stage is a NAND with pd's inverse, so no node of the quantizer toggles in pd. The OTAs cut their footers, headers, CMFBs and dividers (note "OTA power-down leaves the header off"). Both masters of the retimer are set to opposite states in pd, because two masters powered up alike drove the two slave nodes against their cross-coupled pair (note "Retimer masters in power-down").
+     - mod_pd at every corner with the clock running and a tone driven (rows pd_supply, pd_reference), and ``make pd_record`` with the clock held low and at ff, 1.98 V, -40 C.
+   * - E4
+     - All four DAC switches off in pd. Two switches shared each gate net, so one switch per side was always on. Separate nets mean new DAC drivers, whose skew no row gated and which the model, moving the DAC by one delay, cannot see.
+     - product risk to SNDR and HD3
+     - Each switch has its own gated driver (note "DAC drivers late and skewed once split for power-down"), and a row of the project's own holds the skew. A planted fault leaves the gating out.
+     - quant at every corner (row dac_skew), fault dac_pd_gating_left_out (row pd_reference), and ``make mod_long`` at tt and fast_hot against the model.
+   * - E5
+     - rst high with the DAC running. The DAC's current through the reset switch would need about 300 Ohm at slow_cold.
+     - blocks the reset row at slow_cold
+     - The DAC is held off during rst by the same gating as in pd, so the switch carries the input current alone. An lvt transmission gate of 1.5 kOhm would need about 24 um of nfet at slow_cold, so the switch is one native nfet of 3 um (note "Bank reset gate too weak as an lvt transmission gate"). The state is read as vg - y across each bank.
+     - mod_recover at every corner (row reset_state, after 256 cycles at 1.2 FS), and mod_reset from a start in reset.
+

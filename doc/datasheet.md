@@ -12,6 +12,8 @@ Every figure below names its source. "Model" is the loop model in `model/`, whos
 | vrefp, vrefn | input | VDD/2 + 0.4 V and VDD/2 - 0.4 V | DAC references, full scale is vrefp - vrefn |
 | clk | input | 0 to VDD, 256 MHz | the comparator decides on the rising edge, the DAC moves on the falling edge |
 | b1_0 to b1_3, b2_0 to b2_3 | input, static | VDD or VSS | bank codes of the first and second integrating capacitors |
+| pd | input, static | VDD or VSS | power-down, high active: both OTAs, their CMFBs and dividers off, the clock stopped at the retimer's first stage, all four DAC switches off, dout low |
+| rst | input, static | VDD or VSS | reset, high active: each integrating capacitor shorted by its reset switch and the DAC switches held off, while the OTAs and the clock keep running |
 | dout | output | 0 to VDD | bitstream, high for +1, changes about 0.2 ns after the falling clock edge |
 | vdd, vss | supply | 1.62 to 1.98 V | one supply for every block |
 
