@@ -14,6 +14,7 @@ STAGES = [
     ("c1", 1.5, 2.0, "rail/ck1 [qpdb] <qckf/rail [clkin] ck1 [clkin] qckf/rail> [qpdb] rail/ck1"),
     ("c2", 1.125, 2.25, "rail [ck1] clk [ck1] rail [ck1] clk [ck1] rail"),
     ("c3", 1, 2, "rail [clk] clkn [clk] rail"),
+    ("master_force", 0.42, 1.0, "rail [hold] qm1"),
     ("master", 0.42, 0.42, "q [clk/clkn] qm1 [qm2] [clkn/clk] <rail"),
     ("master_inverter", 0.75, 2.25, "rail [qm1] qm2 [qm1] rail [qm1] qm2 [qm1] rail"),
     ("slave_gate", 0.75, 1.5, "qm2 [clkn/clk] qs1 [clkn/clk] qm2 [clkn/clk] qs1 [clkn/clk] qm2"),
@@ -34,7 +35,11 @@ LENGTH = 0.15
 WIDEN = 0.25            # keeps a strip or a gate clear of the gate contact beside the lengthened contact
 OFFSET = 0.2            # a channel contact stands beside its gate, clear of the next column's strip
 STAGE_GAP = 0.4
-LEFT = 0.8
+LEFT = 0.32
+# the stages up to the master stand at the diffusion spacing, so the master and every stage after it keep
+# their places and the ports their positions in the core floorplan
+CLOSE_GAP = 0.27
+CLOSE = ("power_down", "c1", "c2", "c3", "master_force")
 SLAVE_LINKS = (0.5, 1.5)
 
 # heights above the vss rail's centre line, upper row
@@ -57,6 +62,12 @@ TRACK_Y = {"clkin": CHANNEL[0], "clk": CHANNEL[0], "qm2": CHANNEL[0], "qs2": CHA
            "ck1": CHANNEL[1], "qm1": CHANNEL[1], "qs1": CHANNEL[1],
            "dout": N_TOP - 0.25, "q": P_BOTTOM + 0.21, "qoh": OVER_P, "qenh": OVER_P, "qdh": OVER_P}
 FOOTERS = ("qckf", "qdf")
+
+# the forcing stage's gates are wired row by row: the upper row's nfet takes pd and its pfet is tied off,
+# the lower row's pfet takes bpdb and its nfet is tied off
+HOLD = "hold"
+TIE_OFFSET = 0.4        # tie-off contact beyond the diffusion
+BPDB_Y = 6.75           # bpdb's met3 from the pdb level to the forcing stage, below pd's met3
 
 # the static levels run above the p rows and land on their gates from above: pd on met3 across the
 # whole cell, the others on met2 where no clock track runs. A stage that both takes and makes a level
@@ -206,6 +217,11 @@ def stage(cv, x0, n_width, p_width, items, points):
     gates = [(index, item, x) for index, (item, x) in enumerate(zip(items, centres)) if item[0] == "gate"]
     done = set()
     for index, (_, n_net, p_net, _), x in gates:
+        if n_net == HOLD:
+            for y0, y1 in ((n_y0, N_TOP), (P_BOTTOM, p_y1)):
+                cv.box("poly", x - LENGTH / 2, y0 - 0.13, x + LENGTH / 2, y1 + 0.13)
+            points[(HOLD, "gate")] = (x, n_y0, p_y1)
+            continue
         if index in done:
             continue
         twin = [other for other in gates if other[0] != index and other[1][1:3] == (n_net, p_net)]
@@ -273,6 +289,49 @@ def mirror(cv):
         shapes.insert(copy, flip)
 
 
+class Row:
+    """Draws in the upper row's coordinates, into the lower row when flipped."""
+
+    def __init__(self, cv, sign):
+        self.cv, self.sign = cv, sign
+
+    def box(self, name, x0, y0, x1, y1):
+        return self.cv.box(name, x0, self.sign * y0, x1, self.sign * y1)
+
+
+def hold_gates(cv, points, hold):
+    x, n_y0, p_y1 = hold
+    xc, yc = x - OFFSET, TRACK_Y["clk"]
+
+    # upper row: the nfet's gate up to a contact in the channel and on to pd's met3
+    upper = Row(cv, 1)
+    upper.box("poly", x - LENGTH / 2, N_TOP, x + LENGTH / 2, yc)
+    pad(upper, xc, yc)
+    via(upper, 2, xc, yc)
+    upper.box("met3", xc - 0.15, yc, xc + 0.15, LEVELS["pd"][1])
+    tie(upper, x, xc, p_y1, p_y1 + TIE_OFFSET)
+
+    # lower row: the pfet's gate down to the same place and on to bpdb, taken from the end of the pdb level
+    lower = Row(cv, -1)
+    lower.box("poly", x - LENGTH / 2, yc, x + LENGTH / 2, P_BOTTOM)
+    pad(lower, xc, yc)
+    via(lower, 2, xc, yc)
+    lower.box("met3", xc - 0.15, yc, xc + 0.15, BPDB_Y + 0.15)
+    x_level = max(points[("qpdb", "level")]) + 0.4
+    lower.box("met2", x_level - 0.5, BPDB_Y, x_level + 0.185, LEVELS["qpdb"][1])
+    via(lower, 2, x_level, BPDB_Y)
+    lower.box("met3", x_level - 0.165, BPDB_Y - 0.15, xc + 0.15, BPDB_Y + 0.15)
+    tie(lower, x, xc, n_y0, n_y0 - TIE_OFFSET)
+
+
+def tie(cv, x, xc, edge, y):
+    """A gate tied to the rail strip of the contact beside it."""
+    cv.box("poly", x - LENGTH / 2, edge, x + LENGTH / 2, y)
+    cv.box("poly", xc - PAD, y - PAD, x + LENGTH / 2, y + PAD)
+    poly_contact(cv, xc, y)
+    cv.box("npc", xc - 0.185, y - 0.185, xc + 0.185, y + 0.185)
+
+
 def track(cv, layer, x0, x1, y):
     cv.box(layer, min(x0, x1) - 0.16, y - TRACK, max(x0, x1) + 0.16, y + TRACK)
 
@@ -287,7 +346,7 @@ def build(path):
     for name, n_width, p_width, text in STAGES:
         found[name], end = stage(cv, x, n_width, p_width, parse(text), points)
         bounds[name] = (x, end)
-        x = end + STAGE_GAP
+        x = end + (CLOSE_GAP if name in CLOSE else STAGE_GAP)
         if name == "slave_cross":
             slave_links = [end + offset for offset in SLAVE_LINKS]
     rst_x, pd_x = end + 0.5, end + 1.1
@@ -302,6 +361,7 @@ def build(path):
         points[(net, TRACK_Y[net])] += slave_links
     points[("rst", "level")] += [rst_x]
     points[("pd", "level")] += [pd_x]
+    hold = points.pop((HOLD, "gate"))
     for (net, y), xs in points.items():
         if y == "footer":
             cv.box("met1", min(xs) - STRIP, FOOTER_BAR - 0.09, max(xs) + STRIP, FOOTER_BAR + 0.09)
@@ -346,6 +406,7 @@ def build(path):
     cv.box("met3", vdd_x - 0.25, 0, vdd_x + 0.25, vdd_y + 0.25)
 
     mirror(cv)
+    hold_gates(cv, points, hold)
 
     # vss rail on the axis, over the substrate tap
     tap_strip(cv, "p", 0.3, -TAP, right - 0.3, TAP)
