@@ -76,7 +76,7 @@ xqkn1 qm1 qm2 qmk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0441 
 xqkn2 qmk clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.2268 pd=0.63 ps=1.92 $ minimum
 xqkp1 qm1 qm2 qmkp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.63 $ minimum
 xqkp2 qmkp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.2268 pd=0.63 ps=1.92 $ minimum
-xqfn qm1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the master low in power-down, where clk stays low; minimum beats the keeper's two series pfets
+xqfn qm1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ forces the master low in power-down, where clk stays low; minimum, stronger than the keeper's two series pfets
 xqfp qm1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off, matches xbfp's load
 xqsn1 qm2 clkn qs1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.10875 pd=2.08 ps=1.04 $ slave gate, 3 um in all; the falling edge waits for clkn, so the nfet is half the pfet rather than a third
 xqsn2 qm2 clkn qs1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
@@ -109,7 +109,7 @@ xbkn2 bmk clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.2268
 xbkp1 bm1 bm2 bmkp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.63 $ matches xqkp1
 xbkp2 bmkp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.2268 pd=0.63 ps=1.92 $ matches xqkp2
 xbfn bm1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, matches xqfn's load
-xbfp bm1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds this master high in power-down; it must beat the keeper's two series nfets, which 0.7 um just does at sf, 1.62 v, -40 c
+xbfp bm1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ forces this master high in power-down against the keeper's two series nfets, which 0.74 um just beats at sf, 1.62 v, -40 c
 xbsn1 bm2 clkn bs1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.10875 pd=2.08 ps=1.04 $ matches xqsn
 xbsn2 bm2 clkn bs1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
 xbsn3 bm2 clkn bs1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04

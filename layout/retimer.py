@@ -301,7 +301,7 @@ class Row:
 
 def hold_gates(cv, points, hold):
     x, n_y0, p_y1 = hold
-    xc, yc = x - OFFSET, TRACK_Y["clk"]
+    xc, yc = x - OFFSET, CHANNEL[0]
 
     # upper row: the nfet's gate up to a contact in the channel and on to pd's met3
     upper = Row(cv, 1)
