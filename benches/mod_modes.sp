@@ -27,10 +27,10 @@ rinn vinn_s vinn 100
 .control
 save v(pd) v(rst)
 tran 50p 1160n
-meas tran pd_supply_ua avg i(vdd) from=31.25n to=125n
-meas tran active_supply_ua avg i(vdd) from=500n to=875n
-let pd_ua = -1e6*pd_supply_ua
-let active_ua = -1e6*active_supply_ua
+meas tran pd_supply avg i(vdd) from=31.25n to=125n
+meas tran active_supply avg i(vdd) from=500n to=875n
+let pd_ua = -1e6*pd_supply
+let active_ua = -1e6*active_supply
 echo "pd_supply_ua = $&pd_ua"
 echo "active_supply_ua = $&active_ua"
 set wr_singlescale

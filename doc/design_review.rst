@@ -152,7 +152,7 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
    * - E3
      - Power-down with the clock running. Gating the clock after the retimer's first stage leaves that stage toggling its node, about 10 uA at fast_hot, the whole budget.
      - blocks the pd row at fast_hot
-     - The retimer's first clock stage is a NAND with pd's inverse, so no node of the quantizer toggles in pd. The OTAs cut their footers, headers, CMFBs and dividers (note "OTA power-down leaves the header off"). Both masters of the retimer are set to opposite states in pd, because two masters powered up alike drove the two slave nodes against their cross-coupled pair (note "Retimer masters in power-down").
+     - The retimer's first clock stage is a NAND with pd's inverse, so no node of the quantizer toggles in pd. The OTAs cut their footers, headers, CMFBs and dividers (note "OTA power-down leaves the header off"). Both masters of the retimer are set to opposite states in pd, because two masters powered up alike drove the two slave nodes against their cross-coupled pair (note "Retimer masters left to their power-up state in power-down").
      - mod_pd at every corner with the clock running and a tone driven (rows pd_supply, pd_reference), and ``make pd_record`` with the clock held low and at ff, 1.98 V, -40 C.
    * - E4
      - All four DAC switches off in pd. Two switches shared each gate net, so one switch per side was always on. Separate nets mean new DAC drivers, whose skew no row gated and which the model, moving the DAC by one delay, cannot see.

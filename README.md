@@ -19,23 +19,23 @@ The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | 65.50 | 63.97 | 65.58 | model |
-| SNDR at tt (stretch) | at least 66 dB | 65.50 | | | model |
-| HD3, -6 dBFS near 500 kHz (stretch) | at most -70 dBc | -77.6 | -74.5 | -76.4 | model |
-| bitstream mean error, +0.25 FS DC | at most 3% FS | 0.78 | 2.34 | 0.78 | transistors |
-| -6 dBFS 1 MHz tone gain error | at most 0.5 dB | 0.002 | | | transistors |
-| power, 1.8 V, 27 C | at most 2.4 mW | 1.84 | | | transistors |
-| OTA1 DC gain, loaded | at least 28 dB | 30.95 | 30.76 | 29.01 | extracted |
-| OTA1 unity-gain frequency, loaded | at least 300 MHz | 629 | 368 | 626 | extracted |
-| OTA1 CMFB phase margin | at least 45 deg | 63.8 | 66.4 | 67.4 | extracted |
-| first-integrator noise, 10 kHz to 2 MHz (.noise estimate) | at most 120 uVrms | 64.4 | 59.4 | 66.9 | extracted |
+| SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | 65.44 | 63.94 | 65.64 | model |
+| SNDR at tt (stretch) | at least 66 dB | 65.44 | | | model |
+| HD3, -6 dBFS near 500 kHz (stretch) | at most -70 dBc | -79.6 | -72.9 | -76.1 | model |
+| bitstream mean error, +0.25 FS DC | at most 3% FS | 1.56 | 1.56 | 0.78 | transistors |
+| -6 dBFS 1 MHz tone gain error | at most 0.5 dB | 0.008 | | | transistors |
+| power, 1.8 V, 27 C | at most 2.4 mW | 1.85 | | | transistors |
+| OTA1 DC gain, loaded | at least 28 dB | 30.95 | 30.77 | 29.01 | extracted |
+| OTA1 unity-gain frequency, loaded | at least 300 MHz | 624 | 365 | 623 | extracted |
+| OTA1 CMFB phase margin | at least 45 deg | 62.1 | 65.0 | 65.7 | extracted |
+| first-integrator noise, 10 kHz to 2 MHz (.noise estimate) | at most 120 uVrms | 64.4 | 59.3 | 66.9 | extracted |
 | OTA1 mismatch, gain and output common mode, 40 samples | at least 39 of 40 | | 40 of 40 | | extracted |
-| first-integrator loop phase margin | at least 45 deg | 88.2 | 92.2 | 88.6 | extracted |
-| second-integrator loop phase margin | at least 45 deg | 90.1 | 93.4 | 90.4 | extracted |
-| OTA2 CMFB phase margin | at least 45 deg | 83.0 | 68.8 | 85.1 | extracted |
-| start-up after a 1 us supply ramp | at most 1000 ns | 162 | 165 | 169 | transistors |
+| first-integrator loop phase margin | at least 45 deg | 88.1 | 91.5 | 88.5 | extracted |
+| second-integrator loop phase margin | at least 45 deg | 89.8 | 90.6 | 90.3 | extracted |
+| OTA2 CMFB phase margin | at least 45 deg | 80.4 | 66.2 | 83.2 | extracted |
+| start-up after a 1 us supply ramp | at most 1000 ns | 96 | 271 | 146 | transistors |
 | quantizer errors on a ±5 mV pattern | 0 | 0 | 0 | 0 | extracted |
-| model and transistors, first-integrator RMS swing | within 10% | 5.4 | 0.4 | 2.6 | model and transistors |
+| model and transistors, first-integrator RMS swing | within 10% | 1.5 | 0.2 | 7.7 | model and transistors |
 
 "Transistors" marks the modulator benches and "extracted" a block bench, both with every cell drawn and extracted. The stretch SNDR row at tt is missed by 0.5 dB, and stretch rows gate nothing. The modulator configuration (`signoff run signoff/modulator.toml`, in the same CI run) holds dc_mean on the same extracted cells: 0.78, 2.34 and 0.78% FS.
 
@@ -173,17 +173,19 @@ Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason
 
 ![OTA1 layout](doc/plots/ota1_layout.png)
 
-OTA1 with its CMFB is drawn by `layout/ota.py`, one klayout.db script for both OTAs with a table of their sizes, which `make layout` runs into `build/gds/ota1.gds`. The pictures of every drawn cell are made from the built GDS files by `doc/plots/plot_layout.py` (`make layout_plots`). The matrix sits at the left under the 1.6 pF compensation capacitor, with the CMFB inverters and the two sense capacitors in the middle and the five resistors at the right. rz and the sense resistors' common end stand nearest the CMFB and are reached in met2, and met3 tracks along the bottom edge carry the outputs, vdd and vref to the resistors.
+OTA1 with its CMFB is drawn by `layout/ota.py`, one klayout.db script for both OTAs with a table of their sizes, which `make layout` runs into `build/gds/ota1.gds`. The pictures of every drawn cell are made from the built GDS files by `doc/plots/plot_layout.py` (`make layout_plots`). The matrix sits at the left under the 1.6 pF compensation capacitor, then the power-down block, with the CMFB inverters and the two sense capacitors in the middle and the five resistors at the right. rz and the sense resistors' common end stand nearest the CMFB and are reached in met2, and met3 tracks along the bottom edge carry the outputs, vdd and vref to the resistors.
 
 | item | value |
 |---|---|
-| size and area (bounding box) | 72.5 by 35.9 um, 2602 um² |
-| wiring capacitance, whole cell | 372 fF |
-| wiring capacitance, outp and outn | 34.36 and 34.99 fF (1.8% apart) |
-| wiring capacitance, inp and inn | 25.9 and 26.6 fF |
-| devices | 64 matrix devices, header and footer in 12 fingers, 8 CMFB devices, 46 resistor bars (4 dummies), 3 MIM capacitors |
+| size and area (bounding box) | 83.9 by 35.9 um, 3010 um² |
+| wiring capacitance, whole cell | 415 fF |
+| wiring capacitance, outp and outn | 35.36 and 36.02 fF (1.9% apart) |
+| wiring capacitance, inp and inn | 26.1 and 26.8 fF |
+| devices | 64 matrix devices, header and footer in 12 fingers, 8 CMFB devices, 7 power-down devices, 46 resistor bars (4 dummies), 3 MIM capacitors |
 
 The figures are from `signoff run signoff/ota1.toml` and `make wiring`, which extracts the layout and prints each output's share. The two matrix halves are interleaved string by string in pairs (a a b b b b a a) in both the n row and the p row, so both halves share one centroid. Each string is one diffusion with four gates and no inner contact. Dummy gates stand at the row ends, and the header and footer are split between the two ends. The four CMFB inverters stand side by side in one orientation, and the sense resistors (400 kOhm) and the divider resistors (100 kOhm) are interleaved bar by bar. The n devices, the p devices, the CMFB and the resistors each sit inside their own taps. Ports are labelled on metal in the top cell, together with vctrl, which the benches probe.
+
+In power-down an nfet pulls vctrl to vss, so the footer is off, and a pfet holds the header's gate (vhead, which follows vctrl through an lvt pass gate in operation) at vdd, so the header is off too. Two more pfets cut the CMFB's supply, on a well of its own, and the VDD/2 divider. No device is in series with the matrix, so no headroom is lost (header and footer drops at slow_cold 20.75 and 68.01 mV against 20.75 and 68.05 before, `ota1_ac`'s operating point), and the OTA's active current moves by under 0.5%. With the header off, the outputs cannot rise to vdd and push current through the summer, R_dac and R_in into the input source (note "OTA power-down leaves the header off").
 
 Magic counts the met4 strap over each MIM capacitor's met3 plate in parallel with the capacitor, so the extracted compensation capacitor is about 4% larger than drawn. Each resistor bar also carries the model's end resistance, so the folded 400 kOhm sense resistors simulate about 3.6% high.
 
@@ -195,11 +197,11 @@ OTA2 is drawn by the same script from its own row of the size table (n 3.5 um, p
 
 | item | value |
 |---|---|
-| size and area (bounding box) | 72.5 by 35.9 um, 2602 um² |
-| wiring capacitance, whole cell | 251 fF |
-| wiring capacitance, outp and outn | 24.94 and 25.35 fF |
-| wiring capacitance, inp and inn | 19.2 and 20.2 fF |
-| wiring capacitance, vcms and vctrl | 9.4 and 19.7 fF |
+| size and area (bounding box) | 83.9 by 35.9 um, 3010 um² |
+| wiring capacitance, whole cell | 294 fF |
+| wiring capacitance, outp and outn | 26.76 and 26.98 fF |
+| wiring capacitance, inp and inn | 19.3 and 20.4 fF |
+| wiring capacitance, vcms and vctrl | 9.2 and 19.7 fF |
 
 The figures are from `signoff run signoff/ota2.toml` and `make wiring`. Every bench that holds OTA2 simulates this extraction. ota2_cmfb gives a CMFB phase margin of 82.9, 70.2 and 84.8 degrees at tt, slow_cold and fast_hot, against 89.3, 61.6 and 89.9 degrees on the schematic, and the second integrator's in-loop unity gain falls by 12 to 14% (note "OTA2 margins on its extraction").
 
@@ -209,13 +211,13 @@ The figures are from `signoff run signoff/ota2.toml` and `make wiring`. Every be
 
 ![bank2 layout](doc/plots/bank2_layout.png)
 
-Both banks are drawn by `layout/bank.py` from one table of sizes. The 15 equal unit squares stand in two rows of eight columns on one met3 bottom plate, with the fixed part split into two equal pieces at the ends of the rows and a shorted dummy in the sixteenth place. Each bit's units fill adjacent columns, and its switch fingers (one n and one p finger per unit) sit in the switch row under them, with the bit inverters at the right end. The taps run along both sides of the row and up its ends. Top plates are met4 and stay on top, the virtual-ground side.
+Both banks are drawn by `layout/bank.py` from one table of sizes. The 15 equal unit squares stand in two rows of eight columns on one met3 bottom plate, with the fixed part split into two equal pieces at the ends of the rows and a shorted dummy in the sixteenth place. Each bit's units fill adjacent columns, and its switch fingers (one n and one p finger per unit) sit in the switch row under them, with the bit inverters at the right end. The reset switch stands left of the plate, at its height, in its own thick-oxide island: bot enters the met3 plate's edge and top the left fixed piece's met4 plate. The taps run along both sides of the row and up its ends. Top plates are met4 and stay on top, the virtual-ground side.
 
 | item | bank1 | bank2 |
 |---|---|---|
-| unit and fixed piece (capm, um) | 3.305 square, 10.765 by 7.61 | 2.015 square, 5.975 by 5.03 |
-| area (bounding box) | 1114 um² | 677 um² |
-| wiring capacitance, whole cell | 157 fF | 106 fF |
+| unit and fixed piece (capm, um) | 3.305 square, 10.75 by 7.61 | 2.015 square, 5.95 by 5.03 |
+| size and area (bounding box) | 62.6 by 18.8 um, 1177 um² | 45.1 by 16.2 um, 732 um² |
+| wiring capacitance, whole cell | 161 fF | 111 fF |
 
 The sizes are set on the extracted banks, in which the plates' own coupling adds about 21 fF and 11 fF to the fixed parts and about 4% to each unit (note "Bank span moved up on extraction").
 
@@ -223,13 +225,13 @@ The sizes are set on the extracted banks, in which the plates' own coupling adds
 
 ![resistor1 layout](doc/plots/resistor1_layout.png) ![resistor2 layout](doc/plots/resistor2_layout.png) ![DAC layout](doc/plots/dac_layout.png)
 
-R_in and R_dac of both sides are one array (`layout/resistor1.py`) of 16 bars 0.69 um wide, four to a resistor, in the order a b c d d c b a twice with a dummy at each end, so that every resistor has the same centroid and the same number of bar ends. R_dac's bars are 0.435 um shorter than R_in's. That takes 820 Ohm off R_dac, the share of the DAC switch, which also carries the summer attenuator's current, so the resistor and its loaded switch together equal R_in (note "DAC gain low by the switch drop"). R_2 (`layout/resistor2.py`) is eight of R_in's bars per side in a b b a order. The schematics list the bars in series as drawn, so a schematic and its extraction simulate alike. The DAC (`layout/dac.py`) is one row of its four switches, mirrored about its middle: xpp, xpn, xnn, xnp, each pfet in two fingers on one drain and in its own n-well ring, the two nfets in one substrate ring.
+R_in and R_dac of both sides are one array (`layout/resistor1.py`) of 16 bars 0.69 um wide, four to a resistor, in the order a b c d d c b a twice with a dummy at each end, so that every resistor has the same centroid and the same number of bar ends. R_dac's bars are 0.435 um shorter than R_in's. That takes 820 Ohm off R_dac, the share of the DAC switch, which also carries the summer attenuator's current, so the resistor and its loaded switch together equal R_in (note "DAC gain low by the switch drop"). R_2 (`layout/resistor2.py`) is eight of R_in's bars per side in a b b a order. The schematics list the bars in series as drawn, so a schematic and its extraction simulate alike. The DAC (`layout/dac.py`) is one row of its four switches, mirrored about its middle: xpp, xpn, xnn, xnp, each pfet in two fingers on one drain and in its own n-well ring, the two nfets in one substrate ring. Each switch's gate has its own met2 pin (dpp, dpn, dnn, dnp).
 
 | cell | size (bounding box) | area | wiring capacitance | output nets |
 |---|---|---|---|---|
 | resistor1 | 18.1 by 21.1 um | 382 um² | 22.4 fF | outp 1.50, outn 1.48 fF |
 | resistor2 | 18.1 by 21.1 um | 382 um² | 18.2 fF | outp 1.20, outn 1.19 fF |
-| dac | 12.3 by 10.1 um | 124 um² | 24.5 fF | outp 3.34, outn 3.34 fF |
+| dac | 12.3 by 10.1 um | 124 um² | 24.2 fF | outp 3.34, outn 3.34 fF |
 
 The figures are from `signoff run signoff/ota1.toml --only drc,lvs,pex` and `layout/wiring.py`. Each cell has no DRC error in the kit's KLayout deck or in Magic's full rules, and LVS matches. The resistor cells keep parasitics "c", as they hold no MOS.
 
@@ -239,13 +241,13 @@ The figures are from `signoff run signoff/ota1.toml --only drc,lvs,pex` and `lay
 
 ![comparator layout](doc/plots/comparator_layout.png) ![retimer layout](doc/plots/retimer_layout.png)
 
-The summer (`layout/summer.py`) is two mirrored halves about the direct-path attenuator. Each branch is its own array of four bars with its compensation MIM capacitor below it, the capacitors' met3 bottom plates sit on the driven side (y1, y2 and the attenuator's tap) and their met4 top plates on the sum node, and a met2 bus along the bottom of the arrays joins each half's sum node. The comparator (`layout/comparator.py`) is drawn as two mirror halves about its axis, from the clocked tail at the bottom through the input pair (two 4 um fingers a side, with a dummy column at each end), the cross-coupled pairs as single fingers with each side's first buffer beside them, to the SR latch at the top. The inputs and the outputs each cross the axis once, on two met2 tracks. The retimer (`layout/retimer.py`) is two rows mirrored about the vss rail: the upper holds half of the clock buffer and the flip-flop and DAC driver on q, the lower the same for qb, so that d and db carry the same wiring.
+The summer (`layout/summer.py`) is two mirrored halves about the direct-path attenuator. Each branch is its own array of four bars with its compensation MIM capacitor below it, the capacitors' met3 bottom plates sit on the driven side (y1, y2 and the attenuator's tap) and their met4 top plates on the sum node, and a met2 bus along the bottom of the arrays joins each half's sum node. The comparator (`layout/comparator.py`) is drawn as two mirror halves about its axis, from the clocked tail at the bottom through the input pair (two 4 um fingers a side, with a dummy column at each end), the cross-coupled pairs as single fingers with each side's first buffer beside them, to the SR latch at the top. The inputs and the outputs each cross the axis once, on two met2 tracks. The retimer (`layout/retimer.py`) is two rows mirrored about the vss rail: the upper holds half of the clock buffer and the flip-flop and DAC drivers on q, the lower the same for qb, so that the drivers of the two pfet switches (dpp, dnp) carry the same wiring, and so do those of the two nfet switches (dpn, dnn). Each row makes its own inverse of pd and its own enable from pd and rst, which run on met3 and met2 along the top of each row. The first clock stage is a NAND with pd's inverse, each DAC switch has a NAND (pfets) or NOR (nfets) driver of its own gated by the enable, dout is a NOR with pd, and a forcing pair sets the two master latches to opposite states in pd (notes "DAC drivers late and skewed once split for power-down" and "Retimer masters left to their power-up state in power-down").
 
 | cell | size (bounding box) | area | wiring capacitance | nets |
 |---|---|---|---|---|
 | summer | 56.0 by 42.8 um | 2397 um² | 72.4 fF | sump 13.08, sumn 13.08 fF |
 | comparator | 9.0 by 21.3 um | 191 um² | 43.0 fF | outl 3.57, outr 3.67, inp 1.85, inn 2.00 fF |
-| retimer | 23.7 by 18.1 um | 429 um² | 109.6 fF | d 5.29, db 5.30, clk 18.31 fF |
+| retimer | 35.3 by 18.1 um | 639 um² | 184.8 fF | dpp 3.35, dnp 3.35, dpn 1.83, dnn 1.83, clk 19.36 fF |
 
 The areas are from `signoff run signoff/quantizer.toml` and `signoff/modulator.toml`, the capacitances from `make wiring`. Each cell has no DRC error in the kit's KLayout deck or Magic's full rules, and LVS matches. Drawn with the schematic's sizes, the comparator and the retimer were both too slow once their wiring was extracted (0.92 ns of decision time at slow_cold against 0.6 ns allowed, and every DAC transition late at slow_cold), and both were redrawn and resized (notes "Comparator too slow once extracted" and "Retimer too slow once its wiring was extracted"). The extracted comparator has -1.17 mV of offset at tt (the model bench's comparator_offset deck), which follows from 0.1 fF of difference between the two crossing outputs' coupling. The summer's extracted sum nodes slow its common pole by about 5% against the schematic (note "Summer lag on its extraction").
 
