@@ -78,7 +78,7 @@ power: setup layout
 # power-down currents with the clock running and held low, and the quantizer alone in pd and rst, at the three
 # corners and at ff, 1.98 V, -40 C, outside CI
 pd_record: setup layout
-	signoff sim long/farloop_long.toml mod_pd mod_pd_stopped quant_modes --corner tt,slow_cold,fast_hot,ff_cold_rc_low -j 4 --out build/pd-record
+	signoff sim long/farloop_long.toml mod_pd mod_pd_stopped quant_modes --corner tt,slow_cold,fast_hot,ff_cold_rc_low -j 3 --out build/pd-record
 
 # power-down, wake-up and reset in one run at tt, and its timing picture
 modes_plot: setup layout

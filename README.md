@@ -15,7 +15,7 @@ The loop is a cascade of integrators with feedforward. A compensated resistive s
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh clone of commit 211f350 of 2026-12-23, which differs from this one only in documents. An earlier CI run on commit 3f4d4c7 (the same circuits, benches and configurations) gave every figure identically. The run's `signoff run signoff/farloop.toml -j 6` on 211f350 ended in SIGNOFF PASS (18 of 18 rows, 3 of 3 planted faults). Every leaf cell (OTA1, OTA2, both banks, both resistor arrays, the summer, the comparator, the retimer and the DAC switches) is simulated from its extracted layout in every bench, with the wire loads between blocks from the floorplan, and signoff names no part of the modulator as simulated from its schematic. The kit inverter that loads dout is the kit's drawn cell, extracted. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh clone of commit 9a19134 of 2026-12-23, which differs from this one only in documents, the crossings script (which takes a subset of benches) and a run outside CI (mod_modes, whose measures were renamed). The run's `signoff run signoff/farloop.toml -j 6` ended in SIGNOFF PASS (18 of 18 rows of the specification, the 8 rows of the project's own for power-down, reset and DAC skew, and 4 of 4 planted faults). Every leaf cell (OTA1, OTA2, both banks, both resistor arrays, the summer, the comparator, the retimer and the DAC switches) is simulated from its extracted layout in every bench, with the wire loads between blocks from the floorplan, and signoff names no part of the modulator as simulated from its schematic. The kit inverter that loads dout is the kit's drawn cell, extracted. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
@@ -37,7 +37,9 @@ The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh
 | quantizer errors on a ±5 mV pattern | 0 | 0 | 0 | 0 | extracted |
 | model and transistors, first-integrator RMS swing | within 10% | 1.5 | 0.2 | 7.7 | model and transistors |
 
-"Transistors" marks the modulator benches and "extracted" a block bench, both with every cell drawn and extracted. The stretch SNDR row at tt is missed by 0.5 dB, and stretch rows gate nothing. The modulator configuration (`signoff run signoff/modulator.toml`, in the same CI run) holds dc_mean on the same extracted cells: 0.78, 2.34 and 0.78% FS.
+"Transistors" marks the modulator benches and "extracted" a block bench, both with every cell drawn and extracted. The stretch SNDR row at tt is missed by 0.6 dB, and stretch rows gate nothing. The modulator configuration (`signoff run signoff/modulator.toml`, in the same CI run) holds dc_mean on the same extracted cells: 1.56, 1.56 and 0.78% FS.
+
+Against the CI run on 211f350, before pd and rst, the figures that moved by more than their noise are start-up at slow_cold (165 to 271 ns), the agreement at fast_hot (2.6 to 7.7%) and tt (5.4 to 1.5%), and HD3 at slow_cold (-74.5 to -72.9 dBc). dc_mean counts bits (one bit is 0.78% FS), and it moved by one bit at tt and slow_cold. The DAC drivers now each drive one switch, so the first cycles out of the clipped operating point differ: y1 holds 797 mV at cycle 32 at tt (463 mV before), where the agree bench hands the run over to the model. Started from reset on both sides, with no hand-over, model and transistors agree within 5.7, 4.0 and 7.7%, so the fast_hot figure is a difference between the model and the transistors rather than a start-up tail. The slower start-up at slow_cold was not traced to one device; the CMFB's supply switch and the header's pass gate are the new devices in the start-up path.
 
 Every row beside the same benches on the schematics of every cell (`signoff sim signoff/farloop.toml` on every bench but ota1_mc, `--corner tt,slow_cold,fast_hot --schematic`, on the working tree of commit 3f4d4c7 with the same floorplan loads). The benches are deterministic and seeded alike, so any difference comes from the layouts. dc_mean counts bits, one bit in its 256-cycle window being 0.78% FS.
 
@@ -105,7 +107,7 @@ SNDR is judged on a model of the loop in `model/` (numpy and numba), whose param
 | `make spread CORNER=...` | the spread of one 8192-cycle record's HD3 and SNDR in the model over 40 input offsets, outside CI |
 | `make offset` | the model's untrimmed input-referred offset over 20 fixed-seed mismatch samples at tt, outside CI |
 
-The long transistor runs agree with the model's SNDR within 2 dB in every record, as the datasheet details. With every leaf cell extracted (`make mod_long CORNER=tt`, 163 CPU-minutes) the transistors give 67.30 dB and -72.7 dBc of HD3 at tt against the model's 68.97 dB and -76.8 dBc over the same cycles. With OTA1 alone extracted they gave 68.84 against 67.11 dB at tt, 66.26 against 66.45 at slow_cold and 67.94 against 67.55 at fast_hot; slow_cold and fast_hot were not rerun with every cell extracted. At the crossing ff, 1.62 V, 85 C (`make mod_long CORNER=ff_hot_low_supply`, every drawn cell extracted) the transistors give 67.67 dB and -71.6 dBc of HD3 against the model's 69.17 dB and -76.6 dBc. One 8192-cycle harmonic reading spreads from -83.2 to -71.8 dBc over 40 model records that differ only by microvolts of input offset, and a replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (note "Third harmonic at ff, 1.62 V, 85 C against the model"). A planted fault in the summer's direct-path attenuator (summer_attenuator_tenfold) takes the model's SNDR to 52.0 to 58.0 dB with the fault planted in the drawn summer, and the sndr row catches it at every corner.
+The long transistor runs agree with the model's SNDR within 2 dB in every record, as the datasheet details. With every leaf cell extracted (`make mod_long CORNER=tt`, 163 CPU-minutes) the transistors give 67.30 dB and -72.7 dBc of HD3 at tt against the model's 68.97 dB and -76.8 dBc over the same cycles. With OTA1 alone extracted they gave 68.84 against 67.11 dB at tt, 66.26 against 66.45 at slow_cold and 67.94 against 67.55 at fast_hot; slow_cold and fast_hot were not rerun with every cell extracted. These records are from before the DAC's four drivers were split for power-down; the reruns at tt and fast_hot after the split (design review E4) were started and stopped unfinished, because at 163 CPU-minutes each they did not fit beside the CI run, so the split's effect on the long records stands unmeasured. quant bounds the split's skew (0.9, 8.3 and 8.1 ps at tt, slow_cold and fast_hot against 0.6, 3.7 and 3.0 ps before). At the crossing ff, 1.62 V, 85 C (`make mod_long CORNER=ff_hot_low_supply`, every drawn cell extracted) the transistors give 67.67 dB and -71.6 dBc of HD3 against the model's 69.17 dB and -76.6 dBc. One 8192-cycle harmonic reading spreads from -83.2 to -71.8 dBc over 40 model records that differ only by microvolts of input offset, and a replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (note "Third harmonic at ff, 1.62 V, 85 C against the model"). A planted fault in the summer's direct-path attenuator (summer_attenuator_tenfold) takes the model's SNDR to 52.0 to 58.0 dB with the fault planted in the drawn summer, and the sndr row catches it at every corner.
 
 ## Quick start
 
@@ -125,15 +127,15 @@ and run the tests with
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, every leaf cell extracted, and the three planted circuit faults, each planted in the drawn view |
+| signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, the project's own rows for power-down, reset and DAC skew, every leaf cell extracted, and the four planted circuit faults, each planted in the drawn view |
 | signoff/ota1.toml | analog | the layouts of OTA1, both banks, both resistor arrays and the DAC switches: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, OTA1's gain row with every cell of its bench drawn, and a planted layout fault in OTA1 |
 | signoff/ota2.toml | analog | the layouts of OTA2 and of the banks and resistor arrays that its bench holds, in the same checks, OTA2's CMFB row with every cell of its bench drawn, and a planted layout fault in OTA2 |
-| signoff/quantizer.toml | analog | the comparator, the retimer and the DAC switches (and resistor1, which loads the DAC in the bench), in the same checks, quantizer_logic on their extractions, and a planted layout slip in the comparator |
+| signoff/quantizer.toml | analog | the comparator, the retimer and the DAC switches (and resistor1, which loads the DAC in the bench), in the same checks, quantizer_logic and the DAC skew on their extractions, and a planted layout slip in the comparator |
 | signoff/modulator.toml | analog | every leaf cell in the same checks, and dc_mean on the whole modulator with every leaf cell extracted |
 
-All four analog configurations end in SIGNOFF PASS in the CI run above. OTA1's gain is 30.95, 30.76 and 29.01 dB and OTA2's CMFB phase margin 83.0, 68.8 and 85.1 degrees at tt, slow_cold and fast_hot, quantizer_logic counts no error at any corner, and dc_mean reads 0.78, 2.34 and 0.78% FS. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row does not depend on the first integrator's cells. The planted layout faults are a matrix string drawn with three gates in OTA1, OTA2 drawn with OTA1's sense capacitors, and a via left where inp's track crosses the comparator's grounded dummy gate, and LVS fails on each. The three circuit faults of the models configuration are planted in the drawn views (review row B2): the comparator's input pair on the other inputs and the retimer's slave gate on the other clock phase, each in both the schematic and the layout script so that LVS still matches (quantizer_logic fails at every corner), and the summer's attenuator drawn ten times too long (sndr fails at every corner).
+All four analog configurations end in SIGNOFF PASS in the CI run above. OTA1's gain is 30.95, 30.77 and 29.01 dB and OTA2's CMFB phase margin 80.4, 66.2 and 83.2 degrees at tt, slow_cold and fast_hot, quantizer_logic counts no error at any corner, and dc_mean reads 1.56, 1.56 and 0.78% FS. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row does not depend on the first integrator's cells. The planted layout faults are a matrix string drawn with three gates in OTA1, OTA2 drawn with OTA1's sense capacitors, and a via left where inp's track crosses the comparator's grounded dummy gate, and LVS fails on each. The four circuit faults of the models configuration are planted in the drawn views (review row B2): the comparator's input pair on the other inputs and the retimer's slave gate on the other clock phase, each in both the schematic and the layout script so that LVS still matches (quantizer_logic fails at every corner with 39 and 33 errors), the retimer's DAC drivers without their pd and rst gating, also in both views (pd_reference fails at every corner, 27.7 to 32.9 uA), and the summer's attenuator drawn ten times too long (sndr fails at every corner, 52.7 to 58.5 dB).
 
-`.ci/run` on a fresh clone of commit 211f350 with an empty HOME passed in 1805 s (30.1 minutes) of wall time, with 128.1 minutes of user CPU, on the 8 cores of this machine with nothing else running. It installs the Python packages (about 1 minute), draws the layout, runs the tests (2 minutes), and then runs the models configuration with six jobs (27.8 minutes: 20.6 for the rows and 7.2 for the faults) while the four analog configurations run one after another beside it with two jobs (the modulator's 10.5 minutes, the others under a minute each). The earlier run on 3f4d4c7, with one long transistor run sharing a core, took 36.2 minutes.
+`.ci/run` on a fresh clone of commit 9a19134 with an empty HOME ended with every configuration in SIGNOFF PASS in 4273 s (71.2 minutes) of wall time, with 335.2 minutes of user CPU, on the 8 cores of this machine. That is over the 45 minutes aimed at. Other runs shared the cores for part of it: two long transistor runs and the modes transient for its first 12 minutes, and the crossings and the pd record for its last 8. The models configuration took 68.4 minutes with six jobs (52.9 for the rows and 15.5 for the faults), and the four analog configurations ran one after another beside it with two jobs (the modulator's 21.8 minutes, the others under two minutes each). The four power-down and reset benches (mod_pd, mod_wake, mod_reset, mod_recover) and the agree bench's run from reset add about 140 CPU-minutes to the 132 of the run on 211f350, which took 30.1 minutes with nothing else running. A faster CI (the longest transients first, or eight jobs once the analog configurations are done) was not tried.
 
 | corner | process | VDD | temperature | R and C |
 |---|---|---|---|---|
@@ -168,6 +170,37 @@ Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason
 | C2 | 0.20 pF nominal | R_2 C2 = T g1/g2, g2 = 0.08 |
 | R_s1, R_s2, direct branch | 100, 76 and 101 kOhm | a1/g1 : a2/g2 : k0 = 9.46 : 12.45 : 1.28 |
 | direct-path attenuator | 30 + 10 + 30 kOhm across dacp and dacn | divides the DAC swing by 7 per side |
+
+## Power-down and reset
+
+![pd and rst timing](doc/plots/modes_tt.png)
+
+pd and rst are static 1.8 V CMOS inputs, high active. With pd high, both OTAs cut their footers, headers, CMFBs and VDD/2 dividers, the retimer's first clock stage (a NAND with pd's inverse) holds the quantizer's clock low so that the StrongARM rests in its precharge state, all four DAC switches are off and dout is low. When pd falls the OTAs start as from a supply ramp. With rst high the DAC switches are held off by the same gating, a native nfet across each side of each integrating capacitor (in the bank cell, from top to bot) empties it while the OTAs and the clock keep running, and only the input current flows through the switch. When rst falls the loop starts from zero state, as the loop model does.
+
+| row | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| vdd current in pd, clock running, mean over 64 cycles | at most 10 uA | 0.05 | -0.05 | 7.66 | mod_pd |
+| reference current in pd, both references | at most 1 uA | 7 pA | 8 pA | 5 pA | mod_pd |
+| wake-up from pd's fall | at most 1000 ns | 76 | 80 | 41 | mod_wake |
+| mean of 256 bits from the wake-up, +0.25 FS | within 3% FS | 0 | 0 | 0 | mod_wake |
+| voltage across each bank after 8 cycles of rst, after 1.2 FS | at most 10 mV | 5.4 | 4.6 | 6.2 | mod_recover |
+| mean of 256 bits from rst's fall, after 1.2 FS | within 3% FS | 0 | 0 | 0 | mod_recover |
+| mean of 256 bits after 32 cycles from rst's fall (dc_mean from reset) | within 3% FS | 0 | 0 | 0 | mod_reset |
+| DAC skew | at most 10 ps | 0.9 | 8.3 | 8.1 | quant |
+
+The figures are from the CI run named under Results. The pd currents are means over cycles 32 to 96 of a run that starts in pd, with the clock running and a -6 dBFS 1 MHz tone at the input. At fast_hot most of the supply current is the subthreshold leakage of the OTAs' lvt headers (about 4.0 and 1.7 uA) and the retimer's own leakage (1.6 uA). Wake-up is read as mod_start reads start-up, from pd's fall until both OTAs' output common modes stay within 60 mV of mid-supply and both integrators inside their swing, and the 256 bits from that instant give the mean. mod_wake holds 384 cycles after the release, so a wake-up later than 127 cycles would leave the mean without its bits and fail that row. The reset rows read the voltage across each bank (virtual ground less output, each side) as rst falls after 8 cycles, following 256 cycles at 1.2 FS, and the 256-cycle means from rst's fall (after the overload) and from 32 cycles after it (from a start in reset). The benches that start from the operating point (mod_dc, mod_start and the agree bench's main comparison) are kept as they were.
+
+With the DAC's gating left out of the retimer (fault dac_pd_gating_left_out, planted in both views of the retimer), one switch of each side stays on in pd and the references carry current through R_dac and R_in into the input source, which the pd_reference row catches at every corner. A slow_cold supply current of -0.05 uA is the leakage that the input source and the clock drive back into vdd through the off devices. `make pd_record` (run once on commit 9a19134's cells) gives the pd currents with the clock running and held low, at the three corners and at ff, 1.98 V, -40 C, where the lvt devices leak least and the clock's edges are fastest:
+
+| pd, vdd current (uA), reference current (pA) | tt | slow_cold | fast_hot | ff, 1.98 V, -40 C |
+|---|---|---|---|---|
+| clock running (mod_pd) | 0.05, 7 | -0.05, 8 | 7.66, 5 | -0.02, 11 |
+| clock held low (mod_pd_stopped) | 0.10, 4 | 0.00, 5 | 7.67, 7 | 0.03, 8 |
+| quantizer alone, clock running (quant_modes) | 0.02 | 0.00 | 1.94 | 0.02 |
+
+The running clock adds nothing measurable, because no node past the retimer's first gate moves (clk, q and qb ripple by at most 7 mV in pd). `make modes_plot` runs the transient of the picture above (mod_modes at tt: 0.035 uA in pd, 995 uA from VDD after the wake-up).
+
+`benches/quant_modes.sp` holds the comparator, retimer and DAC alone through pd and then rst, with the clock running, and runs with the pd record. `benches/int_reset.sp` holds each integrator alone, each bank charged to about 0.4 V, through 8 cycles of rst (at most 6.6 mV left per side, extracted, at the three corners), and is in no configuration.
 
 ## OTA1 layout
 

@@ -35,25 +35,25 @@ The benches drive the clock from 50 Ohm with 50 ps edges, each input through 100
 
 | row | limit | unit | tt | slow_cold | fast_hot | source | worst margin |
 |---|---|---|---|---|---|---|---|
-| sndr | at least 62 | dB | 65.5 | 63.97 | 65.58 | model | +1.97 (slow_cold) |
-| sndr_typical_stretch (stretch) | at least 66 | dB | 65.5 |  |  | model | -0.498 (tt) |
-| hd3_stretch (stretch) | at most -70 | dBc | -77.61 | -74.45 | -76.39 | model | +4.45 (slow_cold) |
-| dc_mean | at most 3 | % FS | 0.7812 | 2.344 | 0.7812 | transistors | +0.656 (slow_cold) |
-| ota1_gain | at least 28 | dB | 30.95 | 30.76 | 29.01 | extracted | +1.01 (fast_hot) |
-| ota1_gbw | at least 300 | MHz | 629.1 | 368.3 | 626.4 | extracted | +68.3 (slow_cold) |
-| ota1_cmfb_pm | at least 45 | deg | 63.78 | 66.41 | 67.35 | extracted | +18.8 (tt) |
+| sndr | at least 62 | dB | 65.44 | 63.94 | 65.64 | model | +1.94 (slow_cold) |
+| sndr_typical_stretch (stretch) | at least 66 | dB | 65.44 |  |  | model | -0.559 (tt) |
+| hd3_stretch (stretch) | at most -70 | dBc | -79.6 | -72.88 | -76.06 | model | +2.88 (slow_cold) |
+| dc_mean | at most 3 | % FS | 1.562 | 1.562 | 0.7812 | transistors | +1.44 (tt) |
+| ota1_gain | at least 28 | dB | 30.95 | 30.77 | 29.01 | extracted | +1.01 (fast_hot) |
+| ota1_gbw | at least 300 | MHz | 624.4 | 365.5 | 622.7 | extracted | +65.5 (slow_cold) |
+| ota1_cmfb_pm | at least 45 | deg | 62.08 | 64.99 | 65.7 | extracted | +17.1 (tt) |
 | int1_noise | at most 120 | uVrms | 64.42 | 59.35 | 66.87 | extracted, .noise estimate | +53.1 (fast_hot) |
 | ota1_mismatch | at least 0.975 |  |  | 1 |  | extracted | +0.025 (slow_cold) |
-| power | at most 2.4 | mW | 1.837 |  |  | transistors | +0.563 (tt) |
-| agreement | at most 10 | % | 5.403 | 0.3984 | 2.606 | model and transistors | +4.6 (tt) |
-| tone_typical | at most 0.5 | dB | 0.00166 |  |  | transistors | +0.498 (tt) |
-| int1_loop_pm | at least 45 | deg | 88.16 | 92.17 | 88.55 | extracted | +43.2 (tt) |
-| int2_loop_pm | at least 45 | deg | 90.06 | 93.44 | 90.44 | extracted | +45.1 (tt) |
-| ota2_cmfb_pm | at least 45 | deg | 82.98 | 68.81 | 85.1 | extracted | +23.8 (slow_cold) |
-| startup | at most 1000 | ns | 161.7 | 165.2 | 169.5 | transistors | +831 (fast_hot) |
+| power | at most 2.4 | mW | 1.85 |  |  | transistors | +0.55 (tt) |
+| agreement | at most 10 | % | 1.462 | 0.1548 | 7.712 | model and transistors | +2.29 (fast_hot) |
+| tone_typical | at most 0.5 | dB | 0.00806 |  |  | transistors | +0.492 (tt) |
+| int1_loop_pm | at least 45 | deg | 88.09 | 91.54 | 88.52 | extracted | +43.1 (tt) |
+| int2_loop_pm | at least 45 | deg | 89.83 | 90.57 | 90.29 | extracted | +44.8 (tt) |
+| ota2_cmfb_pm | at least 45 | deg | 80.4 | 66.22 | 83.2 | extracted | +21.2 (slow_cold) |
+| startup | at most 1000 | ns | 96.39 | 270.7 | 146.2 | transistors | +729 (slow_cold) |
 | quantizer_logic | at most 0 | cycles | 0 | 0 | 0 | extracted | +0 (tt) |
 
-The table is written by `python3 doc/rows.py` from the `values.csv` of the `signoff run signoff/farloop.toml -j 6` in the CI run on a fresh clone of commit 211f350 (2026-12-23), which ended in SIGNOFF PASS with every leaf cell extracted; this datasheet differs from that commit in documents only. The CI run on commit 3f4d4c7, whose run folders drew the plots below, gave the same values.csv. The margin is taken at the worst corner, and a negative margin marks a missed stretch row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.5 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. SNDR at slow_cold is 1.1 dB under its figure on the schematics (65.04 dB), because the extracted summer's pole and the integrators' in-loop unity gains add excess delay there (README, Results). The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode.
+The table is written by `python3 doc/rows.py` from the `values.csv` of the `signoff run signoff/farloop.toml -j 6` in the CI run on a fresh clone of commit 9a19134 (2026-12-23), which ended in SIGNOFF PASS with every leaf cell extracted; this datasheet's commit differs from it in documents and in scripts and decks run outside CI only. The plots below come from earlier runs, each named on its plot, before pd and rst. The margin is taken at the worst corner, and a negative margin marks a missed stretch row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.6 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode. The rows for power-down, reset and DAC skew are under Power-down and reset.
 
 ## Loop model
 
@@ -98,7 +98,7 @@ At tt the model peaks at 68.2 dB SNDR at -5.0 dBFS. SNDR reaches 0 dB at -71.0 d
 
 SNDR agrees within 2 dB in every record. With OTA1 alone extracted the model was the lower of the two at tt; with every cell extracted the transistors give 1.5 dB less SNDR and 1.9 dB more HD3 than before at tt, and the model 1.9 dB more SNDR and 6.5 dB less HD3, so the two have swapped places within the same 2 dB. The transistor run's HD3 of -72.7 dBc is a single 8192-cycle reading, whose scatter is described below. The HD3 figures of one 8192-cycle record scatter by several dB. In-band quantization noise at about -68 dBc spreads over 64 bins, so the five bins of the third harmonic hold about -79 dBc of noise, within a few dB of the harmonic itself. The model's HD3 row is therefore taken over 65536 cycles, where the same five bins hold about 9 dB less noise. The transistor figures are from `signoff sim long/farloop_long.toml mod_long --corner tt,slow_cold,fast_hot` with OTA1 alone extracted, and the model's from the model bench of the signoff run of that time. The tt row with every leaf cell extracted is from `make mod_long CORNER=tt` (`signoff sim long/farloop_long.toml mod_long model --corner tt`) on the working tree that was committed as 9ff1af8, with the floorplan's loads and the kit inverter on dout from its schematic; its model figures are the model bench's noise-free run over the same cycles in that command, and the picture below is drawn by `doc/plots/plot_swings.py` from its waves. The crossing's row is from `signoff sim long/farloop_long.toml mod_long model --corner ff_hot_low_supply` with OTA1, OTA2, both banks, both resistor arrays and the DAC extracted. There the model's own 8192-cycle readings spread from -83.2 to -71.8 dBc of HD3 (median -75.8) and from 66.0 to 70.9 dB of SNDR over 40 records that differ only by input offsets of 0 to 39 uV (`make spread CORNER=ff_hot_low_supply`), so the transistors' -71.6 dBc lies 0.2 dB above the greatest of those readings, at the edge of the spread rather than 5 dB beyond the model as the single comparison suggests. A replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (`make replay CORNER=ff_hot_low_supply`, note "Third harmonic at ff, 1.62 V, 85 C against the model").
 
-The agreement row compares the first integrator's differential RMS swing over the mod_dc run (+0.25 FS, cycles 32 to 288, the same trim). Transistors and model give 94.5 and 99.6 mV at tt (5.4%), 187.9 and 187.1 mV at slow_cold (0.4%), and 117.9 and 114.9 mV at fast_hot (2.6%), in the CI run named under Performance. The transistor run starts from its operating point with both integrators at the rails and is still ringing out of it at cycle 32, so the model takes up the run there, from the node voltages and the DAC bit of the same waves. At cycle 32, y1 still holds 463, 1095 and 615 mV at tt, slow_cold and fast_hot. Both bitstreams have the same mean at tt (0.2578) and fast_hot (0.2656), and differ by two bits in 256 at slow_cold.
+The agreement row compares the first integrator's differential RMS swing over the mod_dc run (+0.25 FS, cycles 32 to 288, the same trim). Transistors and model give 114.8 and 116.5 mV at tt (1.5%), 188.3 and 188.0 mV at slow_cold (0.2%), and 88.4 and 95.2 mV at fast_hot (7.7%), in the CI run named under Performance. The transistor run starts from its operating point with both integrators at the rails and is still ringing out of it at cycle 32, so the model takes up the run there, from the node voltages and the DAC bit of the same waves. At cycle 32, y1 still holds 797, 1107 and 465 mV at tt, slow_cold and fast_hot. The same comparison from reset (mod_reset, the model from zero state with the DAC bit that the transistors take up at rst's fall, cycles 32 to 288 after the fall) gives 94.7 and 89.3 mV at tt (5.7%), 112.4 and 108.0 mV at slow_cold (4.0%), and 79.8 and 86.0 mV at fast_hot (7.7%), and both bitstreams average 0.25 at tt and fast_hot and differ by two bits in 256 at slow_cold.
 
 ![integrator swings of the long transistor run](plots/long_swings_tt.png)
 
@@ -106,7 +106,7 @@ The agreement row compares the first integrator's differential RMS swing over th
 
 ![OTA1 loaded gain and phase, extracted](plots/ota1_bode.png)
 
-OTA1 is loaded by its integrating capacitor at the trimmed code, R_2, R_s1 and its own CMFB sense resistors, with R_in and R_dac at its inputs. Its DC gain is 30.95, 30.76 and 29.01 dB and its unity-gain frequency 629, 368 and 626 MHz at tt, slow_cold and fast_hot, from the extracted layout (ota1_ac). Inside the first integrator its loop has 368, 220 and 440 MHz of unity gain with 88, 92 and 89 degrees of phase margin (int1_loop), and its CMFB 64, 66 and 67 degrees (ota1_cmfb). The plot is made by `doc/plots/plot_bode.py` from the ota1_ac runs of the CI run named under Performance.
+OTA1 is loaded by its integrating capacitor at the trimmed code, R_2, R_s1 and its own CMFB sense resistors, with R_in and R_dac at its inputs. Its DC gain is 30.95, 30.77 and 29.01 dB and its unity-gain frequency 624, 365 and 623 MHz at tt, slow_cold and fast_hot, from the extracted layout (ota1_ac). Inside the first integrator its loop has 368, 220 and 440 MHz of unity gain with 88, 92 and 89 degrees of phase margin (int1_loop), and its CMFB 62, 65 and 66 degrees (ota1_cmfb). The plot is made by `doc/plots/plot_bode.py` from the ota1_ac runs of the CI run named under Performance.
 
 ## Power
 
@@ -120,7 +120,32 @@ OTA1 is loaded by its integrating capacitor at the trimmed code, R_2, R_s1 and i
 | whole modulator, from VDD | 0.987 (1.777 mW) |
 | references | 0.061 mW |
 
-Each block's current is read from its own 0 V source in the supply of a copy of the modulator (`make power`: `benches/supply_split.py` writes the copy, and `signoff sim long/farloop_long.toml mod_power --corner tt` runs the mod_dc deck on it with every leaf cell extracted, 6.6 CPU-minutes). The summer has no supply. The block currents add up to the supply's within 0.3 uA. The whole modulator takes 1.84 mW at tt, references included (row power at 2.4 mW). The retimer draws more than the comparator because it drives the clock, with its extracted wiring, at 256 MHz on every cycle (note "Retimer too slow once its wiring was extracted").
+Each block's current is read from its own 0 V source in the supply of a copy of the modulator (`make power`: `benches/supply_split.py` writes the copy, and `signoff sim long/farloop_long.toml mod_power --corner tt` runs the mod_dc deck on it with every leaf cell extracted, 6.6 CPU-minutes). The summer has no supply. The block currents add up to the supply's within 0.3 uA. The split was made before pd and rst (commit 9235e51) and was not rerun since. The whole modulator takes 1.85 mW at tt in the CI run named under Performance, references included (row power at 2.4 mW), against 1.84 mW before; the retimer's split drivers draw about 8 uA more (quant, 149 against 141 uA at tt). The retimer draws more than the comparator because it drives the clock, with its extracted wiring, at 256 MHz on every cycle (note "Retimer too slow once its wiring was extracted").
+
+## Power-down and reset
+
+| mode | pins | what the cells do |
+|---|---|---|
+| operation | pd low, rst low | the loop runs |
+| power-down | pd high | both OTAs, their CMFBs and VDD/2 dividers off, the quantizer's clock held low at the retimer's first stage, all four DAC switches off, dout low |
+| reset | rst high, pd low | each integrating capacitor shorted by its reset switch, the DAC switches off, the OTAs and the clock running |
+
+| figure | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| vdd current in power-down, clock running (uA) | at most 10 | 0.05 | -0.05 | 7.66 | mod_pd |
+| reference current in power-down (pA) | at most 1 uA | 7 | 8 | 5 | mod_pd |
+| wake-up from pd's fall (ns) | at most 1000 | 76 | 80 | 41 | mod_wake |
+| 256-bit mean error from the wake-up, +0.25 FS (% FS) | at most 3 | 0 | 0 | 0 | mod_wake |
+| voltage across a bank after 8 cycles of rst, after 1.2 FS (mV) | at most 10 | 5.4 | 4.6 | 6.2 | mod_recover |
+| 256-bit mean error from rst's fall, after 1.2 FS (% FS) | at most 3 | 0 | 0 | 0 | mod_recover |
+| 256-bit mean error after 32 cycles from rst's fall (% FS) | at most 3 | 0 | 0 | 0 | mod_reset |
+| DAC skew (ps) | at most 10 | 0.9 | 8.3 | 8.1 | quant |
+
+These are rows of the project's own in `signoff/farloop.toml`, from the CI run named under Performance, with every leaf cell extracted. The power-down currents are means over 64 cycles of a run that starts in power-down with the clock running and a -6 dBFS tone at the input. At fast_hot most of the supply current is the subthreshold leakage of the two OTAs' lvt headers, which reaches the input source through the summer and the input resistors, and the retimer's own leakage. pd and rst take effect at once. Wake-up needs no cycle count from the link layer beyond the 1 us row: the loop's first 256 bits after it already average to the input. Reset needs 8 cycles, and the loop then starts from zero state.
+
+![pd and rst timing](plots/modes_tt.png)
+
+The picture is one transient at tt (`make modes_plot`): 32 cycles in power-down, the wake-up, and 8 cycles of reset at 0.88 us, with a +0.25 FS input.
 
 ## Trim
 
@@ -128,9 +153,9 @@ The bank bits are static. The code of each bank is chosen at 27 C as the one who
 
 | corner | code | R_in*C1 residual at 27 C | R_in*C1 error at the corner | R_2*C2 residual at 27 C | R_2*C2 error at the corner |
 |---|---|---|---|---|---|
-| tt | 6 | 1.01% | +1.01% | 1.30% | +1.30% |
-| slow_cold | 1 | 3.10% | -6.20% | 2.16% | -4.91% |
-| fast_hot | 13 | 1.18% | +4.38% | 0.44% | +2.71% |
+| tt | 6 | 1.00% | +1.00% | 1.27% | +1.27% |
+| slow_cold | 1 | 3.11% | -6.22% | 2.24% | -4.98% |
+| fast_hot | 13 | 1.19% | +4.39% | 0.45% | +2.71% |
 
 The figures are from the trim bench of the same signoff run. The residual at 27 C is what the code leaves, and the error at the corner adds the resistors' drift with temperature, because the code is held. The model takes the error at the corner.
 
