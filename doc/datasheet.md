@@ -120,7 +120,7 @@ OTA1 is loaded by its integrating capacitor at the trimmed code, R_2, R_s1 and i
 | whole modulator, from VDD | 0.987 (1.777 mW) |
 | references | 0.061 mW |
 
-Each block's current is read from its own 0 V source in the supply of a copy of the modulator (`make power`: `benches/supply_split.py` writes the copy, and `signoff sim long/farloop_long.toml mod_power --corner tt` runs the mod_dc deck on it with every leaf cell extracted, 6.6 CPU-minutes). The summer has no supply. The block currents add up to the supply's within 0.3 uA. The split was made before pd and rst (commit 9235e51) and was not rerun since. The whole modulator takes 1.85 mW at tt in the CI run named under Performance, references included (row power at 2.4 mW), against 1.84 mW before; the retimer's split drivers draw about 8 uA more (quant, 149 against 141 uA at tt). The retimer draws more than the comparator because it drives the clock, with its extracted wiring, at 256 MHz on every cycle (note "Retimer too slow once its wiring was extracted").
+Each block's current is read from its own 0 V source in the supply of a copy of the modulator (`make power`: `benches/supply_split.py` writes the copy, and `signoff sim long/farloop_long.toml mod_power --corner tt` runs the mod_dc deck on it with every leaf cell extracted, 6.6 CPU-minutes). The summer has no supply. The block currents add up to the supply's within 0.3 uA. The split was made before pd and rst (commit 9235e51) and was not rerun since. The whole modulator takes 1.85 mW at tt in the CI run named under Performance, references included (row power at 2.4 mW), against 1.84 mW before; the quantizer with the split drivers draws about 10 uA more (quant, 150.6 against 141.0 uA at tt). The retimer draws more than the comparator because it drives the clock, with its extracted wiring, at 256 MHz on every cycle (note "Retimer too slow once its wiring was extracted").
 
 ## Power-down and reset
 
