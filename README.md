@@ -72,9 +72,10 @@ The project's own rows from the same run:
 |---|---|---|---|---|
 | summer direct path against the first-integrator path at fs/2 | 0.9 to 1.1 | 0.996 | 0.990 | 1.001 |
 | R_in*C1 error with the code chosen at 27 C | within 6.5% | +1.0 | -6.2 | +4.4 |
-| R_2*C2 error with the code chosen at 27 C | within 6.5% | +1.3 | -4.9 | +2.7 |
+| R_2*C2 error with the code chosen at 27 C | within 6.5% | +1.3 | -5.0 | +2.7 |
+| DAC skew (ps) | at most 10 | 0.9 | 8.3 | 8.1 |
 
-R_in*C1 at slow_cold keeps 0.3% of margin. The trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. By block at tt, with every cell extracted (`make power`, the mod_dc deck on a copy of the modulator with a 0 V source in each block's supply), the first integrator draws 0.543 mA, the second 0.293 mA, the comparator 0.037 mA and the retimer 0.114 mA, 0.987 mA and 1.78 mW from VDD in all, and the references 0.06 mW. The whole modulator takes 3.34 mW at fast_hot. The models configuration took 27.8 minutes of wall time with six jobs (20.6 for the rows and 7.2 for the faults), while the analog configurations ran beside it with two jobs.
+R_in*C1 at slow_cold keeps 0.3% of margin. The trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. By block at tt, with every cell extracted (`make power`, the mod_dc deck on a copy of the modulator with a 0 V source in each block's supply), the first integrator draws 0.542 mA, the second 0.292 mA, the comparator 0.037 mA and the retimer 0.124 mA, 0.995 mA and 1.79 mW from VDD in all, and the references 0.06 mW (rerun on commit b48755d's cells). The whole modulator takes 3.37 mW at fast_hot. The rows for power-down and reset are under Power-down and reset.
 
 ![integrator states and bitstream spectrum at tt](doc/plots/mod_tone_tt.png)
 

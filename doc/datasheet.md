@@ -112,15 +112,15 @@ OTA1 is loaded by its integrating capacitor at the trimmed code, R_2, R_s1 and i
 
 | block | current at 1.8 V, 27 C (mA) |
 |---|---|
-| integrator1: OTA1 with its CMFB, bank1 switches | 0.543 |
-| integrator2: OTA2 with its CMFB, bank2 switches | 0.293 |
+| integrator1: OTA1 with its CMFB, bank1 switches | 0.542 |
+| integrator2: OTA2 with its CMFB, bank2 switches | 0.292 |
 | comparator with its SR latch | 0.037 |
-| retimer: clock buffer, flip-flops, DAC drivers | 0.114 |
+| retimer: clock buffer, flip-flops, DAC drivers | 0.124 |
 | DAC switches (their current flows from the references) | 0.000 |
-| whole modulator, from VDD | 0.987 (1.777 mW) |
-| references | 0.061 mW |
+| whole modulator, from VDD | 0.995 (1.791 mW) |
+| references | 0.060 mW |
 
-Each block's current is read from its own 0 V source in the supply of a copy of the modulator (`make power`: `benches/supply_split.py` writes the copy, and `signoff sim long/farloop_long.toml mod_power --corner tt` runs the mod_dc deck on it with every leaf cell extracted, 6.6 CPU-minutes). The summer has no supply. The block currents add up to the supply's within 0.3 uA. The split was made before pd and rst (commit 9235e51) and was not rerun since. The whole modulator takes 1.85 mW at tt in the CI run named under Performance, references included (row power at 2.4 mW), against 1.84 mW before; the quantizer with the split drivers draws about 10 uA more (quant, 150.6 against 141.0 uA at tt). The retimer draws more than the comparator because it drives the clock, with its extracted wiring, at 256 MHz on every cycle (note "Retimer too slow once its wiring was extracted").
+Each block's current is read from its own 0 V source in the supply of a copy of the modulator (`make power`: `benches/supply_split.py` writes the copy, and `signoff sim long/farloop_long.toml mod_power --corner tt` runs the mod_dc deck on it with every leaf cell extracted, 6.6 CPU-minutes). The summer has no supply. The block currents add up to the supply's within 0.3 uA. The split was rerun on commit b48755d's cells, with pd and rst. The whole modulator takes 1.85 mW at tt in the CI run named under Performance, references included (row power at 2.4 mW), against 1.84 mW before pd and rst, because the retimer's four gated DAC drivers and its pd gating draw 10 uA more than the two drivers they replace (0.114 mA before). The retimer draws more than the comparator because it drives the clock, with its extracted wiring, at 256 MHz on every cycle (note "Retimer too slow once its wiring was extracted").
 
 ## Power-down and reset
 
