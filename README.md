@@ -39,7 +39,7 @@ The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh
 
 "Transistors" marks the modulator benches and "extracted" a block bench, both with every cell drawn and extracted. The stretch SNDR row at tt is missed by 0.6 dB, and stretch rows gate nothing. The modulator configuration (`signoff run signoff/modulator.toml`, in the same CI run) holds dc_mean on the same extracted cells: 1.56, 1.56 and 0.78% FS.
 
-Against the CI run on 211f350, before pd and rst, the figures that moved by more than their noise are start-up at slow_cold (165 to 271 ns), the agreement at fast_hot (2.6 to 7.7%) and tt (5.4 to 1.5%), and HD3 at slow_cold (-74.5 to -72.9 dBc). dc_mean counts bits (one bit is 0.78% FS), and it moved by one bit at tt and slow_cold. The DAC drivers now each drive one switch, so the first cycles out of the clipped operating point differ: y1 holds 797 mV at cycle 32 at tt (463 mV before), where the agree bench hands the run over to the model. Started from reset on both sides, with no hand-over, model and transistors agree within 5.7, 4.0 and 7.7%, so the fast_hot figure is a difference between the model and the transistors rather than a start-up tail. The slower start-up at slow_cold was not traced to one device; the CMFB's supply switch and the header's pass gate are the new devices in the start-up path.
+Against the CI run on 211f350, before pd and rst, the figures that moved by more than their noise are start-up (162 to 96 ns at tt, 165 to 271 ns at slow_cold, 169 to 146 ns at fast_hot), the agreement at fast_hot (2.6 to 7.7%) and tt (5.4 to 1.5%), and HD3 at slow_cold (-74.5 to -72.9 dBc). dc_mean counts bits (one bit is 0.78% FS), and it moved by one bit at tt and slow_cold. The DAC drivers now each drive one switch, so the first cycles out of the clipped operating point differ: y1 holds 797 mV at cycle 32 at tt (463 mV before), where the agree bench hands the run over to the model. Started from reset on both sides, with no hand-over, model and transistors agree within 5.7, 4.0 and 7.7%, so the fast_hot figure is a difference between the model and the transistors rather than a start-up tail. The start-up changes were not traced to one device; the CMFB's supply switch and the header's pass gate are the new devices in the start-up path.
 
 Every row beside the same benches on the schematics of every cell (`signoff sim signoff/farloop.toml` on every bench but ota1_mc, `--corner tt,slow_cold,fast_hot --schematic`, on the working tree of commit 3f4d4c7 with the same floorplan loads). The benches are deterministic and seeded alike, so any difference comes from the layouts. dc_mean counts bits, one bit in its 256-cycle window being 0.78% FS.
 
@@ -311,7 +311,7 @@ The bank bits are static pins. Every modulator bench first runs a trim search on
 
 ## Crossings
 
-`make crossings` runs every block bench, mod_dc, mod_tone and mod_start once at the five crossings of process, supply, temperature and passives that the corners leave out (ss at 1.62 V and 85 C with R and C high, ff at 1.98 V and -40 C with R and C low, ff at 1.62 V and 85 C, ss at 1.62 V and -40 C with R and C low, ff at 1.98 V and 85 C with R and C high). It is not part of CI, and its last record is `crossings/results.txt`, written by the script on 2026-12-22 with every leaf cell drawn and extracted and the floorplan's loads (`JOBS=5 make crossings`, 26 minutes of wall time and 131 CPU-minutes, while the long tt run and the power run shared the machine). In that record every row holds at every crossing, and none is labelled "on the schematic". The closest are OTA1's gain, 28.59 dB at ff, 1.62 V, 85 C (28.58 dB in the previous record, with the summer, comparator and retimer on their schematics), the DC mean error, 1.56% FS at ss, 1.62 V, 85 C with R and C high (2.34% FS before), and the held RC errors, -3.8% and +4.2% at most. The start-up time is longest at ss, 1.62 V, 85 C with R and C high, 236 ns. Power is printed there too (3.33 mW at ff, 1.98 V, 85 C with R and C high), although its row is stated at 1.8 V and 27 C only, where it is met.
+`make crossings` runs every block bench and every modulator bench of the models configuration once at the five crossings of process, supply, temperature and passives that the corners leave out (ss at 1.62 V and 85 C with R and C high, ff at 1.98 V and -40 C with R and C low, ff at 1.62 V and 85 C, ss at 1.62 V and -40 C with R and C low, ff at 1.98 V and 85 C with R and C high). It is not part of CI, and its last record is `crossings/results.txt`, written by the script on 2026-12-22 with every leaf cell drawn and extracted and the floorplan's loads (`JOBS=5 make crossings`, 26 minutes of wall time and 131 CPU-minutes, while the long tt run and the power run shared the machine). In that record every row holds at every crossing, and none is labelled "on the schematic". The closest are OTA1's gain, 28.59 dB at ff, 1.62 V, 85 C (28.58 dB in the previous record, with the summer, comparator and retimer on their schematics), the DC mean error, 1.56% FS at ss, 1.62 V, 85 C with R and C high (2.34% FS before), and the held RC errors, -3.8% and +4.2% at most. The start-up time is longest at ss, 1.62 V, 85 C with R and C high, 236 ns. Power is printed there too (3.33 mW at ff, 1.98 V, 85 C with R and C high), although its row is stated at 1.8 V and 27 C only, where it is met. The power-down and reset benches ran once at the same crossings on commit b48755d's cells (`BENCHES="mod_pd mod_wake mod_reset mod_recover" RESULTS=crossings/modes.txt JOBS=5 crossings/run`, record `crossings/modes.txt`, about 35 minutes of wall time beside other runs). Every one of their rows holds at every crossing: the pd supply current is largest at ff, 1.98 V, 85 C with R and C high (6.70 uA), the reference current at most 22 pA, the wake-up longest at ff, 1.62 V, 85 C (166 ns), the voltage left across a bank at most 6.7 mV (ss, 1.62 V, 85 C with R and C high), and the 256-cycle means at most one bit off (0.78% FS). The planted faults were not run at the crossings.
 
 ## Error budget
 
