@@ -158,7 +158,7 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
      - All four DAC switches off in pd. Two switches shared each gate net, so one switch per side was always on. Separate nets mean new DAC drivers, whose skew no row gated and which the model, moving the DAC by one delay, cannot see.
      - product risk to SNDR and HD3
      - Each switch has its own gated driver (note "DAC drivers late and skewed once split for power-down"), and a row of the project's own holds the skew. A planted fault leaves the gating out.
-     - quant at every corner (row dac_skew), fault dac_pd_gating_left_out (row pd_reference), and ``make mod_long`` at tt and fast_hot against the model.
+     - quant at every corner (row dac_skew) and fault dac_pd_gating_left_out (row pd_reference). ``make mod_long`` at tt and fast_hot against the model after the split has not been run yet.
    * - E5
      - rst high with the DAC running. The DAC's current through the reset switch would need about 300 Ohm at slow_cold.
      - blocks the reset row at slow_cold
