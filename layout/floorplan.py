@@ -78,6 +78,12 @@ def read_cell(path):
     return (box.width(), box.height()), pins
 
 
+def read_cells(gds_folder):
+    """Outline and pins of every cell that the floorplan places, from its GDS in gds_folder."""
+    return {cell: read_cell(os.path.join(gds_folder, f"{cell}.gds"))
+            for cell in sorted({where[0] for where in PLACEMENT.values()})}
+
+
 def place(cells):
     """Block outlines and pin positions in core coordinates; overlapping blocks fail."""
     outlines, pins = {}, {}
@@ -151,9 +157,7 @@ def main(argv=None):
     parser.add_argument("--picture", help="also write the placed blocks to this GDS, for the floorplan's picture")
     args = parser.parse_args(argv)
     try:
-        cells = {cell: read_cell(os.path.join(args.gds, f"{cell}.gds"))
-                 for cell in sorted({where[0] for where in PLACEMENT.values()})}
-        outlines, pins = place(cells)
+        outlines, pins = place(read_cells(args.gds))
         found = loads(pins)
         if args.picture:
             picture(args.gds, args.picture)

@@ -79,10 +79,7 @@ def copied_loads():
 
 
 def test_copied_loads_match_the_floorplan():
-    gds = os.path.join(ROOT, "build", "gds")
-    cells = {cell: floorplan.read_cell(os.path.join(gds, f"{cell}.gds"))
-             for cell in sorted({where[0] for where in floorplan.PLACEMENT.values()})}
-    found = floorplan.loads(floorplan.place(cells)[1])
+    found = floorplan.loads(floorplan.place(floorplan.read_cells(os.path.join(ROOT, "build", "gds")))[1])
     copies = list(copied_loads())
     assert len(copies) == 36
     wrong = [f"{path} {name} {value}f, floorplan {found[net][1]:.1f}f" for path, name, net, value in copies
