@@ -15,7 +15,7 @@ The loop is a cascade of integrators with feedforward. A compensated resistive s
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh clone of commit 9a19134 of 2026-12-23, which differs from this one only in documents, the crossings script (which takes a subset of benches) and a run outside CI (mod_modes, whose measures were renamed). The run's `signoff run signoff/farloop.toml -j 6` ended in SIGNOFF PASS (18 of 18 rows of the specification, the 8 rows of the project's own for power-down, reset and DAC skew, and 4 of 4 planted faults). Every leaf cell (OTA1, OTA2, both banks, both resistor arrays, the summer, the comparator, the retimer and the DAC switches) is simulated from its extracted layout in every bench, with the wire loads between blocks from the floorplan, and signoff names no part of the modulator as simulated from its schematic. The kit inverter that loads dout is the kit's drawn cell, extracted. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh clone of commit 9a19134 of 2026-12-23, which differs from this one only in documents, the crossings script (which takes a subset of benches), a run outside CI (mod_modes, whose measures were renamed), an empty stray file removed, and the floorplan's cell reading moved into one function that the script and its test share. The full test suite passed on this commit (170 tests); CI itself was not rerun on it. The run's `signoff run signoff/farloop.toml -j 6` ended in SIGNOFF PASS (18 of 18 rows of the specification, the 8 rows of the project's own for power-down, reset and DAC skew, and 4 of 4 planted faults). Every leaf cell (OTA1, OTA2, both banks, both resistor arrays, the summer, the comparator, the retimer and the DAC switches) is simulated from its extracted layout in every bench, with the wire loads between blocks from the floorplan, and signoff names no part of the modulator as simulated from its schematic. The kit inverter that loads dout is the kit's drawn cell, extracted. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|

@@ -53,7 +53,7 @@ The benches drive the clock from 50 Ohm with 50 ps edges, each input through 100
 | startup | at most 1000 | ns | 96.39 | 270.7 | 146.2 | transistors | +729 (slow_cold) |
 | quantizer_logic | at most 0 | cycles | 0 | 0 | 0 | extracted | +0 (tt) |
 
-The table is written by `python3 doc/rows.py` from the `values.csv` of the `signoff run signoff/farloop.toml -j 6` in the CI run on a fresh clone of commit 9a19134 (2026-12-23), which ended in SIGNOFF PASS with every leaf cell extracted; this datasheet's commit differs from it in documents and in scripts and decks run outside CI only. The plots below come from earlier runs, each named on its plot, before pd and rst. The margin is taken at the worst corner, and a negative margin marks a missed stretch row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.6 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode. The rows for power-down, reset and DAC skew are under Power-down and reset.
+The table is written by `python3 doc/rows.py` from the `values.csv` of the `signoff run signoff/farloop.toml -j 6` in the CI run on a fresh clone of commit 9a19134 (2026-12-23), which ended in SIGNOFF PASS with every leaf cell extracted; this datasheet's commit differs from it in documents, in scripts and decks run outside CI, and in a refactor of the floorplan script's cell reading that its test shares (the tests pass on it; CI was not rerun). The plots below come from earlier runs, each named on its plot, before pd and rst. The margin is taken at the worst corner, and a negative margin marks a missed stretch row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.6 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode. The rows for power-down, reset and DAC skew are under Power-down and reset.
 
 ## Loop model
 
