@@ -63,6 +63,7 @@ COPIES = {
     "benches/ota2_cmfb.sp": None,
     "benches/summer_lag.sp": None,
     "benches/int1_replay.sp": None,
+    "benches/quant_late.sp": None,
 }
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
@@ -81,7 +82,7 @@ def copied_loads():
 def test_copied_loads_match_the_floorplan():
     found = floorplan.loads(floorplan.place(floorplan.read_cells(os.path.join(ROOT, "build", "gds")))[1])
     copies = list(copied_loads())
-    assert len(copies) == 36
+    assert len(copies) == 47
     wrong = [f"{path} {name} {value}f, floorplan {found[net][1]:.1f}f" for path, name, net, value in copies
              if abs(value - round(found[net][1], 1)) > 1e-9]
     assert not wrong, "\n".join(wrong)
