@@ -61,9 +61,12 @@ xc3p2 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.2
 xc3p3 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 xc3p4 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
-* flip-flop on q, master transparent while clk is high
+* flip-flop on q, master transparent while clk is high; its master is the only one that decides, so a decision
+* still moving at the falling edge resolves in one latch and moves the dac late at worst, never one half alone
 xqmn q clk qm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ q is settled long before the edge
 xqmp q clkn qm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum, as xqmn
+xqbn qmb qm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ qm1's complement for the master inverter on qb, apart from qm2, which the slave disturbs at the falling edge; minimum, light on qm1
+xqbp qmb qm1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the n width; sets qmb long before the falling edge
 xqin1 qm2 qm1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08 $ 3 um in all; drives the slave node and its wiring through the slave gate
 xqin2 qm2 qm1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
 xqin3 qm2 qm1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
@@ -72,10 +75,10 @@ xqip1 qm2 qm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.6525
 xqip2 qm2 qm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.32625 pd=2.54 ps=2.54
 xqip3 qm2 qm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.32625 pd=2.54 ps=2.54
 xqip4 qm2 qm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.6525 pd=2.54 ps=5.08
-xqkn1 qm1 qm2 qmk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.63 $ master hold, clocked
-xqkn2 qmk clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.2268 pd=0.63 ps=1.92 $ minimum
-xqkp1 qm1 qm2 qmkp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.63 $ minimum
-xqkp2 qmkp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.2268 pd=0.63 ps=1.92 $ minimum
+xqkn1 qm1 qm2 qmk vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.105 pd=2.58 ps=1.21 $ master hold, clocked; lvt and 1 um so that a level sampled near the trip point resolves within about 0.16 ns a decade at slow_cold (schematic)
+xqkn2 qmk clkn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.105 as=0.54 pd=1.21 ps=3.08 $ as xqkn1
+xqkp1 qm1 qm2 qmkp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.105 pd=2.58 ps=1.21 $ 0.35 um, the lvt pfet's shortest, and the n gates match it
+xqkp2 qmkp clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.105 as=0.54 pd=1.21 ps=3.08 $ as xqkp1
 xqfn qm1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ forces the master low in power-down, where clk stays low; minimum, stronger than the keeper's two series pfets
 xqfp qm1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off, matches xbfp's load
 xqsn1 qm2 clkn qs1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.10875 pd=2.08 ps=1.04 $ slave gate, 3 um in all; the falling edge waits for clkn, so the nfet is half the pfet rather than a third
@@ -86,30 +89,28 @@ xqsp1 qm2 clk qs1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd
 xqsp2 qm2 clk qs1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
 xqsp3 qm2 clk qs1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
 xqsp4 qm2 clk qs1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd=3.58 ps=1.79
-xqs2n qs2 qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1134 pd=1.42 ps=0.96 $ keeper inverter, minimum
-xqs2p qs2 qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1134 pd=1.42 ps=0.96 $ keeper inverter, minimum
-xqskn1 qs1 qs2 qsk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63 $ slave hold, clocked
-xqskn2 qsk clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1134 pd=0.63 ps=0.96 $ minimum
-xqskp1 qs1 qs2 qskp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63 $ minimum
-xqskp2 qskp clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1134 pd=0.63 ps=0.96 $ minimum
 
-* same flip-flop on qb
+* the same devices on qb, but its master inverter takes qmb, so bm2 is qm2's complement and the slave on this
+* side follows the master on q. The master on qb decides nothing: it stays as qb's load, and its keeper
+* follows bm2
 xbmn qb clk bm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ matches xqmn
 xbmp qb clkn bm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ matches xqmp
-xbin1 bm2 bm1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08 $ matches xqin
-xbin2 bm2 bm1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
-xbin3 bm2 bm1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
-xbin4 bm2 bm1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08
-xbip1 bm2 bm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.6525 pd=2.54 ps=5.08 $ matches xqip
-xbip2 bm2 bm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.32625 pd=2.54 ps=2.54
-xbip3 bm2 bm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.32625 pd=2.54 ps=2.54
-xbip4 bm2 bm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.6525 pd=2.54 ps=5.08
-xbkn1 bm1 bm2 bmk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.63 $ matches xqkn1
-xbkn2 bmk clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.2268 pd=0.63 ps=1.92 $ matches xqkn2
-xbkp1 bm1 bm2 bmkp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.63 $ matches xqkp1
-xbkp2 bmkp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.2268 pd=0.63 ps=1.92 $ matches xqkp2
+xbbn bmb bm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives nothing, matches xqbn's load
+xbbp bmb bm1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches xqbp
+xbin1 bm2 qmb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08 $ matches xqin; qmb is static by the falling edge, so the extra stage adds no skew
+xbin2 bm2 qmb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
+xbin3 bm2 qmb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
+xbin4 bm2 qmb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08
+xbip1 bm2 qmb vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.6525 pd=2.54 ps=5.08 $ matches xqip
+xbip2 bm2 qmb vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.32625 pd=2.54 ps=2.54
+xbip3 bm2 qmb vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.32625 pd=2.54 ps=2.54
+xbip4 bm2 qmb vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.6525 pd=2.54 ps=5.08
+xbkn1 bm1 bm2 bmk vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.105 pd=2.58 ps=1.21 $ matches xqkn1
+xbkn2 bmk clkn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.105 as=0.54 pd=1.21 ps=3.08 $ matches xqkn2
+xbkp1 bm1 bm2 bmkp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.105 pd=2.58 ps=1.21 $ matches xqkp1
+xbkp2 bmkp clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.105 as=0.54 pd=1.21 ps=3.08 $ matches xqkp2
 xbfn bm1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, matches xqfn's load
-xbfp bm1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ forces this master high in power-down against the keeper's two series nfets, which 0.74 um just beats at sf, 1.62 v, -40 c
+xbfp bm1 bpdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets this master high in power-down, as its keeper also does once xqfn has set qm1 low, so no node of it floats
 xbsn1 bm2 clkn bs1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.10875 pd=2.08 ps=1.04 $ matches xqsn
 xbsn2 bm2 clkn bs1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
 xbsn3 bm2 clkn bs1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
@@ -118,14 +119,8 @@ xbsp1 bm2 clk bs1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd
 xbsp2 bm2 clk bs1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
 xbsp3 bm2 clk bs1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
 xbsp4 bm2 clk bs1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd=3.58 ps=1.79
-xbs2n bs2 bs1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1134 pd=1.42 ps=0.96 $ matches xqs2n
-xbs2p bs2 bs1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1134 pd=1.42 ps=0.96 $ matches xqs2p
-xbskn1 bs1 bs2 bsk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63 $ matches xqskn1
-xbskn2 bsk clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1134 pd=0.63 ps=0.96 $ matches xqskn2
-xbskp1 bs1 bs2 bskp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63 $ matches xqskp1
-xbskp2 bskp clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1134 pd=0.63 ps=0.96 $ matches xqskp2
 
-* the two slave nodes are cross-coupled so that they cross together
+* the two slave nodes are held by this cross-coupled pair alone, so they cross together and hold opposite levels
 xxsqn bs1 qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than the slave gates
 xxsqp bs1 qs1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the n width
 xxsbn qs1 bs1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xxsqn
@@ -175,14 +170,14 @@ xpnd3 dpn boff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609
 xpnd4 dpn boff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 * output, low in power-down, with a matching dummy on the other slave to keep its load equal
-xon dout qs1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one kit inverter of load
-xop dout qs1 qoh vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the n width
+xon dout qs1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ drives one kit inverter; 1.4 um because its gate, with its dummy's on bs1, is the slave nodes' load that sets the rising node's delay and so balances the dac's pfet and nfet switches
+xop dout qs1 qoh vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ twice the n width
 xoh1 qoh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ header, 1.68 um in all, so dout still rises within a few hundred ps
 xoh2 qoh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 xod1 dout pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ static, minimum
 xod2 dout pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xyn spare bs1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xon
-xyp spare bs1 boh vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches xop
+xyn spare bs1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ matches xon
+xyp spare bs1 boh vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xop
 xyh1 boh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ matches xoh
 xyh2 boh pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 xyd1 spare pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ matches xod

@@ -164,4 +164,9 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
      - blocks the reset row at slow_cold
      - The DAC is held off during rst by the same gating as in pd, so the switch carries the input current alone. An lvt transmission gate of 1.5 kOhm would need about 24 um of nfet at slow_cold, so the switch is one native nfet of 3 um (note "Bank reset gate too weak as an lvt transmission gate"). The state is read as vg - y across each bank.
      - mod_recover at every corner (row reset_state, after 256 cycles at 1.2 FS), and mod_reset from a start in reset.
+   * - Q1
+     - A decision ending at the falling edge at slow_cold left both DAC halves on vrefp.
+     - limits SNDR to 57 dB
+     - One master decides; lvt keeper (note "DAC halves split by a decision still moving at the falling edge").
+     - quant_late (row dac_split).
 

@@ -5,7 +5,9 @@ from primitives import CONTACT, INNER, Canvas, diff_contacts, kdb, poly_contact,
 
 # The upper row holds half of the clock buffer and the flip-flop on q; the lower row is drawn as its
 # mirror image about the vss rail, so qs1 and bs1 and the dac gates carry the same wiring. In the upper row
-# bs1 names the lower row's slave node, which the cross-coupled inverters take as gates.
+# bs1 names the lower row's slave node, which the cross-coupled inverters take as gates. Only the master on q
+# decides: the lower row's master inverter takes its gates from the upper row's qmb, not from its own master,
+# and the lower row's qmb drives nothing.
 # A stage is an n and a p diffusion on one set of columns: contacts by net, [gate] or [n gate/p gate].
 # "rail" is vss below and vdd above, "<" or ">" lengthens a contact on that side, and a contact "n/p"
 # has a net of its own on each diffusion.
@@ -15,12 +17,13 @@ STAGES = [
     ("c2", 1.125, 2.25, "rail [ck1] clk [ck1] rail [ck1] clk [ck1] rail"),
     ("c3", 1, 2, "rail [clk] clkn [clk] rail"),
     ("master_force", 0.42, 1.0, "rail [hold] qm1"),
-    ("master", 0.42, 0.42, "q [clk/clkn] qm1 [qm2] [clkn/clk] <rail"),
+    ("master", 0.42, 0.42, "q [clk/clkn] qm1"),
+    ("complement", 0.42, 1.26, "rail [qm1] qmb"),
+    ("master_hold", 1.0, 1.0, "qm1 [qm2] [clkn/clk] <rail"),
     ("master_inverter", 0.75, 2.25, "rail [qm1] qm2 [qm1] rail [qm1] qm2 [qm1] rail"),
     ("slave_gate", 0.75, 1.5, "qm2 [clkn/clk] qs1 [clkn/clk] qm2 [clkn/clk] qs1 [clkn/clk] qm2"),
-    ("slave_hold", 0.42, 0.42, "qs2 [qs1] rail> [clk/clkn] [qs2] qs1"),
     ("slave_cross", 0.42, 0.84, "qs1 [bs1] rail"),
-    ("output", 0.84, 1.68, "rail/qoh [qs1] dout"),
+    ("output", 1.4, 2.8, "rail/qoh [qs1] dout"),
     ("output_gate", 0.42, 0.84, "rail [pd] dout/qoh [pd] rail"),
     ("enable_header", 0.42, 0.42, "rail [pd] qen/qenh"),
     ("enable", 0.42, 0.42, "rail/qenh [rst] qen"),
@@ -32,6 +35,10 @@ STAGES = [
     ("nor_header", 0.42, 1.5, "rail [qoff] dnn/qdh [qoff] rail [qoff] dnn/qdh [qoff] rail"),
 ]
 LENGTH = 0.15
+# the master's clocked keeper is lvt, its gates 0.35 um long as the lvt pfet needs, for a fast regeneration
+# at slow_cold; every other gate is 0.15 um
+GATE_LENGTH = {"master_hold": 0.35}
+LVT = ("master_hold",)
 WIDEN = 0.25            # keeps a strip or a gate clear of the gate contact beside the lengthened contact
 OFFSET = 0.2            # a channel contact stands beside its gate, clear of the next column's strip
 STAGE_GAP = 0.4
@@ -39,8 +46,11 @@ LEFT = 0.32
 # the stages up to the master stand at the diffusion spacing, so the master and every stage after it keep
 # their places and the ports their positions in the core floorplan
 CLOSE_GAP = 0.27
-CLOSE = ("power_down", "c1", "c2", "c3", "master_force")
+CLOSE = ("power_down", "c1", "c2", "c3", "master_force", "master")
 SLAVE_LINKS = (0.5, 1.5)
+# the slave's own keepers stood after its gate; the stages from the slave's cross-coupled pair on stand where
+# they stood, so the ports keep their positions in the core floorplan
+FIXED = {"slave_cross": 18.16}
 
 # heights above the vss rail's centre line, upper row
 RAIL = 0.45
@@ -57,10 +67,10 @@ OVER_P = P_BOTTOM + 0.6
 
 # met2 tracks: nets with a gate contact on the channel's two levels, the others over the diffusions,
 # so the strips across the channel stay short; the clock nets have their own tracks outside the rows
-TRACK_Y = {"clkin": CHANNEL[0], "clk": CHANNEL[0], "qm2": CHANNEL[0], "qs2": CHANNEL[0], "bs1": CHANNEL[0],
+TRACK_Y = {"clkin": CHANNEL[0], "clk": CHANNEL[0], "qm2": CHANNEL[0], "bs1": CHANNEL[0],
            "qen": CHANNEL[0], "dnp": CHANNEL[0], "dnn": CHANNEL[0],
            "ck1": CHANNEL[1], "qm1": CHANNEL[1], "qs1": CHANNEL[1],
-           "dout": N_TOP - 0.25, "q": P_BOTTOM + 0.21, "qoh": OVER_P, "qenh": OVER_P, "qdh": OVER_P}
+           "dout": N_TOP - 0.25, "q": P_BOTTOM + 0.21, "qmb": P_BOTTOM + 0.21, "qoh": OVER_P, "qenh": OVER_P, "qdh": OVER_P}
 FOOTERS = ("qckf", "qdf")
 
 # the forcing stage's gates are wired row by row: the upper row's nfet takes pd and its pfet is tied off,
@@ -94,7 +104,7 @@ def parse(text):
     return items
 
 
-def diffusion(cv, x0, y0, y1, items):
+def diffusion(cv, x0, y0, y1, items, length=LENGTH):
     """One diffusion of contacts and gates; returns each item's centre and the right edge."""
     x, centres, previous = x0, [], None
     for kind, n_net, p_net, extra in items:
@@ -106,8 +116,8 @@ def diffusion(cv, x0, y0, y1, items):
         else:
             if previous == "gate":
                 x += INNER
-            centres.append(x + LENGTH / 2)
-            x += LENGTH
+            centres.append(x + length / 2)
+            x += length
         previous = kind
     cv.box("diff", x0, y0, x, y1)
     return centres, x
@@ -172,10 +182,10 @@ def riser(cv, net, x, y0):
         via(cv, 2, x, y)
 
 
-def stage(cv, x0, n_width, p_width, items, points):
+def stage(cv, x0, n_width, p_width, items, points, length=LENGTH):
     n_y0, p_y1 = N_TOP - n_width, P_BOTTOM + p_width
-    centres, x1 = diffusion(cv, x0, n_y0, N_TOP, items)
-    diffusion(cv, x0, P_BOTTOM, p_y1, items)
+    centres, x1 = diffusion(cv, x0, n_y0, N_TOP, items, length)
+    diffusion(cv, x0, P_BOTTOM, p_y1, items, length)
 
     # contacts: rails outward, shared nets across the channel, a net on one diffusion only to its own
     # track, footers down to their bar, levels up to theirs, the clock nets on to their tracks
@@ -219,7 +229,7 @@ def stage(cv, x0, n_width, p_width, items, points):
     for index, (_, n_net, p_net, _), x in gates:
         if n_net == HOLD:
             for y0, y1 in ((n_y0, N_TOP), (P_BOTTOM, p_y1)):
-                cv.box("poly", x - LENGTH / 2, y0 - 0.13, x + LENGTH / 2, y1 + 0.13)
+                cv.box("poly", x - length / 2, y0 - 0.13, x + length / 2, y1 + 0.13)
             points[(HOLD, "gate")] = (x, n_y0, p_y1)
             continue
         if index in done:
@@ -230,7 +240,7 @@ def stage(cv, x0, n_width, p_width, items, points):
         if n_net == p_net and n_net in LEVELS:
             y = LEVELS[n_net][1]
             for each in xs:
-                cv.box("poly", each - LENGTH / 2, n_y0 - 0.13, each + LENGTH / 2, y)
+                cv.box("poly", each - length / 2, n_y0 - 0.13, each + length / 2, y)
             first, last = min(xs), max(xs)
             columns = [(item, cx) for item, cx in zip(items, centres) if item[0] == "contact"]
             inside = [cx for item, cx in columns if first < cx < last and not blocks(metal_above(item, p_y1), y)]
@@ -245,12 +255,12 @@ def stage(cv, x0, n_width, p_width, items, points):
                     xc = first - OFFSET
                 else:
                     raise ValueError(f"no room for the landing of {n_net}")
-            cv.box("poly", min(first - LENGTH / 2, xc - PAD), y - PAD, max(last + LENGTH / 2, xc + PAD), y + PAD)
+            cv.box("poly", min(first - length / 2, xc - PAD), y - PAD, max(last + length / 2, xc + PAD), y + PAD)
             landing(cv, n_net, xc, y)
             points.setdefault((n_net, "level"), []).append(xc)
             continue
         if n_net == p_net:
-            cv.box("poly", x - LENGTH / 2, n_y0 - 0.13, x + LENGTH / 2, p_y1 + 0.13)
+            cv.box("poly", x - length / 2, n_y0 - 0.13, x + length / 2, p_y1 + 0.13)
             y = TRACK_Y[n_net]
             left, right = (blocks(channel_metal(items[index + step]), y) for step in (-1, 1))
             if left and right:
@@ -260,7 +270,7 @@ def stage(cv, x0, n_width, p_width, items, points):
             pad(cv, xc, y)
             points.setdefault((n_net, y), []).append(xc)
             for other_index, _, other_x in twin:
-                cv.box("poly", other_x - LENGTH / 2, n_y0 - 0.13, other_x + LENGTH / 2, p_y1 + 0.13)
+                cv.box("poly", other_x - length / 2, n_y0 - 0.13, other_x + length / 2, p_y1 + 0.13)
                 cv.box("poly", min(xc, other_x) - PAD, y - PAD, max(xc, other_x) + PAD, y + PAD)
             continue
 
@@ -268,8 +278,8 @@ def stage(cv, x0, n_width, p_width, items, points):
         xc = (min(xs) + max(xs)) / 2
         for net, y, y_edge in ((n_net, CLOCK_N[n_net], N_TOP + 0.13), (p_net, CLOCK_P[p_net], P_BOTTOM - 0.13)):
             for each in xs:
-                cv.box("poly", each - LENGTH / 2, y, each + LENGTH / 2, y_edge)
-            cv.box("poly", min(xs) - LENGTH / 2, y - PAD, max(xs) + LENGTH / 2, y + PAD)
+                cv.box("poly", each - length / 2, y, each + length / 2, y_edge)
+            cv.box("poly", min(xs) - length / 2, y - PAD, max(xs) + length / 2, y + PAD)
             pad(cv, xc, y)
             points.setdefault((net, y), []).append(xc)
 
@@ -343,10 +353,16 @@ def build(path):
     # upper row
     points, found, bounds = {}, {}, {}
     x = LEFT
-    for name, n_width, p_width, text in STAGES:
-        found[name], end = stage(cv, x, n_width, p_width, parse(text), points)
+    for index, (name, n_width, p_width, text) in enumerate(STAGES):
+        x = max(x, FIXED.get(name, x))
+        found[name], end = stage(cv, x, n_width, p_width, parse(text), points, GATE_LENGTH.get(name, LENGTH))
         bounds[name] = (x, end)
+        if name in LVT:
+            cv.box("lvtn", x - 0.18, N_TOP - n_width - 0.18, end + 0.18, P_BOTTOM + p_width + 0.18)
         x = end + (CLOSE_GAP if name in CLOSE else STAGE_GAP)
+        following = STAGES[index + 1][0] if index + 1 < len(STAGES) else None
+        if following in FIXED and x > FIXED[following]:
+            raise ValueError(f"{following} no longer fits before its fixed place")
         if name == "slave_cross":
             slave_links = [end + offset for offset in SLAVE_LINKS]
     rst_x, pd_x = end + 0.5, end + 1.1
@@ -361,6 +377,11 @@ def build(path):
         points[(net, TRACK_Y[net])] += slave_links
     points[("rst", "level")] += [rst_x]
     points[("pd", "level")] += [pd_x]
+    # the master inverter's gate contact joins qm1's track in the upper row only, drawn after the mirror
+    inverter = bounds["master_inverter"]
+    qm1_track = points[("qm1", TRACK_Y["qm1"])]
+    inverter_gate = [x for x in qm1_track if inverter[0] <= x <= inverter[1]]
+    points[("qm1", TRACK_Y["qm1"])] = [x for x in qm1_track if x not in inverter_gate]
     hold = points.pop((HOLD, "gate"))
     for (net, y), xs in points.items():
         if y == "footer":
@@ -390,10 +411,14 @@ def build(path):
     cv.box("nsdm", first - 0.125, n_bottom - 0.125, last + 0.125, N_TOP + 0.125)
     cv.box("psdm", first - 0.125, P_BOTTOM - 0.125, last + 0.125, p_top + 0.125)
     cv.box("npc", first - 0.3, N_TOP + 0.25, last + 0.3, P_BOTTOM - 0.25)
-    for name in ("master", "slave_gate", "slave_hold"):
+    # npc over the clocked gates' contacts, at the levels each stage uses, clear of a wide diffusion's contacts
+    for name, _, _, text in STAGES:
+        clocked = [(n_net, p_net) for kind, n_net, p_net, _ in parse(text) if kind == "gate" and n_net != p_net]
+        if name not in bounds or not clocked or clocked[0][0] == HOLD:
+            continue
         x0, x1 = bounds[name][0] - 0.3, bounds[name][1] + 0.3
-        for levels in (CLOCK_N, CLOCK_P):
-            cv.box("npc", x0, min(levels.values()) - 0.2, x1, max(levels.values()) + 0.2)
+        for levels in ([CLOCK_N[n] for n, _ in clocked], [CLOCK_P[p] for _, p in clocked]):
+            cv.box("npc", x0, min(levels) - 0.2, x1, max(levels) + 0.2)
     tap_strip(cv, "n", 0.3, N_TAP[0], right - 0.3, N_TAP[1])
     cv.box("met1", 0, VDD_RAIL[0], right, VDD_RAIL[1])
     cv.cuts("mcon", 0.5, N_TAP[0] + 0.06, right - 0.5, N_TAP[1] - 0.06, 0.17, 0.19)
@@ -412,6 +437,16 @@ def build(path):
     tap_strip(cv, "p", 0.3, -TAP, right - 0.3, TAP)
     cv.box("met1", 0, -RAIL, right, RAIL)
     cv.cuts("mcon", 0.5, -0.2, right - 0.5, 0.2, 0.17, 0.19)
+
+    # the master inverter's gates: on qm1 in the upper row; in the lower row on a link up to the upper row's qmb,
+    # whose track runs over the p diffusions to the middle of the upper inverter
+    track(cv, "met2", min(points[("qm1", TRACK_Y["qm1"])]), max(inverter_gate), TRACK_Y["qm1"])
+    x_link = sum(found["master_inverter"]["qm2"]) / 2
+    track(cv, "met2", min(inverter_gate), x_link, -TRACK_Y["qm1"])
+    track(cv, "met2", found["complement"]["qmb"][0], x_link, TRACK_Y["qmb"])
+    via(cv, 2, x_link, -TRACK_Y["qm1"])
+    via(cv, 2, x_link, TRACK_Y["qmb"])
+    cv.box("met3", x_link - 0.15, -TRACK_Y["qm1"], x_link + 0.15, TRACK_Y["qmb"])
 
     # cross-coupled slave nodes: each row's own node down to the other row's copy, both links the same length
     for x_link, upper, lower in ((slave_links[0], TRACK_Y["bs1"], -TRACK_Y["qs1"]),

@@ -131,7 +131,7 @@ and run the tests with
 | signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, the project's own rows for power-down, reset and DAC skew, every leaf cell extracted, and the four planted circuit faults, each planted in the drawn view |
 | signoff/ota1.toml | analog | the layouts of OTA1, both banks, both resistor arrays and the DAC switches: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, OTA1's gain row with every cell of its bench drawn, and a planted layout fault in OTA1 |
 | signoff/ota2.toml | analog | the layouts of OTA2 and of the banks and resistor arrays that its bench holds, in the same checks, OTA2's CMFB row with every cell of its bench drawn, and a planted layout fault in OTA2 |
-| signoff/quantizer.toml | analog | the comparator, the retimer and the DAC switches (and resistor1, which loads the DAC in the bench), in the same checks, quantizer_logic and the DAC skew on their extractions, and a planted layout slip in the comparator |
+| signoff/quantizer.toml | analog | the comparator, the retimer and the DAC switches (and resistor1, which loads the DAC, and the summer, which drives the comparator in quant_late), in the same checks, quantizer_logic, the DAC skew and dac_split (decisions that end at the falling edge) on their extractions, and a planted layout slip in the comparator |
 | signoff/modulator.toml | analog | every leaf cell in the same checks, and dc_mean on the whole modulator with every leaf cell extracted |
 
 All four analog configurations end in SIGNOFF PASS in the CI run above. OTA1's gain is 30.95, 30.77 and 29.01 dB and OTA2's CMFB phase margin 80.4, 66.2 and 83.2 degrees at tt, slow_cold and fast_hot, quantizer_logic counts no error at any corner, and dc_mean reads 1.56, 1.56 and 0.78% FS. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row does not depend on the first integrator's cells. The planted layout faults are a matrix string drawn with three gates in OTA1, OTA2 drawn with OTA1's sense capacitors, and a via left where inp's track crosses the comparator's grounded dummy gate, and LVS fails on each. The four circuit faults of the models configuration are planted in the drawn views (review row B2): the comparator's input pair on the other inputs and the retimer's slave gate on the other clock phase, each in both the schematic and the layout script so that LVS still matches (quantizer_logic fails at every corner with 39 and 33 errors), the retimer's DAC drivers without their pd and rst gating, also in both views (pd_reference fails at every corner, 27.7 to 32.9 uA), and the summer's attenuator drawn ten times too long (sndr fails at every corner, 52.7 to 58.5 dB).
@@ -155,7 +155,7 @@ Each leaf cell is one hand-written SPICE subcircuit in `cells/`, with the reason
 | bank1, bank2 | fixed MIM in two pieces plus 15 equal MIM units (2^k for bit k) behind transmission gates, 0.72 to 1.44 of nominal, a native reset switch from top to bot | top bot b0 b1 b2 b3 rst vdd vss | yes |
 | summer | compensated divider of the two integrator outputs and the direct path, DAC attenuator | y1p y1n y2p y2n dacp dacn sump sumn vss | yes |
 | comparator | StrongARM latch, SR NAND latch | inp inn clk q qb vdd vss | yes |
-| retimer | clock buffer whose first stage is gated by pd, falling-edge flip-flops, a gated driver for each DAC switch | clkin q qb dpp dpn dnn dnp clk dout pd rst vdd vss | yes |
+| retimer | clock buffer whose first stage is gated by pd, a falling-edge flip-flop on q whose slave drives both DAC halves from one sampled node and its complement (qb carries a matched load), a gated driver for each DAC switch | clkin q qb dpp dpn dnn dnp clk dout pd rst vdd vss | yes |
 | resistor1 | R_in and R_dac of both sides, one interleaved array of 0.69 um bars | inp inn dacp dacn outp outn vss | yes |
 | resistor2 | R_2 of both sides, one interleaved array of 0.69 um bars | inp inn outp outn vss | yes |
 | dac | four lvt switches to vrefp and vrefn in one row, each on its own gate | dpp dpn dnn dnp vrefp vrefn outp outn vdd vss | yes |
@@ -281,7 +281,7 @@ The summer (`layout/summer.py`) is two mirrored halves about the direct-path att
 |---|---|---|---|---|
 | summer | 56.0 by 42.8 um | 2397 um² | 72.4 fF | sump 13.08, sumn 13.08 fF |
 | comparator | 9.0 by 21.3 um | 191 um² | 43.0 fF | outl 3.57, outr 3.67, inp 1.85, inn 2.00 fF |
-| retimer | 35.3 by 18.1 um | 639 um² | 184.8 fF | dpp 3.35, dnp 3.35, dpn 1.83, dnn 1.83, clk 19.36 fF |
+| retimer | 35.3 by 18.1 um | 639 um² | 183.6 fF | dpp 3.35, dnp 3.35, dpn 1.83, dnn 1.83, clk 16.71 fF |
 
 The areas are from `signoff run signoff/quantizer.toml` and `signoff/modulator.toml`, the capacitances from `make wiring`. Each cell has no DRC error in the kit's KLayout deck or Magic's full rules, and LVS matches. Drawn with the schematic's sizes, the comparator and the retimer were both too slow once their wiring was extracted (0.92 ns of decision time at slow_cold against 0.6 ns allowed, and every DAC transition late at slow_cold), and both were redrawn and resized (notes "Comparator too slow once extracted" and "Retimer too slow once its wiring was extracted"). The extracted comparator has -1.17 mV of offset at tt (the model bench's comparator_offset deck), which follows from 0.1 fF of difference between the two crossing outputs' coupling. The summer's extracted sum nodes slow its common pole by about 5% against the schematic (note "Summer lag on its extraction").
 

@@ -190,7 +190,7 @@ Every leaf cell is drawn, each by a short klayout.db script in `layout/` on one 
 | resistor2 | layout/resistor2.py | 382 | 18 |
 | summer | layout/summer.py | 2397 | 72 |
 | comparator | layout/comparator.py | 191 | 43 |
-| retimer | layout/retimer.py | 429 | 110 |
+| retimer | layout/retimer.py | 639 | 184 |
 | dac | layout/dac.py | 124 | 25 |
 
 The areas are from `signoff run signoff/modulator.toml`, and the wiring capacitances from `make wiring` and the extractions of the same cells. The core's area is estimated by a floorplan of the drawn blocks (`layout/floorplan.py`, `make floorplan`): the twelve placed blocks (bank1 and bank2 twice each) cover 12693 um², and the outline with a 5 um supply ring is 203.0 by 135.8 um, 27570 um². The loads between blocks in every bench are that floorplan's routes at 0.1 fF/um. The core is not drawn as one cell. The pictures are made by `doc/plots/plot_layout.py` (`make layout_plots` and `make floorplan`).
