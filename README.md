@@ -11,7 +11,7 @@ farloop is a second-order, single-bit, continuous-time sigma-delta modulator for
   +------------- retiming flip-flop (clk fall) <-----+-----> dout
 ```
 
-The loop is a cascade of integrators with feedforward. A compensated resistive summer adds the two integrator outputs and a direct path from the DAC that compensates the half-cycle excess loop delay. The comparator decides on the rising clock edge and a flip-flop retimes the bit on the falling edge, so the NRZ DAC switches half a period after each decision whatever the comparator's metastability. Both integrating capacitors are 4-bit MIM banks on static pins, trimmed for RC spread.
+The loop is a cascade of integrators with feedforward. A compensated resistive summer adds the two integrator outputs and a direct path from the DAC that compensates the half-cycle excess loop delay. The comparator decides on the rising clock edge and a flip-flop retimes the bit on the falling edge, so the NRZ DAC switches half a period after each decision; near a threshold a decision that ends at the falling edge moves the DAC late, at most 1.43 ns after the edge at slow_cold, and no input bisected to 10 nV leaves the two DAC halves split (quant_late, row dac_split). Both integrating capacitors are 4-bit MIM banks on static pins, trimmed for RC spread.
 
 ## Results
 
