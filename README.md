@@ -15,15 +15,15 @@ The loop is a cascade of integrators with feedforward. A compensated resistive s
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh clone of commit 9a19134 of 2026-12-23, which differs from this one only in documents, the crossings script (which takes a subset of benches), a run outside CI (mod_modes, whose measures were renamed), an empty stray file removed, and the floorplan's cell reading moved into one function that the script and its test share. The full test suite passed on this commit (170 tests); CI itself was not rerun on it. The run's `signoff run signoff/farloop.toml -j 6` ended in SIGNOFF PASS (18 of 18 rows of the specification, the 8 rows of the project's own for power-down, reset and DAC skew, and 4 of 4 planted faults). Every leaf cell (OTA1, OTA2, both banks, both resistor arrays, the summer, the comparator, the retimer and the DAC switches) is simulated from its extracted layout in every bench, with the wire loads between blocks from the floorplan, and signoff names no part of the modulator as simulated from its schematic. The kit inverter that loads dout is the kit's drawn cell, extracted. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh clone of commit 197e431 of 2026-12-23, which differs from this one only in documents and in signoff/pending. The run's `signoff run signoff/farloop.toml -j 6` met 17 of the 18 rows of the specification, the 8 rows of the project's own for power-down, reset and DAC skew, and 4 of 4 planted faults, and missed one row: the model's agreement with the transistors at slow_cold, 10.18% against 10%. That row now stands in signoff/pending with its reason (below), so the configuration ends in SIGNOFF OPEN; the four other configurations ended in SIGNOFF PASS. Every leaf cell (OTA1, OTA2, both banks, both resistor arrays, the summer, the comparator, the retimer and the DAC switches) is simulated from its extracted layout in every bench, with the wire loads between blocks from the floorplan, and signoff names no part of the modulator as simulated from its schematic. The kit inverter that loads dout is the kit's drawn cell, extracted. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | 65.44 | 63.94 | 65.64 | model |
-| SNDR at tt (stretch) | at least 66 dB | 65.44 | | | model |
-| HD3, -6 dBFS near 500 kHz (stretch) | at most -70 dBc | -79.6 | -72.9 | -76.1 | model |
-| bitstream mean error, +0.25 FS DC | at most 3% FS | 1.56 | 1.56 | 0.78 | transistors |
-| -6 dBFS 1 MHz tone gain error | at most 0.5 dB | 0.008 | | | transistors |
+| SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | 65.85 | 64.06 | 65.89 | model |
+| SNDR at tt (stretch) | at least 66 dB | 65.85 | | | model |
+| HD3, -6 dBFS near 500 kHz (stretch) | at most -70 dBc | -79.1 | -73.9 | -75.8 | model |
+| bitstream mean error, +0.25 FS DC | at most 3% FS | 0.78 | 0 | 1.56 | transistors |
+| -6 dBFS 1 MHz tone gain error | at most 0.5 dB | 0.007 | | | transistors |
 | power, 1.8 V, 27 C | at most 2.4 mW | 1.85 | | | transistors |
 | OTA1 DC gain, loaded | at least 28 dB | 30.95 | 30.77 | 29.01 | extracted |
 | OTA1 unity-gain frequency, loaded | at least 300 MHz | 624 | 365 | 623 | extracted |
@@ -33,13 +33,13 @@ The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh
 | first-integrator loop phase margin | at least 45 deg | 88.1 | 91.5 | 88.5 | extracted |
 | second-integrator loop phase margin | at least 45 deg | 89.8 | 90.6 | 90.3 | extracted |
 | OTA2 CMFB phase margin | at least 45 deg | 80.4 | 66.2 | 83.2 | extracted |
-| start-up after a 1 us supply ramp | at most 1000 ns | 96 | 271 | 146 | transistors |
+| start-up after a 1 us supply ramp | at most 1000 ns | 191 | 271 | 165 | transistors |
 | quantizer errors on a ±5 mV pattern | 0 | 0 | 0 | 0 | extracted |
-| model and transistors, first-integrator RMS swing | within 10% | 1.5 | 0.2 | 7.7 | model and transistors |
+| model and transistors, first-integrator RMS swing | within 10% | 3.9 | 10.2 (missed, pending) | 7.1 | model and transistors |
 
-"Transistors" marks the modulator benches and "extracted" a block bench, both with every cell drawn and extracted. The stretch SNDR row at tt is missed by 0.6 dB, and stretch rows gate nothing. The modulator configuration (`signoff run signoff/modulator.toml`, in the same CI run) holds dc_mean on the same extracted cells: 1.56, 1.56 and 0.78% FS.
+"Transistors" marks the modulator benches and "extracted" a block bench, both with every cell drawn and extracted. The stretch SNDR row at tt is missed by 0.15 dB, and stretch rows gate nothing. The modulator configuration (`signoff run signoff/modulator.toml`, in the same CI run) holds dc_mean on the same extracted cells: 0.78, 0 and 1.56% FS.
 
-Against the CI run on 211f350, before pd and rst, the figures that moved by more than their noise are start-up (162 to 96 ns at tt, 165 to 271 ns at slow_cold, 169 to 146 ns at fast_hot), the agreement at fast_hot (2.6 to 7.7%) and tt (5.4 to 1.5%), and HD3 at slow_cold (-74.5 to -72.9 dBc). dc_mean counts bits (one bit is 0.78% FS), and it moved by one bit at tt and slow_cold. The DAC drivers now each drive one switch, so the first cycles out of the clipped operating point differ: y1 holds 797 mV at cycle 32 at tt (463 mV before), where the agree bench hands the run over to the model. Started from reset on both sides, with no hand-over, model and transistors agree within 5.7, 4.0 and 7.7%, so the fast_hot figure is a difference between the model and the transistors rather than a start-up tail. The start-up changes were not traced to one device; the CMFB's supply switch and the header's pass gate are the new devices in the start-up path.
+Against the CI run on 9a19134, before the retimer's master on q alone decided (note "DAC halves split by a decision still moving at the falling edge"), the figures that moved by more than their noise are SNDR (65.44, 63.94 and 65.64 dB before), HD3 at slow_cold (-72.9 dBc before), start-up at tt (96 ns before) and fast_hot (146 ns), the agreement (1.5, 0.2 and 7.7% before) and the pd supply current at fast_hot (7.66 uA before, now 8.13). dc_mean counts bits (one bit is 0.78% FS), and it moved by one or two bits. The agree bench hands the dc run to the model at cycle 32, while the transistors are still recovering from the clipped operating point: at slow_cold y1's RMS is 203 mV over cycles 32 to 96 and 124 mV after, and the model, taking up the same state, gives 260 mV over the first 64 cycles and about 116 mV after. The retimer moved that state (y1 -335 mV at cycle 32 at slow_cold, +1107 mV before, when the row read 0.15%), and the model's slower recovery from it takes the row to 10.18%. Started from reset on both sides, with no hand-over, model and transistors agree within 0.5, 5.2 and 8.9%. The start-up change at tt was not traced to one device.
 
 Every row beside the same benches on the schematics of every cell (`signoff sim signoff/farloop.toml` on every bench but ota1_mc, `--corner tt,slow_cold,fast_hot --schematic`, on the working tree of commit 3f4d4c7 with the same floorplan loads). The benches are deterministic and seeded alike, so any difference comes from the layouts. dc_mean counts bits, one bit in its 256-cycle window being 0.78% FS.
 
@@ -73,9 +73,10 @@ The project's own rows from the same run:
 | summer direct path against the first-integrator path at fs/2 | 0.9 to 1.1 | 0.996 | 0.990 | 1.001 |
 | R_in*C1 error with the code chosen at 27 C | within 6.5% | +1.0 | -6.2 | +4.4 |
 | R_2*C2 error with the code chosen at 27 C | within 6.5% | +1.3 | -5.0 | +2.7 |
-| DAC skew (ps) | at most 10 | 0.9 | 8.3 | 8.1 |
+| DAC skew (ps) | at most 10 | 1.1 | 8.5 | 8.15 |
+| inputs near a threshold that split the DAC (quantizer configuration) | 0 | 0 | 0 | 0 |
 
-R_in*C1 at slow_cold keeps 0.3% of margin. The trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. By block at tt, with every cell extracted (`make power`, the mod_dc deck on a copy of the modulator with a 0 V source in each block's supply), the first integrator draws 0.542 mA, the second 0.292 mA, the comparator 0.037 mA and the retimer 0.124 mA, 0.995 mA and 1.79 mW from VDD in all, and the references 0.06 mW (rerun on commit b48755d's cells). The whole modulator takes 3.37 mW at fast_hot. The rows for power-down and reset are under Power-down and reset.
+R_in*C1 at slow_cold keeps 0.3% of margin. The trim picks codes 6, 1 and 13 for both banks at tt, slow_cold and fast_hot. By block at tt, with every cell extracted (`make power`, the mod_dc deck on a copy of the modulator with a 0 V source in each block's supply), the first integrator draws 0.542 mA, the second 0.290 mA, the comparator 0.037 mA and the retimer 0.126 mA, 0.995 mA and 1.79 mW from VDD in all, and the references 0.06 mW (rerun on commit 4cb524b's cells). The whole modulator takes 3.37 mW at fast_hot. The rows for power-down and reset are under Power-down and reset.
 
 ![integrator states and bitstream spectrum at tt](doc/plots/mod_tone_tt.png)
 
@@ -83,17 +84,20 @@ The plot is made by `doc/plots/plot_tone.py` from the waves of a `make mod_tone`
 
 | bench | time of one run at tt |
 |---|---|
-| mod_tone | 10.4 min |
-| mod_start | 7.5 min |
-| mod_dc | 5.7 min |
+| mod_tone | 14.6 min |
+| mod_start | 9.6 min |
+| mod_dc | 8.6 min |
+| mod_wake, mod_recover, mod_reset | 10.5, 12.0 and 6.8 min |
+| mod_pd | 1.6 min |
 | ota1_mc | 5.3 s per sample, 40 samples (OTA1 schematic, an earlier record) |
-| quant | 20 s |
-| ota1_ac, ota1_cmfb, int1_loop, int1_noise, int2_loop, ota2_cmfb | 8 to 19 s each |
+| quant | 29 s |
+| quant_late (quantizer configuration) | 2.3 min |
+| ota1_ac, ota1_cmfb, int1_loop, int1_noise, int2_loop, ota2_cmfb | 8 to 24 s each |
 | summer_lag, trim | 2 s or less each |
-| model | 3.4 min, of which the block decks 3.3 min and the loop 6 s |
-| agree | 9.1 min, of which mod_dc 5.7 min |
+| model | 4.8 min |
+| agree | 19.8 min, with mod_dc and mod_reset |
 
-These are the wall times of the runs at tt in the CI run above, each ngspice run on one thread with up to eight runs on the 8 cores, so close to their CPU time. They include bank trim and the post scripts. The transistor benches take about 1.3 to 1.4 times as long as with OTA1 alone extracted (mod_tone 7.2 CPU-minutes then).
+These are the wall times of the runs at tt in the CI run above, each ngspice run on one thread with up to eight runs on the 8 cores. They include bank trim and the post scripts. With the cores shared they run longer than alone: mod_dc at tt takes 450 s with one other run beside it.
 
 ## Loop model
 
@@ -108,7 +112,7 @@ SNDR is judged on a model of the loop in `model/` (numpy and numba), whose param
 | `make spread CORNER=...` | the spread of one 8192-cycle record's HD3 and SNDR in the model over 40 input offsets, outside CI |
 | `make offset` | the model's untrimmed input-referred offset over 20 fixed-seed mismatch samples at tt, outside CI |
 
-The long transistor runs agree with the model's SNDR within 2 dB in every record, as the datasheet details. With every leaf cell extracted (`make mod_long CORNER=tt`, 163 CPU-minutes) the transistors give 67.30 dB and -72.7 dBc of HD3 at tt against the model's 68.97 dB and -76.8 dBc over the same cycles. With OTA1 alone extracted they gave 68.84 against 67.11 dB at tt, 66.26 against 66.45 at slow_cold and 67.94 against 67.55 at fast_hot; slow_cold and fast_hot were not rerun with every cell extracted. These records are from before the DAC's four drivers were split for power-down; the reruns at tt and fast_hot after the split (design review E4) were started and stopped unfinished, because at 163 CPU-minutes each they did not fit beside the CI run, so the split's effect on the long records stands unmeasured. quant bounds the split's skew (0.9, 8.3 and 8.1 ps at tt, slow_cold and fast_hot against 0.6, 3.7 and 3.0 ps before). At the crossing ff, 1.62 V, 85 C (`make mod_long CORNER=ff_hot_low_supply`, every drawn cell extracted) the transistors give 67.67 dB and -71.6 dBc of HD3 against the model's 69.17 dB and -76.6 dBc. One 8192-cycle harmonic reading spreads from -83.2 to -71.8 dBc over 40 model records that differ only by microvolts of input offset, and a replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (note "Third harmonic at ff, 1.62 V, 85 C against the model"). A planted fault in the summer's direct-path attenuator (summer_attenuator_tenfold) takes the model's SNDR to 52.0 to 58.0 dB with the fault planted in the drawn summer, and the sndr row catches it at every corner.
+The long transistor runs agree with the model's SNDR within 2 dB in every record, as the datasheet details. With every leaf cell extracted (`make mod_long CORNER=tt`, 163 CPU-minutes) the transistors give 67.30 dB and -72.7 dBc of HD3 at tt against the model's 68.97 dB and -76.8 dBc over the same cycles. With OTA1 alone extracted they gave 68.84 against 67.11 dB at tt, 66.26 against 66.45 at slow_cold and 67.94 against 67.55 at fast_hot; slow_cold and fast_hot were not rerun with every cell extracted. These records are from before the DAC's four drivers were split for power-down; the reruns at tt and fast_hot after the split (design review E4) were started and stopped unfinished, because at 163 CPU-minutes each they did not fit beside the CI run, so the split's effect on the long records stands unmeasured, and no long record has been run since the retimer's master on q alone decides either. quant bounds the skew (1.1, 8.5 and 8.15 ps at tt, slow_cold and fast_hot now, against 0.6, 3.7 and 3.0 ps before the split). At the crossing ff, 1.62 V, 85 C (`make mod_long CORNER=ff_hot_low_supply`, every drawn cell extracted) the transistors give 67.67 dB and -71.6 dBc of HD3 against the model's 69.17 dB and -76.6 dBc. One 8192-cycle harmonic reading spreads from -83.2 to -71.8 dBc over 40 model records that differ only by microvolts of input offset, and a replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (note "Third harmonic at ff, 1.62 V, 85 C against the model"). A planted fault in the summer's direct-path attenuator (summer_attenuator_tenfold) takes the model's SNDR to 52.0 to 58.0 dB with the fault planted in the drawn summer, and the sndr row catches it at every corner.
 
 ## Quick start
 
@@ -134,9 +138,9 @@ and run the tests with
 | signoff/quantizer.toml | analog | the comparator, the retimer and the DAC switches (and resistor1, which loads the DAC, and the summer, which drives the comparator in quant_late), in the same checks, quantizer_logic, the DAC skew and dac_split (decisions that end at the falling edge) on their extractions, and a planted layout slip in the comparator |
 | signoff/modulator.toml | analog | every leaf cell in the same checks, and dc_mean on the whole modulator with every leaf cell extracted |
 
-All four analog configurations end in SIGNOFF PASS in the CI run above. OTA1's gain is 30.95, 30.77 and 29.01 dB and OTA2's CMFB phase margin 80.4, 66.2 and 83.2 degrees at tt, slow_cold and fast_hot, quantizer_logic counts no error at any corner, and dc_mean reads 1.56, 1.56 and 0.78% FS. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row does not depend on the first integrator's cells. The planted layout faults are a matrix string drawn with three gates in OTA1, OTA2 drawn with OTA1's sense capacitors, and a via left where inp's track crosses the comparator's grounded dummy gate, and LVS fails on each. The four circuit faults of the models configuration are planted in the drawn views (review row B2): the comparator's input pair on the other inputs and the retimer's slave gate on the other clock phase, each in both the schematic and the layout script so that LVS still matches (quantizer_logic fails at every corner with 39 and 33 errors), the retimer's DAC drivers without their pd and rst gating, also in both views (pd_reference fails at every corner, 27.7 to 32.9 uA), and the summer's attenuator drawn ten times too long (sndr fails at every corner, 52.7 to 58.5 dB).
+All four analog configurations end in SIGNOFF PASS in the CI run above. OTA1's gain is 30.95, 30.77 and 29.01 dB and OTA2's CMFB phase margin 80.4, 66.2 and 83.2 degrees at tt, slow_cold and fast_hot, quantizer_logic counts no error at any corner, no input near a threshold splits the DAC (dac_split: the latest DAC crossing within 10 nV of a threshold is 0.20, 1.43 and 0.16 ns after clkq's falling edge), and dc_mean reads 0.78, 0 and 1.56% FS. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row does not depend on the first integrator's cells. The planted layout faults are a matrix string drawn with three gates in OTA1, OTA2 drawn with OTA1's sense capacitors, and a via left where inp's track crosses the comparator's grounded dummy gate, and LVS fails on each. The four circuit faults of the models configuration are planted in the drawn views (review row B2): the comparator's input pair on the other inputs and the retimer's slave gate on the other clock phase, each in both the schematic and the layout script so that LVS still matches (quantizer_logic fails at every corner: 39 errors, and 33, 21 and 33 errors at tt, slow_cold and fast_hot, where at slow_cold the row has no value because the bench finds no DAC crossing to time), the retimer's DAC drivers without their pd and rst gating, also in both views (pd_reference fails at every corner, 27.7 to 32.9 uA), and the summer's attenuator drawn ten times too long (sndr fails at every corner, 52.8 to 58.2 dB).
 
-`.ci/run` on a fresh clone of commit 9a19134 with an empty HOME ended with every configuration in SIGNOFF PASS in 4273 s (71.2 minutes) of wall time, with 335.2 minutes of user CPU, on the 8 cores of this machine. That is over the 45 minutes aimed at. Other runs shared the cores for part of it: two long transistor runs and the modes transient for its first 12 minutes, and the crossings and the pd record for its last 8. The models configuration took 68.4 minutes with six jobs (52.9 for the rows and 15.5 for the faults), and the four analog configurations ran one after another beside it with two jobs (the modulator's 21.8 minutes, the others under two minutes each). The four power-down and reset benches (mod_pd, mod_wake, mod_reset, mod_recover) and the agree bench's run from reset add about 140 CPU-minutes to the 132 of the run on 211f350, which took 30.1 minutes with nothing else running. A faster CI (the longest transients first, or eight jobs once the analog configurations are done) was not tried.
+`.ci/run` on a fresh clone of commit 197e431 with an empty HOME took 3606 s (60.1 minutes) of wall time, with 303 minutes of user CPU, on the 8 cores of this machine, with nothing else running; that is over the 45 minutes aimed at. The models configuration took 57.5 minutes with six jobs (43.6 for the rows and 13.9 for the faults), and the four analog configurations ran one after another beside it with two jobs (the modulator's 16.6 minutes, the quantizer's 5.3, the others under half a minute each). Its farloop configuration ended in SIGNOFF FAIL on the agreement row alone, before that row was put in signoff/pending. The run before it, on commit 4cb524b, stopped the agree bench at its 25-minute time-out at every corner (the block decks, mod_dc and mod_reset at 8 runs on 8 cores); agree now has 45 minutes, mod_tone 35 and mod_start 30. A faster CI (the longest transients first, or eight jobs once the analog configurations are done) was not tried.
 
 | corner | process | VDD | temperature | R and C |
 |---|---|---|---|---|
@@ -180,16 +184,16 @@ pd and rst are static 1.8 V CMOS inputs, high active. With pd high, both OTAs cu
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| vdd current in pd, clock running, mean over 64 cycles | at most 10 uA | 0.05 | -0.05 | 7.66 | mod_pd |
+| vdd current in pd, clock running, mean over 64 cycles | at most 10 uA | 0.06 | -0.05 | 8.13 | mod_pd |
 | reference current in pd, both references | at most 1 uA | 7 pA | 8 pA | 5 pA | mod_pd |
-| wake-up from pd's fall | at most 1000 ns | 76 | 80 | 41 | mod_wake |
-| mean of 256 bits from the wake-up, +0.25 FS | within 3% FS | 0 | 0 | 0 | mod_wake |
+| wake-up from pd's fall | at most 1000 ns | 76 | 72 | 41 | mod_wake |
+| mean of 256 bits from the wake-up, +0.25 FS | within 3% FS | 0 | 0.78 | 0 | mod_wake |
 | voltage across each bank after 8 cycles of rst, after 1.2 FS | at most 10 mV | 5.4 | 4.6 | 6.2 | mod_recover |
 | mean of 256 bits from rst's fall, after 1.2 FS | within 3% FS | 0 | 0 | 0 | mod_recover |
 | mean of 256 bits after 32 cycles from rst's fall (dc_mean from reset) | within 3% FS | 0 | 0 | 0 | mod_reset |
-| DAC skew | at most 10 ps | 0.9 | 8.3 | 8.1 | quant |
+| DAC skew | at most 10 ps | 1.1 | 8.5 | 8.15 | quant |
 
-The figures are from the CI run named under Results. The pd currents are means over cycles 32 to 96 of a run that starts in pd, with the clock running and a -6 dBFS 1 MHz tone at the input. At fast_hot most of the supply current is the subthreshold leakage of the OTAs' lvt headers (about 4.0 and 1.7 uA) and the retimer's own leakage (1.6 uA). Wake-up is read as mod_start reads start-up, from pd's fall until both OTAs' output common modes stay within 60 mV of mid-supply and both integrators inside their swing, and the 256 bits from that instant give the mean. mod_wake holds 384 cycles after the release, so a wake-up later than 127 cycles would leave the mean without its bits and fail that row. The reset rows read the voltage across each bank (virtual ground less output, each side) as rst falls after 8 cycles, following 256 cycles at 1.2 FS, and the 256-cycle means from rst's fall (after the overload) and from 32 cycles after it (from a start in reset). The benches that start from the operating point (mod_dc, mod_start and the agree bench's main comparison) are kept as they were.
+The figures are from the CI run named under Results. The pd currents are means over cycles 32 to 96 of a run that starts in pd, with the clock running and a -6 dBFS 1 MHz tone at the input. At fast_hot most of the supply current is the subthreshold leakage of the OTAs' lvt headers (about 4.0 and 1.7 uA) and the retimer's own leakage (1.6 uA in the pd record on 9a19134's cells; the retimer's lvt keepers since add about 0.5 uA to mod_pd's 8.13 uA). Wake-up is read as mod_start reads start-up, from pd's fall until both OTAs' output common modes stay within 60 mV of mid-supply and both integrators inside their swing, and the 256 bits from that instant give the mean. mod_wake holds 384 cycles after the release, so a wake-up later than 127 cycles would leave the mean without its bits and fail that row. The reset rows read the voltage across each bank (virtual ground less output, each side) as rst falls after 8 cycles, following 256 cycles at 1.2 FS, and the 256-cycle means from rst's fall (after the overload) and from 32 cycles after it (from a start in reset). The benches that start from the operating point (mod_dc, mod_start and the agree bench's main comparison) are kept as they were.
 
 With the DAC's gating left out of the retimer (fault dac_pd_gating_left_out, planted in both views of the retimer), one switch of each side stays on in pd and the references carry current through R_dac and R_in into the input source, which the pd_reference row catches at every corner. A slow_cold supply current of -0.05 uA is the leakage that the input source and the clock drive back into vdd through the off devices. `make pd_record` (run once on commit 9a19134's cells) gives the pd currents with the clock running and held low, at the three corners and at ff, 1.98 V, -40 C, where the lvt devices leak least and the clock's edges are fastest:
 

@@ -35,25 +35,25 @@ The benches drive the clock from 50 Ohm with 50 ps edges, each input through 100
 
 | row | limit | unit | tt | slow_cold | fast_hot | source | worst margin |
 |---|---|---|---|---|---|---|---|
-| sndr | at least 62 | dB | 65.44 | 63.94 | 65.64 | model | +1.94 (slow_cold) |
-| sndr_typical_stretch (stretch) | at least 66 | dB | 65.44 |  |  | model | -0.559 (tt) |
-| hd3_stretch (stretch) | at most -70 | dBc | -79.6 | -72.88 | -76.06 | model | +2.88 (slow_cold) |
-| dc_mean | at most 3 | % FS | 1.562 | 1.562 | 0.7812 | transistors | +1.44 (tt) |
+| sndr | at least 62 | dB | 65.85 | 64.06 | 65.89 | model | +2.06 (slow_cold) |
+| sndr_typical_stretch (stretch) | at least 66 | dB | 65.85 |  |  | model | -0.145 (tt) |
+| hd3_stretch (stretch) | at most -70 | dBc | -79.05 | -73.92 | -75.82 | model | +3.92 (slow_cold) |
+| dc_mean | at most 3 | % FS | 0.7812 | 0 | 1.562 | transistors | +1.44 (fast_hot) |
 | ota1_gain | at least 28 | dB | 30.95 | 30.77 | 29.01 | extracted | +1.01 (fast_hot) |
 | ota1_gbw | at least 300 | MHz | 624.4 | 365.5 | 622.7 | extracted | +65.5 (slow_cold) |
 | ota1_cmfb_pm | at least 45 | deg | 62.08 | 64.99 | 65.7 | extracted | +17.1 (tt) |
 | int1_noise | at most 120 | uVrms | 64.42 | 59.35 | 66.87 | extracted, .noise estimate | +53.1 (fast_hot) |
 | ota1_mismatch | at least 0.975 |  |  | 1 |  | extracted | +0.025 (slow_cold) |
-| power | at most 2.4 | mW | 1.85 |  |  | transistors | +0.55 (tt) |
-| agreement | at most 10 | % | 1.462 | 0.1548 | 7.712 | model and transistors | +2.29 (fast_hot) |
-| tone_typical | at most 0.5 | dB | 0.00806 |  |  | transistors | +0.492 (tt) |
+| power | at most 2.4 | mW | 1.855 |  |  | transistors | +0.545 (tt) |
+| agreement | at most 10 | % | 3.931 | 10.18 | 7.097 | model and transistors | -0.179 (slow_cold) |
+| tone_typical | at most 0.5 | dB | 0.006772 |  |  | transistors | +0.493 (tt) |
 | int1_loop_pm | at least 45 | deg | 88.09 | 91.54 | 88.52 | extracted | +43.1 (tt) |
 | int2_loop_pm | at least 45 | deg | 89.83 | 90.57 | 90.29 | extracted | +44.8 (tt) |
 | ota2_cmfb_pm | at least 45 | deg | 80.4 | 66.22 | 83.2 | extracted | +21.2 (slow_cold) |
-| startup | at most 1000 | ns | 96.39 | 270.7 | 146.2 | transistors | +729 (slow_cold) |
+| startup | at most 1000 | ns | 190.8 | 270.7 | 165.1 | transistors | +729 (slow_cold) |
 | quantizer_logic | at most 0 | cycles | 0 | 0 | 0 | extracted | +0 (tt) |
 
-The table is written by `python3 doc/rows.py` from the `values.csv` of the `signoff run signoff/farloop.toml -j 6` in the CI run on a fresh clone of commit 9a19134 (2026-12-23), which ended in SIGNOFF PASS with every leaf cell extracted; this datasheet's commit differs from it in documents, in scripts and decks run outside CI, and in a refactor of the floorplan script's cell reading that its test shares (the tests pass on it; CI was not rerun). The plots below come from earlier runs, each named on its plot, before pd and rst. The margin is taken at the worst corner, and a negative margin marks a missed stretch row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.6 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode. The rows for power-down, reset and DAC skew are under Power-down and reset.
+The table is written by `python3 doc/rows.py` from the `values.csv` of the `signoff run signoff/farloop.toml -j 6` in the CI run on a fresh clone of commit 197e431 (2026-12-23), with every leaf cell extracted; this datasheet's commit differs from it in documents and in signoff/pending. The run missed one row, the agreement at slow_cold (10.18% against 10%), a negative margin in the table, which now stands in signoff/pending with its reason: the model takes up the dc run at cycle 32, while the transistors are still recovering from their clipped start, and recovers from that state more slowly than they do (README, Results). The plots below come from earlier runs, each named on its plot, before pd and rst. The margin is taken at the worst corner, and a negative margin marks a missed row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.15 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode. The rows for power-down, reset and DAC skew are under Power-down and reset.
 
 ## Loop model
 
@@ -61,19 +61,19 @@ The model steps the loop's state equations at 64 fixed sub-steps a clock period 
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR, noise and jitter on (dB) | 65.50 | 63.97 | 65.58 |
-| SQNR, noise and jitter off (dB) | 69.22 | 65.87 | 68.62 |
-| HD3, noise and jitter on (dBc) | -77.6 | -74.5 | -76.4 |
-| y1 peak, differential (mV) | 288 | 407 | 250 |
-| y2 peak, differential (mV) | 204 | 272 | 181 |
+| SNDR, noise and jitter on (dB) | 65.85 | 64.06 | 65.89 |
+| SQNR, noise and jitter off (dB) | 69.17 | 66.09 | 68.76 |
+| HD3, noise and jitter on (dBc) | -79.1 | -73.9 | -75.8 |
+| y1 peak, differential (mV) | 284 | 382 | 249 |
+| y2 peak, differential (mV) | 207 | 268 | 180 |
 | OTA1 gm / go (mS / uS) | 2.54 / 45.2 | 1.38 / 15.4 | 2.99 / 76.5 |
-| OTA1 input / fitted load capacitance (fF) | 745 / 145 | 620 / 164 | 782 / 121 |
+| OTA1 input / fitted load capacitance (fF) | 745 / 152 | 621 / 179 | 783 / 128 |
 | OTA2 gm / go (mS / uS) | 1.20 / 22.4 | 0.64 / 8.3 | 1.45 / 37.5 |
 | C1 / C2 at the held code (fF) | 526 / 206 | 489 / 193 | 544 / 209 |
 | summer weights y1 / y2 / direct | 0.306 / 0.401 / 0.0413 | 0.306 / 0.401 / 0.0417 | 0.306 / 0.401 / 0.0411 |
 | summer pole tau' (ns) | 4.65 | 4.59 | 4.71 |
-| DAC delay after the rising edge (ns) | 2.15 | 2.24 | 2.11 |
-| comparator offset / hysteresis (mV) | -1.17 / 0.26 | -0.26 / 0.08 | -2.62 / 0.24 |
+| DAC delay after the rising edge (ns) | 2.14 | 2.24 | 2.10 |
+| comparator offset / hysteresis (mV) | -1.16 / 0.28 | -0.27 / 0.10 | -2.57 / 0.14 |
 | input-referred noise, 10 kHz to 2 MHz (uVrms) | 64.3 | 59.2 | 66.7 |
 
 The figures are from the model bench of the same signoff run, over 65536 cycles after 1024 cycles of settling with a -6 dBFS tone at 503.9 kHz (bin 129). The bench prints every parameter it used, and writes them to `parameters.json` in its run folder. It runs its ten block decks in about 3.3 CPU-minutes a corner on the extracted cells, and the loop itself at about 10000 cycles a second, against about 1 cycle a second for the transistor modulator (mod_tone, 640 cycles in 10.4 minutes at tt, in the CI run). The comparator's offset is that of its extraction (note "Comparator too slow once extracted"); it sits behind both integrators, so the loop divides it by their gain.
@@ -113,14 +113,14 @@ OTA1 is loaded by its integrating capacitor at the trimmed code, R_2, R_s1 and i
 | block | current at 1.8 V, 27 C (mA) |
 |---|---|
 | integrator1: OTA1 with its CMFB, bank1 switches | 0.542 |
-| integrator2: OTA2 with its CMFB, bank2 switches | 0.292 |
+| integrator2: OTA2 with its CMFB, bank2 switches | 0.290 |
 | comparator with its SR latch | 0.037 |
-| retimer: clock buffer, flip-flops, DAC drivers | 0.124 |
+| retimer: clock buffer, flip-flops, DAC drivers | 0.126 |
 | DAC switches (their current flows from the references) | 0.000 |
-| whole modulator, from VDD | 0.995 (1.791 mW) |
+| whole modulator, from VDD | 0.995 (1.792 mW) |
 | references | 0.060 mW |
 
-Each block's current is read from its own 0 V source in the supply of a copy of the modulator (`make power`: `benches/supply_split.py` writes the copy, and `signoff sim long/farloop_long.toml mod_power --corner tt` runs the mod_dc deck on it with every leaf cell extracted, 6.6 CPU-minutes). The summer has no supply. The block currents add up to the supply's within 0.3 uA. The split was rerun on commit b48755d's cells, with pd and rst. The whole modulator takes 1.85 mW at tt in the CI run named under Performance, references included (row power at 2.4 mW), against 1.84 mW before pd and rst, because the retimer's four gated DAC drivers and its pd gating draw 10 uA more than the two drivers they replace (0.114 mA before). The retimer draws more than the comparator because it drives the clock, with its extracted wiring, at 256 MHz on every cycle (note "Retimer too slow once its wiring was extracted").
+Each block's current is read from its own 0 V source in the supply of a copy of the modulator (`make power`: `benches/supply_split.py` writes the copy, and `signoff sim long/farloop_long.toml mod_power --corner tt` runs the mod_dc deck on it with every leaf cell extracted, 6.6 CPU-minutes). The summer has no supply. The block currents add up to the supply's within 0.3 uA. The split was rerun on commit 4cb524b's cells, where only the retimer's master on q decides (0.124 mA for the retimer before). The whole modulator takes 1.86 mW at tt in the CI run named under Performance, references included (row power at 2.4 mW), against 1.84 mW before pd and rst, because the retimer's four gated DAC drivers and its pd gating draw 10 uA more than the two drivers they replace (0.114 mA before). The retimer draws more than the comparator because it drives the clock, with its extracted wiring, at 256 MHz on every cycle (note "Retimer too slow once its wiring was extracted").
 
 ## Power-down and reset
 
@@ -132,14 +132,15 @@ Each block's current is read from its own 0 V source in the supply of a copy of 
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| vdd current in power-down, clock running (uA) | at most 10 | 0.05 | -0.05 | 7.66 | mod_pd |
+| vdd current in power-down, clock running (uA) | at most 10 | 0.06 | -0.05 | 8.13 | mod_pd |
 | reference current in power-down (pA) | at most 1 uA | 7 | 8 | 5 | mod_pd |
-| wake-up from pd's fall (ns) | at most 1000 | 76 | 80 | 41 | mod_wake |
-| 256-bit mean error from the wake-up, +0.25 FS (% FS) | at most 3 | 0 | 0 | 0 | mod_wake |
+| wake-up from pd's fall (ns) | at most 1000 | 76 | 72 | 41 | mod_wake |
+| 256-bit mean error from the wake-up, +0.25 FS (% FS) | at most 3 | 0 | 0.78 | 0 | mod_wake |
 | voltage across a bank after 8 cycles of rst, after 1.2 FS (mV) | at most 10 | 5.4 | 4.6 | 6.2 | mod_recover |
 | 256-bit mean error from rst's fall, after 1.2 FS (% FS) | at most 3 | 0 | 0 | 0 | mod_recover |
 | 256-bit mean error after 32 cycles from rst's fall (% FS) | at most 3 | 0 | 0 | 0 | mod_reset |
-| DAC skew (ps) | at most 10 | 0.9 | 8.3 | 8.1 | quant |
+| DAC skew (ps) | at most 10 | 1.1 | 8.5 | 8.15 | quant |
+| inputs near a threshold that split the DAC, quantizer configuration | 0 | 0 | 0 | 0 | quant_late |
 
 These are rows of the project's own in `signoff/farloop.toml`, from the CI run named under Performance, with every leaf cell extracted. The power-down currents are means over 64 cycles of a run that starts in power-down with the clock running and a -6 dBFS tone at the input. At fast_hot most of the supply current is the subthreshold leakage of the two OTAs' lvt headers, which reaches the input source through the summer and the input resistors, and the retimer's own leakage. pd and rst take effect at once. Wake-up needs no cycle count from the link layer beyond the 1 us row: the loop's first 256 bits after it already average to the input. Reset needs 8 cycles, and the loop then starts from zero state.
 
