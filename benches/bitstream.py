@@ -13,6 +13,8 @@ COLUMNS = STATES + ("v(vdd)", "v(vrefp_s)", "v(vrefn_s)", "i(vdd)", "i(vrp)", "i
 LONG_SETTLE, LONG_COUNT, LONG_TONE_BIN = 64, 8192, 17
 DC_SETTLE, DC_COUNT = 32, 256          # the dc run's window, shared by its power split
 SUPPLY_PREFIX = "i(v.xdut.vsupply_"
+QUANTIZER = ("v(xdut.sump)", "v(xdut.sumn)", "v(xdut.clkq)")
+DENSITY_WINDOW = 0.02                  # volts either side of the comparator's trip point
 
 
 class WaveError(Exception):
@@ -128,6 +130,30 @@ def block_figures(waves, vdd):
     return figures
 
 
+def reversal_density(waves, vdd, settle, count, window=DENSITY_WINDOW):
+    """Decisions that reverse the bit before them, per volt of the comparator's input (sump - sumn at
+    clkq's rise) and per cycle, just past its trip point: one figure going to +, one going to -, whose
+    late dac edges quant_late weighs. Decision k is made on clkq's first rise after clock edge k. A
+    reversing decision lies on its new bit's side of the trip point, which is within a millivolt of zero,
+    so those within window of zero lie within window past it."""
+    time, clkq = waves["time"], waves["v(xdut.clkq)"]
+    half = vdd / 2
+    up = np.nonzero((clkq[:-1] < half) & (clkq[1:] >= half))[0]
+    rises = time[up] + (half - clkq[up]) * (time[up + 1] - time[up]) / (clkq[up + 1] - clkq[up])
+    edges = PERIOD * np.arange(settle, settle + count)
+    index = np.searchsorted(rises, edges)
+    if index[-1] >= len(rises) or np.any(rises[index] - edges > PERIOD / 2):
+        raise WaveError("clkq does not rise within half a period of every clock edge in the window")
+    difference = waves["v(xdut.sump)"] - waves["v(xdut.sumn)"]
+    inputs = np.interp(rises[index], time, difference)
+    bits = sample_bits(time, waves["v(dout)"], 0.0, settle + count, half)
+    new, old = bits[settle:], bits[settle - 1:settle + count - 1]
+    near = np.abs(inputs) < window
+    reversed_bits = new != old
+    return {"rise_reversals_per_v": np.sum(near & reversed_bits & (new > 0)) / (window * count),
+            "fall_reversals_per_v": np.sum(near & reversed_bits & (new < 0)) / (window * count)}
+
+
 def tone_figures(waves, vdd):
     settle, count, cycles, amplitude = 64, 512, 2, 0.5
     time = waves["time"]
@@ -135,6 +161,7 @@ def tone_figures(waves, vdd):
     gain = 20 * np.log10(tone_amplitude(bits, cycles) / amplitude)
     figures = {"gain_db": gain, "gain_error_db": abs(gain)}
     figures.update(swing_figures(waves, settle * PERIOD, (settle + count) * PERIOD, vdd / 2))
+    figures.update(reversal_density(waves, vdd, settle, count))
     return figures
 
 
@@ -268,13 +295,14 @@ def long_figures(waves, vdd, settle=LONG_SETTLE, count=LONG_COUNT, tone_bin=LONG
     except spectrum.SpectrumError as error:
         raise WaveError(str(error)) from None
     figures.update(swing_figures(waves, settle * PERIOD, (settle + count) * PERIOD, vdd / 2))
+    figures.update(reversal_density(waves, vdd, settle, count))
     return figures
 
 
 MODES = {"dc": dc_figures, "power": block_figures, "tone": tone_figures, "start": start_figures, "long": long_figures,
          "pd": pd_figures, "wake": wake_figures, "reset": reset_figures, "recover": recover_figures}
 STATE_COLUMNS = tuple(f"v(xdut.{node})" for pair in BANKS.values() for node in pair)
-MODE_COLUMNS = {"long": STATES, "pd": COLUMNS + ("v(pd)",) + PD_NODES, "wake": COLUMNS + ("v(pd)",),
+MODE_COLUMNS = {"long": STATES + QUANTIZER, "tone": COLUMNS + QUANTIZER, "pd": COLUMNS + ("v(pd)",) + PD_NODES, "wake": COLUMNS + ("v(pd)",),
                 "reset": COLUMNS + ("v(rst)",) + STATE_COLUMNS, "recover": COLUMNS + ("v(rst)",) + STATE_COLUMNS}
 
 

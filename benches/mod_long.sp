@@ -26,9 +26,9 @@ rinn vinn_s vinn 100
 * the record is kept on a period/16 grid; the full waves would be about 250 mb
 .control
 tran 244.140625p 32.25u 0 50p
-linearize v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+linearize v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.sump) v(xdut.sumn) v(xdut.clkq)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.sump) v(xdut.sumn) v(xdut.clkq)
 .endc
 .end

@@ -25,6 +25,6 @@ rinn vinn_s vinn 100
 tran 50p 2.25u
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vdd) v(vrefp_s) v(vrefn_s) i(vdd) i(vrp) i(vrm)
+wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.sump) v(xdut.sumn) v(xdut.clkq) v(vdd) v(vrefp_s) v(vrefn_s) i(vdd) i(vrp) i(vrm)
 .endc
 .end

@@ -70,7 +70,7 @@ cw_dnp dnp vss 3.4f
 * crossing after clkq's falling edge among the inputs that gave the new bit.
 .control
 set num_threads=1
-save v(clkq) v(dacp) v(dacn) v(vdd)
+save v(clkq) v(dacp) v(dacn) v(vdd) v(sump) v(sumn)
 let period = 3.90625e-9
 let ftest = 0.2e-9 + 3.5*period
 let tbefore = ftest - 0.1e-9
@@ -79,6 +79,31 @@ let tfrom = ftest - 0.1e-9
 let tstop = tcheck + 0.1e-9
 let res = 1e-8
 let grid = 1e-7
+let tlong = ftest + period + 0.2e-9
+let trfrom = 0.2e-9 + 3*period - 0.2e-9
+let nsweep = 16
+let dvec = vector(17)
+let qvec = vector(17)
+let svec = vector(17)
+let lvec = vector(17)
+let rise_short = vector(17)
+let fall_short = vector(17)
+* every scalar that the sweep sets after a tran is made here, in the plot that outlives the runs
+let thr = 0
+let step = 0
+let d = 0
+let full = 0
+let gain = 0
+let sq = 0
+let uprev = 0
+let fprev = 0
+let worst = 0
+let short = 0
+let f = 0
+let u = 0
+let sq_uv = 0
+let rise_sq_uv = 0
+let fall_sq_uv = 0
 let split_inputs = 0
 let out_of_order = 0
 let runs = 0
@@ -187,6 +212,75 @@ while dir lt 2
     echo "fall_band_uv = $&band_uv"
     echo "fall_split_inputs = $&count"
   end
+  * the sweep past this threshold: decision 3 at steps past it, d = 10 nV times 10^(j/3), j = 0 to 15, and
+  * at 2 mv, which moves the dac early; each step's shortfall is the charge (dacp - dacn over the cycle from
+  * clkq's fall) that it withholds against the 2 mv decision, over that decision's settled level times the
+  * period, so one full-scale cycle is 1. The sum node's differential voltage at clkq's rise, against the
+  * threshold's, maps d onto the comparator's own input, on which the loop's density of decisions is read
+  let thr = (lo + hi)/2
+  let step = 0
+  while step le nsweep
+    let d = 1e-8*10^(step/3)
+    if step eq nsweep
+      let d = 2e-3
+    end
+    let vset = sgn*(thr + d)
+    alter vtest dc = vset
+    tran 10p $&tlong
+    let dacd = v(dacp) - v(dacn)
+    let sumd = v(sump) - v(sumn)
+    meas tran supply find v(vdd) at=0.5n
+    let half = supply/2
+    meas tran tclk when v(clkq)=$&half fall=1 td=$&tfrom
+    meas tran trise when v(clkq)=$&half rise=1 td=$&trfrom
+    meas tran sdec find sumd at=$&trise
+    let tend = tclk + period
+    meas tran charge integ dacd from=$&tclk to=$&tend
+    let tlevel = tend - 0.05e-9
+    meas tran level find dacd at=$&tlevel
+    let runs = runs + 1
+    let dvec[step] = d
+    let qvec[step] = sgn*charge
+    let svec[step] = sgn*sdec
+    let lvec[step] = sgn*level
+    let step = step + 1
+  end
+  * shortfall against the 2 mv decision, and its square integrated over the sum node's input past the
+  * threshold, from zero (taken at the first step's shortfall) to 2 mv
+  let full = lvec[nsweep]*period
+  let gain = (svec[nsweep] - svec[0])/(dvec[nsweep] - dvec[0])
+  let sq = 0
+  let uprev = 0
+  let fprev = ((qvec[nsweep] - qvec[0])/full)^2
+  let worst = 0
+  let step = 0
+  while step le nsweep
+    let short = (qvec[nsweep] - qvec[step])/full
+    let f = short^2
+    let u = gain*dvec[step]
+    let sq = sq + (u - uprev)*(f + fprev)/2
+    let uprev = u
+    let fprev = f
+    let worst = worst + (short - worst)*(short gt worst)
+    if dir eq 0
+      let rise_short[step] = short
+    else
+      let fall_short[step] = short
+    end
+    let step = step + 1
+  end
+  let sq_uv = 1e6*sq
+  if dir eq 0
+    let rise_sq_uv = sq_uv
+    echo "rise_gain = $&gain"
+    echo "rise_worst_shortfall = $&worst"
+    echo "rise_shortfall_sq_uv = $&sq_uv"
+  else
+    let fall_sq_uv = sq_uv
+    echo "fall_gain = $&gain"
+    echo "fall_worst_shortfall = $&worst"
+    echo "fall_shortfall_sq_uv = $&sq_uv"
+  end
   let dir = dir + 1
 end
 let late_ns = 1e9*late
@@ -194,5 +288,8 @@ echo "split_inputs = $&split_inputs"
 echo "late_ns = $&late_ns"
 echo "out_of_order = $&out_of_order"
 echo "runs = $&runs"
+* the squared shortfalls for late_edges.py, which weighs them by the loop's density of reversing decisions
+echo "rise_shortfall_sq_uv = $&rise_sq_uv" > late.txt
+echo "fall_shortfall_sq_uv = $&fall_sq_uv" >> late.txt
 .endc
 .end

@@ -62,20 +62,23 @@ xc3p3 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.2
 xc3p4 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
 * flip-flop on q, master transparent while clk is high; its master is the only one that decides, so a decision
-* still moving at the falling edge resolves in one latch and moves the dac late at worst, never one half alone
-xqmn q clk qm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ q is settled long before the edge
+* still moving at the falling edge resolves in one latch and moves the dac late at worst, never one half alone.
+* qm1's only gate load is one inverter, so qm1 follows a q that settles late within a small part of the half
+* period and regenerates fast once the keeper closes; the master inverters take qm1's complement, qmb, and its
+* buffered copy, qmc
+xqmn q clk qm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum, for qm1's light load
 xqmp q clkn qm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum, as xqmn
-xqbn qmb qm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ qm1's complement for the master inverter on qb, apart from qm2, which the slave disturbs at the falling edge; minimum, light on qm1
-xqbp qmb qm1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the n width; sets qmb long before the falling edge
-xqin1 qm2 qm1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08 $ 3 um in all; drives the slave node and its wiring through the slave gate
-xqin2 qm2 qm1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
-xqin3 qm2 qm1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
-xqin4 qm2 qm1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08
-xqip1 qm2 qm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.6525 pd=2.54 ps=5.08 $ three times the n width because the pfet is the weak one at slow_cold
-xqip2 qm2 qm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.32625 pd=2.54 ps=2.54
-xqip3 qm2 qm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.32625 pd=2.54 ps=2.54
-xqip4 qm2 qm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.6525 pd=2.54 ps=5.08
-xqkn1 qm1 qm2 qmk vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.105 pd=2.58 ps=1.21 $ master hold, clocked; lvt and 1 um so that a level sampled near the trip point resolves within about 0.16 ns a decade at slow_cold (schematic)
+xqbn qmb qm1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ qm1's complement, apart from qm2, which the slave disturbs at the falling edge; 0.7 um for the master inverter on qb and qmc's buffer, about 17 ff of gate
+xqbp qmb qm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ three times the n width
+xqin1 qm2 qmc vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08 $ on qmc, qm1's buffered copy; 3 um in all, drives the slave node and its wiring through the slave gate
+xqin2 qm2 qmc vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
+xqin3 qm2 qmc vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
+xqin4 qm2 qmc vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08
+xqip1 qm2 qmc vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.6525 pd=2.54 ps=5.08 $ three times the n width because the pfet is the weak one at slow_cold
+xqip2 qm2 qmc vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.32625 pd=2.54 ps=2.54
+xqip3 qm2 qmc vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.32625 pd=2.54 ps=2.54
+xqip4 qm2 qmc vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.32625 as=0.6525 pd=2.54 ps=5.08
+xqkn1 qm1 qm2 qmk vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.105 pd=2.58 ps=1.21 $ master hold, clocked; lvt and 1 um so that a level sampled near the trip point regenerates fast at slow_cold
 xqkn2 qmk clkn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.105 as=0.54 pd=1.21 ps=3.08 $ as xqkn1
 xqkp1 qm1 qm2 qmkp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.105 pd=2.58 ps=1.21 $ 0.35 um, the lvt pfet's shortest, and the n gates match it
 xqkp2 qmkp clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.105 as=0.54 pd=1.21 ps=3.08 $ as xqkp1
@@ -92,12 +95,13 @@ xqsp4 qm2 clk qs1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd
 
 * the same devices on qb, but its master inverter takes qmb, so bm2 is qm2's complement and the slave on this
 * side follows the master on q. The master on qb decides nothing: it stays as qb's load, and its keeper
-* follows bm2
+* follows bm2. This side's complement stage is qm1's buffer: it takes qmb and gives qmc, the input of the
+* master inverter on q
 xbmn qb clk bm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ matches xqmn
 xbmp qb clkn bm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ matches xqmp
-xbbn bmb bm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives nothing, matches xqbn's load
-xbbp bmb bm1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches xqbp
-xbin1 bm2 qmb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08 $ matches xqin; qmb is static by the falling edge, so the extra stage adds no skew
+xbbn qmc qmb vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ matches xqbn; drives the master inverter on q, 12 um of gate
+xbbp qmc qmb vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ matches xqbp
+xbin1 bm2 qmb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08 $ matches xqin; qmb and qmc are static by the falling edge, so the buffer between them adds no skew
 xbin2 bm2 qmb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
 xbin3 bm2 qmb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.10875 pd=1.04 ps=1.04
 xbin4 bm2 qmb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.10875 as=0.2175 pd=1.04 ps=2.08

@@ -169,4 +169,9 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
      - limits SNDR to 57 dB
      - One master decides; lvt keeper (note "DAC halves split by a decision still moving at the falling edge").
      - quant_late (row dac_split).
+   * - Q2
+     - At slow_cold a decision ending near the falling edge moved the DAC up to 1 ns late; qm1 drove the master inverter.
+     - about 60 dB SNDR
+     - qm1 drives one inverter, buffered by the other row's complement stage.
+     - quant_late (row late_edges).
 

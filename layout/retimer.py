@@ -6,8 +6,9 @@ from primitives import CONTACT, INNER, Canvas, diff_contacts, kdb, poly_contact,
 # The upper row holds half of the clock buffer and the flip-flop on q; the lower row is drawn as its
 # mirror image about the vss rail, so qs1 and bs1 and the dac gates carry the same wiring. In the upper row
 # bs1 names the lower row's slave node, which the cross-coupled inverters take as gates. Only the master on q
-# decides: the lower row's master inverter takes its gates from the upper row's qmb, not from its own master,
-# and the lower row's qmb drives nothing.
+# decides, and qm1 drives the upper row's complement stage alone: the lower row's master inverter takes its
+# gates from the upper row's qmb, and the lower row's complement stage, on qmb too, gives qmc, the upper row's
+# master inverter's input.
 # A stage is an n and a p diffusion on one set of columns: contacts by net, [gate] or [n gate/p gate].
 # "rail" is vss below and vdd above, "<" or ">" lengthens a contact on that side, and a contact "n/p"
 # has a net of its own on each diffusion.
@@ -18,9 +19,9 @@ STAGES = [
     ("c3", 1, 2, "rail [clk] clkn [clk] rail"),
     ("master_force", 0.42, 1.0, "rail [hold] qm1"),
     ("master", 0.42, 0.42, "q [clk/clkn] qm1"),
-    ("complement", 0.42, 1.26, "rail [qm1] qmb"),
+    ("complement", 0.7, 2.1, "rail [qmi] qmb"),
     ("master_hold", 1.0, 1.0, "qm1 [qm2] [clkn/clk] <rail"),
-    ("master_inverter", 0.75, 2.25, "rail [qm1] qm2 [qm1] rail [qm1] qm2 [qm1] rail"),
+    ("master_inverter", 0.75, 2.25, "rail [qmc] qm2 [qmc] rail [qmc] qm2 [qmc] rail"),
     ("slave_gate", 0.75, 1.5, "qm2 [clkn/clk] qs1 [clkn/clk] qm2 [clkn/clk] qs1 [clkn/clk] qm2"),
     ("slave_cross", 0.42, 0.84, "qs1 [bs1] rail"),
     ("output", 1.4, 2.8, "rail/qoh [qs1] dout"),
@@ -48,6 +49,7 @@ LEFT = 0.32
 CLOSE_GAP = 0.27
 CLOSE = ("power_down", "c1", "c2", "c3", "master_force", "master")
 SLAVE_LINKS = (0.5, 1.5)
+LINK_PITCH = 0.7        # the two met3 links across the rows at the master inverters, at met3's width and spacing
 # the slave's own keepers stood after its gate; the stages from the slave's cross-coupled pair on stand where
 # they stood, so the ports keep their positions in the core floorplan
 FIXED = {"slave_cross": 18.16}
@@ -70,6 +72,8 @@ OVER_P = P_BOTTOM + 0.6
 TRACK_Y = {"clkin": CHANNEL[0], "clk": CHANNEL[0], "qm2": CHANNEL[0], "bs1": CHANNEL[0],
            "qen": CHANNEL[0], "dnp": CHANNEL[0], "dnn": CHANNEL[0],
            "ck1": CHANNEL[1], "qm1": CHANNEL[1], "qs1": CHANNEL[1],
+           # the complement stage's input and the master inverter's, each joined row by row after the mirror
+           "qmi": CHANNEL[0], "qmc": CHANNEL[1],
            "dout": N_TOP - 0.25, "q": P_BOTTOM + 0.21, "qmb": P_BOTTOM + 0.21, "qoh": OVER_P, "qenh": OVER_P, "qdh": OVER_P}
 FOOTERS = ("qckf", "qdf")
 
@@ -377,11 +381,6 @@ def build(path):
         points[(net, TRACK_Y[net])] += slave_links
     points[("rst", "level")] += [rst_x]
     points[("pd", "level")] += [pd_x]
-    # the master inverter's gate contact joins qm1's track in the upper row only, drawn after the mirror
-    inverter = bounds["master_inverter"]
-    qm1_track = points[("qm1", TRACK_Y["qm1"])]
-    inverter_gate = [x for x in qm1_track if inverter[0] <= x <= inverter[1]]
-    points[("qm1", TRACK_Y["qm1"])] = [x for x in qm1_track if x not in inverter_gate]
     hold = points.pop((HOLD, "gate"))
     for (net, y), xs in points.items():
         if y == "footer":
@@ -438,15 +437,26 @@ def build(path):
     cv.box("met1", 0, -RAIL, right, RAIL)
     cv.cuts("mcon", 0.5, -0.2, right - 0.5, 0.2, 0.17, 0.19)
 
-    # the master inverter's gates: on qm1 in the upper row; in the lower row on a link up to the upper row's qmb,
-    # whose track runs over the p diffusions to the middle of the upper inverter
-    track(cv, "met2", min(points[("qm1", TRACK_Y["qm1"])]), max(inverter_gate), TRACK_Y["qm1"])
-    x_link = sum(found["master_inverter"]["qm2"]) / 2
-    track(cv, "met2", min(inverter_gate), x_link, -TRACK_Y["qm1"])
-    track(cv, "met2", found["complement"]["qmb"][0], x_link, TRACK_Y["qmb"])
-    via(cv, 2, x_link, -TRACK_Y["qm1"])
-    via(cv, 2, x_link, TRACK_Y["qmb"])
-    cv.box("met3", x_link - 0.15, -TRACK_Y["qm1"], x_link + 0.15, TRACK_Y["qmb"])
+    # the complement stages' gates: on qm1 in the upper row, by a riser to its track; in the lower row on a link
+    # up to the upper row's qmb. The master inverters' gates: in the lower row on a link up to the upper row's
+    # qmb, in the upper row on a link down to the lower row's complement output, qmc; each output's track runs
+    # over its row's p diffusions to the middle of the inverters
+    x_in = points[("qmi", TRACK_Y["qmi"])][0]
+    cv.box("met2", x_in - TRACK, TRACK_Y["qmi"], x_in + TRACK, TRACK_Y["qm1"])
+    middle = sum(found["master_inverter"]["qm2"]) / 2
+    x_link, x_qmc = middle - LINK_PITCH / 2, middle + LINK_PITCH / 2
+    x_out = found["complement"]["qmb"][0]
+    track(cv, "met2", min(x_in, x_out), x_link, TRACK_Y["qmb"])
+    cv.box("met2", x_in - 0.185, TRACK_Y["qmb"] - 0.14, x_out + 0.16, TRACK_Y["qmb"] + 0.14)   # no notch between vias
+    track(cv, "met2", x_out, x_qmc, -TRACK_Y["qmb"])
+    inverter_gate = points[("qmc", TRACK_Y["qmc"])]
+    track(cv, "met2", min(inverter_gate), x_link, -TRACK_Y["qmc"])
+    track(cv, "met2", min(inverter_gate), x_qmc, TRACK_Y["qmc"])
+    for x_riser, low, high in ((x_in, -TRACK_Y["qmi"], TRACK_Y["qmb"]), (x_link, -TRACK_Y["qmc"], TRACK_Y["qmb"]),
+                               (x_qmc, -TRACK_Y["qmb"], TRACK_Y["qmc"])):
+        via(cv, 2, x_riser, low)
+        via(cv, 2, x_riser, high)
+        cv.box("met3", x_riser - 0.15, low, x_riser + 0.15, high)
 
     # cross-coupled slave nodes: each row's own node down to the other row's copy, both links the same length
     for x_link, upper, lower in ((slave_links[0], TRACK_Y["bs1"], -TRACK_Y["qs1"]),

@@ -34,11 +34,17 @@ def dout_wave(bits, tcq=0.2e-9, points_per_period=20):
     return time, dout
 
 
+def clkq_wave(time, delay=0.2e-9):
+    """The comparator's clock, high for the first half period after each edge's delay."""
+    return np.where(np.mod(time - delay, PERIOD) < PERIOD / 2, VDD, 0.0) * (time >= delay)
+
+
 def waves_for(bits, supply_ma=1.0):
     time, dout = dout_wave(bits)
     flat = np.full_like(time, VDD / 2)
     return {"time": time, "v(dout)": dout, "v(xdut.y1p)": flat + 0.05, "v(xdut.y1n)": flat - 0.05,
-            "v(xdut.y2p)": flat, "v(xdut.y2n)": flat, "v(vdd)": np.full_like(time, VDD),
+            "v(xdut.y2p)": flat, "v(xdut.y2n)": flat, "v(xdut.sump)": flat + 0.05, "v(xdut.sumn)": flat - 0.05,
+            "v(xdut.clkq)": clkq_wave(time), "v(vdd)": np.full_like(time, VDD),
             "v(vrefp_s)": flat + 0.4, "v(vrefn_s)": flat - 0.4, "i(vdd)": np.full_like(time, -supply_ma * 1e-3),
             "i(vrp)": np.zeros_like(time), "i(vrm)": np.zeros_like(time)}
 
@@ -61,6 +67,41 @@ def test_early_read_would_give_previous_bit():
     early = bitstream.sample_bits(time, dout, -0.5 * PERIOD, len(bits) - 1, VDD / 2)
     assert np.array_equal(late, bits[:-1])
     assert np.array_equal(early[1:], bits[:-2])
+
+
+def density_waves(bits, inputs):
+    """Decision k reads inputs[k] on the sum node at clkq's rise k, held over that period."""
+    waves = waves_for(bits)
+    time = waves["time"]
+    held = inputs[np.minimum((time / PERIOD).astype(int), len(inputs) - 1)]
+    waves["v(xdut.sump)"] = VDD / 2 + held / 2
+    waves["v(xdut.sumn)"] = VDD / 2 - held / 2
+    return waves
+
+
+def test_reversal_density_counts_reversals_near_the_trip_point():
+    bits = np.tile([1.0, -1.0, -1.0, 1.0], 100)
+    inputs = np.where(bits > 0, 0.01, -0.01)
+    figures = bitstream.reversal_density(density_waves(bits, inputs), VDD, 8, 320)
+    # of every four decisions, one reverses to + and one to -, each 10 mV from zero
+    assert figures["rise_reversals_per_v"] == pytest.approx(0.25 / bitstream.DENSITY_WINDOW)
+    assert figures["fall_reversals_per_v"] == pytest.approx(0.25 / bitstream.DENSITY_WINDOW)
+
+
+def test_reversal_density_leaves_out_inputs_past_the_window():
+    bits = np.tile([1.0, -1.0], 200)
+    inputs = np.where(bits > 0, 0.03, -0.005)
+    figures = bitstream.reversal_density(density_waves(bits, inputs), VDD, 8, 320)
+    assert figures["rise_reversals_per_v"] == 0
+    assert figures["fall_reversals_per_v"] == pytest.approx(0.5 / bitstream.DENSITY_WINDOW)
+
+
+def test_reversal_density_needs_clkq_at_every_edge():
+    bits = np.tile([1.0, -1.0], 200)
+    waves = density_waves(bits, np.zeros(len(bits)))
+    waves["v(xdut.clkq)"][waves["time"] > 100 * PERIOD] = 0.0
+    with pytest.raises(bitstream.WaveError, match="clkq"):
+        bitstream.reversal_density(waves, VDD, 8, 320)
 
 
 def test_dc_mean_and_sign():
@@ -148,7 +189,8 @@ def long_waves(bits):
     y1 = VDD / 2 + 0.1 * np.sin(2 * np.pi * time / (64 * PERIOD))
     flat = np.full_like(time, VDD / 2)
     return {"time": time, "v(dout)": dout, "v(xdut.y1p)": y1, "v(xdut.y1n)": VDD - y1,
-            "v(xdut.y2p)": flat + 0.02, "v(xdut.y2n)": flat - 0.02}
+            "v(xdut.y2p)": flat + 0.02, "v(xdut.y2n)": flat - 0.02, "v(xdut.sump)": flat + 0.05,
+            "v(xdut.sumn)": flat - 0.05, "v(xdut.clkq)": clkq_wave(time)}
 
 
 def long_tone_bits(count):

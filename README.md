@@ -11,7 +11,7 @@ farloop is a second-order, single-bit, continuous-time sigma-delta modulator for
   +------------- retiming flip-flop (clk fall) <-----+-----> dout
 ```
 
-The loop is a cascade of integrators with feedforward. A compensated resistive summer adds the two integrator outputs and a direct path from the DAC that compensates the half-cycle excess loop delay. The comparator decides on the rising clock edge and a flip-flop retimes the bit on the falling edge, so the NRZ DAC switches half a period after each decision; near a threshold a decision that ends at the falling edge moves the DAC late, at most 1.43 ns after the edge at slow_cold, and no input bisected to 10 nV leaves the two DAC halves split (quant_late, row dac_split). Both integrating capacitors are 4-bit MIM banks on static pins, trimmed for RC spread.
+The loop is a cascade of integrators with feedforward. A compensated resistive summer adds the two integrator outputs and a direct path from the DAC that compensates the half-cycle excess loop delay. The comparator decides on the rising clock edge and a flip-flop retimes the bit on the falling edge, so the NRZ DAC switches half a period after each decision; near a threshold a decision that ends close to the falling edge moves the DAC late, at most 1.04 ns after the edge at slow_cold, and never leaves the two DAC halves split; the charge that those late edges withhold, weighted by how often the running loop meets such decisions, takes the model's 64.50 dB to 64.04 dB at slow_cold (quant_late, rows dac_split and late_edges). Both integrating capacitors are 4-bit MIM banks on static pins, trimmed for RC spread.
 
 ## Results
 
@@ -135,7 +135,7 @@ and run the tests with
 | signoff/farloop.toml | models | every row of the specification on the modulator and its blocks, the project's own rows for power-down, reset and DAC skew, every leaf cell extracted, and the four planted circuit faults, each planted in the drawn view |
 | signoff/ota1.toml | analog | the layouts of OTA1, both banks, both resistor arrays and the DAC switches: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, OTA1's gain row with every cell of its bench drawn, and a planted layout fault in OTA1 |
 | signoff/ota2.toml | analog | the layouts of OTA2 and of the banks and resistor arrays that its bench holds, in the same checks, OTA2's CMFB row with every cell of its bench drawn, and a planted layout fault in OTA2 |
-| signoff/quantizer.toml | analog | the comparator, the retimer and the DAC switches (and resistor1, which loads the DAC, and the summer, which drives the comparator in quant_late), in the same checks, quantizer_logic, the DAC skew and dac_split (decisions that end at the falling edge) on their extractions, and a planted layout slip in the comparator |
+| signoff/quantizer.toml | analog | the comparator, the retimer and the DAC switches (and resistor1, which loads the DAC, and the summer, which drives the comparator in quant_late), in the same checks, quantizer_logic, the DAC skew, dac_split and late_edges (decisions that end near the falling edge) on their extractions, and a planted layout slip in the comparator |
 | signoff/modulator.toml | analog | every leaf cell in the same checks, and dc_mean on the whole modulator with every leaf cell extracted |
 
 All four analog configurations end in SIGNOFF PASS in the CI run above. OTA1's gain is 30.95, 30.77 and 29.01 dB and OTA2's CMFB phase margin 80.4, 66.2 and 83.2 degrees at tt, slow_cold and fast_hot, quantizer_logic counts no error at any corner, no input near a threshold splits the DAC (dac_split: the latest DAC crossing within 10 nV of a threshold is 0.20, 1.43 and 0.16 ns after clkq's falling edge), and dc_mean reads 0.78, 0 and 1.56% FS. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row does not depend on the first integrator's cells. The planted layout faults are a matrix string drawn with three gates in OTA1, OTA2 drawn with OTA1's sense capacitors, and a via left where inp's track crosses the comparator's grounded dummy gate, and LVS fails on each. The four circuit faults of the models configuration are planted in the drawn views (review row B2): the comparator's input pair on the other inputs and the retimer's slave gate on the other clock phase, each in both the schematic and the layout script so that LVS still matches (quantizer_logic fails at every corner: 39 errors, and 33, 21 and 33 errors at tt, slow_cold and fast_hot, where at slow_cold the row has no value because the bench finds no DAC crossing to time), the retimer's DAC drivers without their pd and rst gating, also in both views (pd_reference fails at every corner, 27.7 to 32.9 uA), and the summer's attenuator drawn ten times too long (sndr fails at every corner, 52.8 to 58.2 dB).
@@ -285,7 +285,7 @@ The summer (`layout/summer.py`) is two mirrored halves about the direct-path att
 |---|---|---|---|---|
 | summer | 56.0 by 42.8 um | 2397 um² | 72.4 fF | sump 13.08, sumn 13.08 fF |
 | comparator | 9.0 by 21.3 um | 191 um² | 43.0 fF | outl 3.57, outr 3.67, inp 1.85, inn 2.00 fF |
-| retimer | 35.3 by 18.1 um | 639 um² | 183.6 fF | dpp 3.35, dnp 3.35, dpn 1.83, dnn 1.83, clk 16.71 fF |
+| retimer | 35.3 by 18.1 um | 639 um² | 186.7 fF | dpp 3.35, dnp 3.35, dpn 1.83, dnn 1.83, clk 16.83 fF |
 
 The areas are from `signoff run signoff/quantizer.toml` and `signoff/modulator.toml`, the capacitances from `make wiring`. Each cell has no DRC error in the kit's KLayout deck or Magic's full rules, and LVS matches. Drawn with the schematic's sizes, the comparator and the retimer were both too slow once their wiring was extracted (0.92 ns of decision time at slow_cold against 0.6 ns allowed, and every DAC transition late at slow_cold), and both were redrawn and resized (notes "Comparator too slow once extracted" and "Retimer too slow once its wiring was extracted"). The extracted comparator has -1.17 mV of offset at tt (the model bench's comparator_offset deck), which follows from 0.1 fF of difference between the two crossing outputs' coupling. The summer's extracted sum nodes slow its common pole by about 5% against the schematic (note "Summer lag on its extraction").
 

@@ -139,8 +139,9 @@ Each block's current is read from its own 0 V source in the supply of a copy of 
 | voltage across a bank after 8 cycles of rst, after 1.2 FS (mV) | at most 10 | 5.4 | 4.6 | 6.2 | mod_recover |
 | 256-bit mean error from rst's fall, after 1.2 FS (% FS) | at most 3 | 0 | 0 | 0 | mod_recover |
 | 256-bit mean error after 32 cycles from rst's fall (% FS) | at most 3 | 0 | 0 | 0 | mod_reset |
-| DAC skew (ps) | at most 10 | 1.1 | 8.5 | 8.15 | quant |
+| DAC skew (ps) | at most 10 | 1.3 | 6.8 | 8.3 | quant |
 | inputs near a threshold that split the DAC, quantizer configuration | 0 | 0 | 0 | 0 | quant_late |
+| SNDR of the model with the late DAC edges of decisions near a threshold (dB), quantizer configuration | at least 62 | 65.40 | 64.04 | 65.61 | quant_late |
 
 These are rows of the project's own in `signoff/farloop.toml`, from the CI run named under Performance, with every leaf cell extracted. The power-down currents are means over 64 cycles of a run that starts in power-down with the clock running and a -6 dBFS tone at the input. At fast_hot most of the supply current is the subthreshold leakage of the two OTAs' lvt headers, which reaches the input source through the summer and the input resistors, and the retimer's own leakage. pd and rst take effect at once. Wake-up needs no cycle count from the link layer beyond the 1 us row: the loop's first 256 bits after it already average to the input. Reset needs 8 cycles, and the loop then starts from zero state.
 
@@ -191,7 +192,7 @@ Every leaf cell is drawn, each by a short klayout.db script in `layout/` on one 
 | resistor2 | layout/resistor2.py | 382 | 18 |
 | summer | layout/summer.py | 2397 | 72 |
 | comparator | layout/comparator.py | 191 | 43 |
-| retimer | layout/retimer.py | 639 | 184 |
+| retimer | layout/retimer.py | 639 | 187 |
 | dac | layout/dac.py | 124 | 25 |
 
 The areas are from `signoff run signoff/modulator.toml`, and the wiring capacitances from `make wiring` and the extractions of the same cells. The core's area is estimated by a floorplan of the drawn blocks (`layout/floorplan.py`, `make floorplan`): the twelve placed blocks (bank1 and bank2 twice each) cover 12693 um², and the outline with a 5 um supply ring is 203.0 by 135.8 um, 27570 um². The loads between blocks in every bench are that floorplan's routes at 0.1 fF/um. The core is not drawn as one cell. The pictures are made by `doc/plots/plot_layout.py` (`make layout_plots` and `make floorplan`).
