@@ -138,7 +138,7 @@ and run the tests with
 | signoff/quantizer.toml | analog | the comparator, the retimer and the DAC switches (and resistor1, which loads the DAC, and the summer, which drives the comparator in quant_late), in the same checks, quantizer_logic, the DAC skew, dac_split and late_edges (decisions that end near the falling edge) on their extractions, and a planted layout slip in the comparator |
 | signoff/modulator.toml | analog | every leaf cell in the same checks, and dc_mean on the whole modulator with every leaf cell extracted |
 
-All four analog configurations end in SIGNOFF PASS in the CI run above. OTA1's gain is 30.95, 30.77 and 29.01 dB and OTA2's CMFB phase margin 80.4, 66.2 and 83.2 degrees at tt, slow_cold and fast_hot, quantizer_logic counts no error at any corner, no input near a threshold splits the DAC (dac_split: the latest DAC crossing within 10 nV of a threshold is 0.20, 1.43 and 0.16 ns after clkq's falling edge), and dc_mean reads 0.78, 0 and 1.56% FS. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row does not depend on the first integrator's cells. The planted layout faults are a matrix string drawn with three gates in OTA1, OTA2 drawn with OTA1's sense capacitors, and a via left where inp's track crosses the comparator's grounded dummy gate, and LVS fails on each. The four circuit faults of the models configuration are planted in the drawn views (review row B2): the comparator's input pair on the other inputs and the retimer's slave gate on the other clock phase, each in both the schematic and the layout script so that LVS still matches (quantizer_logic fails at every corner: 39 errors, and 33, 21 and 33 errors at tt, slow_cold and fast_hot, where at slow_cold the row has no value because the bench finds no DAC crossing to time), the retimer's DAC drivers without their pd and rst gating, also in both views (pd_reference fails at every corner, 27.7 to 32.9 uA), and the summer's attenuator drawn ten times too long (sndr fails at every corner, 52.8 to 58.2 dB).
+All four analog configurations end in SIGNOFF PASS in the CI run above. OTA1's gain is 30.95, 30.77 and 29.01 dB and OTA2's CMFB phase margin 80.4, 66.2 and 83.2 degrees at tt, slow_cold and fast_hot, quantizer_logic counts no error at any corner, no input near a threshold splits the DAC (dac_split: the latest DAC crossing within 10 nV of a threshold is 0.20, 1.04 and 0.16 ns after clkq's falling edge in `signoff sim` runs on the cells of commit a027ef0, whose retimer is newer than that CI run; 1.43 ns at slow_cold before), and the late DAC edges leave 64.04 dB of SNDR with the model at slow_cold (late_edges, the same runs), and dc_mean reads 0.78, 0 and 1.56% FS. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row does not depend on the first integrator's cells. The planted layout faults are a matrix string drawn with three gates in OTA1, OTA2 drawn with OTA1's sense capacitors, and a via left where inp's track crosses the comparator's grounded dummy gate, and LVS fails on each. The four circuit faults of the models configuration are planted in the drawn views (review row B2): the comparator's input pair on the other inputs and the retimer's slave gate on the other clock phase, each in both the schematic and the layout script so that LVS still matches (quantizer_logic fails at every corner: 39 errors, and 33, 21 and 33 errors at tt, slow_cold and fast_hot, where at slow_cold the row has no value because the bench finds no DAC crossing to time), the retimer's DAC drivers without their pd and rst gating, also in both views (pd_reference fails at every corner, 27.7 to 32.9 uA), and the summer's attenuator drawn ten times too long (sndr fails at every corner, 52.8 to 58.2 dB).
 
 `.ci/run` on a fresh clone of commit 197e431 with an empty HOME took 3606 s (60.1 minutes) of wall time, with 303 minutes of user CPU, on the 8 cores of this machine, with nothing else running; that is over the 45 minutes aimed at. The models configuration took 57.5 minutes with six jobs (43.6 for the rows and 13.9 for the faults), and the four analog configurations ran one after another beside it with two jobs (the modulator's 16.6 minutes, the quantizer's 5.3, the others under half a minute each). Its farloop configuration ended in SIGNOFF FAIL on the agreement row alone, before that row was put in signoff/pending. The run before it, on commit 4cb524b, stopped the agree bench at its 25-minute time-out at every corner (the block decks, mod_dc and mod_reset at 8 runs on 8 cores); agree now has 45 minutes, mod_tone 35 and mod_start 30. A faster CI (the longest transients first, or eight jobs once the analog configurations are done) was not tried.
 

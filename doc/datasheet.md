@@ -143,7 +143,7 @@ Each block's current is read from its own 0 V source in the supply of a copy of 
 | inputs near a threshold that split the DAC, quantizer configuration | 0 | 0 | 0 | 0 | quant_late |
 | SNDR of the model with the late DAC edges of decisions near a threshold (dB), quantizer configuration | at least 62 | 65.40 | 64.04 | 65.61 | quant_late |
 
-These are rows of the project's own in `signoff/farloop.toml`, from the CI run named under Performance, with every leaf cell extracted. The power-down currents are means over 64 cycles of a run that starts in power-down with the clock running and a -6 dBFS tone at the input. At fast_hot most of the supply current is the subthreshold leakage of the two OTAs' lvt headers, which reaches the input source through the summer and the input resistors, and the retimer's own leakage. pd and rst take effect at once. Wake-up needs no cycle count from the link layer beyond the 1 us row: the loop's first 256 bits after it already average to the input. Reset needs 8 cycles, and the loop then starts from zero state.
+These are rows of the project's own in `signoff/farloop.toml`, from the CI run named under Performance, with every leaf cell extracted. The DAC skew and the two quantizer-configuration rows are from `signoff sim signoff/quantizer.toml quant quant_late --corner CORNER` on the cells of commit a027ef0, whose retimer is newer than that CI run. The power-down currents are means over 64 cycles of a run that starts in power-down with the clock running and a -6 dBFS tone at the input. At fast_hot most of the supply current is the subthreshold leakage of the two OTAs' lvt headers, which reaches the input source through the summer and the input resistors, and the retimer's own leakage. pd and rst take effect at once. Wake-up needs no cycle count from the link layer beyond the 1 us row: the loop's first 256 bits after it already average to the input. Reset needs 8 cycles, and the loop then starts from zero state.
 
 ![pd and rst timing](plots/modes_tt.png)
 
