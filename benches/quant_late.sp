@@ -86,8 +86,6 @@ let dvec = vector(17)
 let qvec = vector(17)
 let svec = vector(17)
 let lvec = vector(17)
-let rise_short = vector(17)
-let fall_short = vector(17)
 * every scalar that the sweep sets after a tran is made here, in the plot that outlives the runs
 let thr = 0
 let step = 0
@@ -262,11 +260,6 @@ while dir lt 2
     let uprev = u
     let fprev = f
     let worst = worst + (short - worst)*(short gt worst)
-    if dir eq 0
-      let rise_short[step] = short
-    else
-      let fall_short[step] = short
-    end
     let step = step + 1
   end
   let sq_uv = 1e6*sq
