@@ -1,5 +1,10 @@
 * farloop with its bench references and load, shared by the modulator benches
 * the references and the input common mode follow vdd, so they ramp with it at start-up
+* the modulator transients run at ngspice's default reltol of 1e-3, in place of the block benches' 1e-4,
+* which takes a third off their time; mod_dc at tt and slow_cold gives the same bits, y1 within 0.4% rms
+* and supply power within 0.1%, and the references' rectified power up to 37% higher (note "Modulator
+* transients at the default reltol")
+.option reltol=1e-3
 
 ecm vcm 0 vdd 0 0.5
 erp vrefp_e 0 vdd 0 {0.5 + 0.4/vdd}

@@ -35,18 +35,29 @@ vmc2 tc2 vcm 0
 cw_trim2 tc2 trim 8f
 
 * search: i_c/i_r = j*w*r*c, read at 10.2 MHz, the first integrator's target pole
+* each code is set by altering the bit pins' gains, which needs no reset of the whole deck; the
+* chosen codes then go back through the parameters, and that one reset restores the corner's temperature
 .control
 set num_threads=1
 set err1 = 1
 set err2 = 1
 set code1 = 0
 set code2 = 0
+option temp=27
 let code = 0
 while code lt 16
-  alterparam code1 = $&code
-  alterparam code2 = $&code
-  reset
-  option temp=27
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b3 = floor(code/8)
+  alter @eb1_0[gain] = $&b0
+  alter @eb1_1[gain] = $&b1
+  alter @eb1_2[gain] = $&b2
+  alter @eb1_3[gain] = $&b3
+  alter @eb2_0[gain] = $&b0
+  alter @eb2_1[gain] = $&b1
+  alter @eb2_2[gain] = $&b2
+  alter @eb2_3[gain] = $&b3
   ac lin 1 10.186meg 10.186meg
   let rc1 = imag(i(vmc1)/i(vmr1))/(2*pi*10.186e6)
   let rc2 = imag(i(vmc2)/i(vmr2))/(2*pi*10.186e6)
