@@ -6,7 +6,7 @@ SPICE_BENCHES := mod_dc mod_tone mod_start mod_pd mod_wake mod_reset mod_recover
 # benches' post scripts run python3 from the same path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout layout_plots wiring budget test signoff crossings ota1_mc model agree mod_long offset replay spread power floorplan pd_record modes_plot $(SPICE_BENCHES)
+.PHONY: setup layout layout_plots wiring budget test signoff crossings ota1_mc model agree agree_reset mod_long offset replay spread power floorplan pd_record modes_plot $(SPICE_BENCHES)
 
 setup: $(VENV)/installed
 
@@ -84,6 +84,10 @@ pd_record: setup layout
 modes_plot: setup layout
 	signoff sim long/farloop_long.toml mod_modes --corner tt --out build/modes
 	python3 doc/plots/plot_modes.py build/modes/spec/mod_modes
+
+# the agreement from a start in reset, outside CI
+agree_reset: setup layout
+	signoff sim long/farloop_long.toml agree_reset --corner $(CORNER) --out build/agree_reset-$(CORNER)
 
 # the model's untrimmed input-referred offset over fixed mismatch samples
 offset: setup layout

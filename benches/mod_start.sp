@@ -22,7 +22,8 @@ vinn vinn_s vcm dc -0.1
 rinn vinn_s vinn 100
 
 .control
-tran 50p 2.2u
+* steps up to 1 ns, so the supply ramp, with the clock still, takes 1000 steps and not 20000
+tran 50p 2.2u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vdd) v(vrefp_s) v(vrefn_s) i(vdd) i(vrp) i(vrm)

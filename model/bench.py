@@ -128,14 +128,14 @@ def agree_figures(parameters, runner):
         "start_y1_mv": 1e3 * voltages[1],
         "start_y2_mv": 1e3 * voltages[3],
     }
-    figures.update(reset_agreement(parameters, runner, vdd))
     return figures
 
 
-def reset_agreement(parameters, runner, vdd):
+def reset_agreement(parameters, runner):
     """The same comparison from rst's fall, where both loops start with their integrators empty:
     the model from zero state with the bit that the transistors' DAC takes up at the release."""
     runner.run("mod_reset", required=())
+    vdd = float(os.environ["SIGNOFF_VDD"])
     waves = bitstream.read_waves(runner.directory / "mod_reset" / "waves.txt", bitstream.MODE_COLUMNS["reset"])
     period = parameters.period
     release = bitstream.control_edge(waves, "v(rst)", vdd, rising=False)
@@ -155,7 +155,7 @@ def reset_agreement(parameters, runner, vdd):
 
 
 def main(argv):
-    modes = ("model", "agree", "offset", "spread")
+    modes = ("model", "agree", "agree_reset", "offset", "spread")
     if len(argv) != 2 or argv[1] not in modes:
         print(f"usage: python3 -m model.bench {'|'.join(modes)}", file=sys.stderr)
         return 2
@@ -166,6 +166,8 @@ def main(argv):
             figures = tone_figures(parameters, Path(runner.directory))
         elif argv[1] == "agree":
             figures = agree_figures(parameters, runner)
+        elif argv[1] == "agree_reset":
+            figures = reset_agreement(parameters, runner)
         elif argv[1] == "offset":
             figures = offset_figures(parameters)
         else:

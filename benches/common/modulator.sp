@@ -1,10 +1,11 @@
 * farloop with its bench references and load, shared by the modulator benches
 * the references and the input common mode follow vdd, so they ramp with it at start-up
 * the modulator transients run at ngspice's default reltol of 1e-3, in place of the block benches' 1e-4,
-* which takes a third off their time; mod_dc at tt and slow_cold gives the same bits, y1 within 0.4% rms
-* and supply power within 0.1%, and the references' rectified power up to 37% higher (note "Modulator
-* transients at the default reltol")
-.option reltol=1e-3
+* and on the klu solver, which takes the same steps to within a microvolt and a quarter less time:
+* 60 ns of mod_dc take 25 s in place of 42, and mod_dc at tt and slow_cold gives the same bits, y1 within
+* 0.4% rms, supply power within 0.2% and the references' rectified power up to 37% higher (note
+* "Modulator transients at the default reltol")
+.option reltol=1e-3 klu
 
 ecm vcm 0 vdd 0 0.5
 erp vrefp_e 0 vdd 0 {0.5 + 0.4/vdd}
