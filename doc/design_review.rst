@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how much it matters, what was changed, and the test or run that now covers it. Findings R1 to R9 came from that review. D1 to D3 came from a second reading of the plan, made without simulation, and were then checked here with the shortest run that shows each one. L1 to L3 were found in the runs of the first circuit, P1 to P5 while OTA1 was drawn and extracted, and M1 and M2 while the loop model was built. L4 and L5 came from a reading of the records after the loop model, B2 and B3 from the review of the plan for drawing every block, and E2 to E5 from the review of the plan for power-down and reset.
+The plan was reviewed once before any design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how much it matters, what was changed, and the test or run that now covers it. Findings R1 to R9 came from that review. D1 to D3 came from a second reading of the plan, made without simulation, and were then checked here with the shortest run that shows each one. L1 to L3 were found in the runs of the first circuit, P1 to P5 while OTA1 was drawn and extracted, and M1 and M2 while the loop model was built. L4 and L5 came from a reading of the records after the loop model, B2 and B3 from the review of the plan for drawing every block, E2 to E5 from the review of the plan for power-down and reset, Q1 and Q2 from the quantizer's runs near its thresholds, and M3 from the agreement runs after the retimer's repairs.
 
 Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` on the schematic unless stated otherwise. Figures that depend on a run are given in the datasheet table of the README with the run that made them.
 
@@ -63,7 +63,7 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
      - The model's OTAs are linear, so a first integrator with third-order distortion of -58 dBc would leave the model at 64.6 dB while the circuit falls to about 57 dB, and the HD3 row would pass.
      - would hide a failure of sndr and hd3_stretch
      - The model takes each OTA's output current against differential input and output voltage from a DC sweep of the OTA with its CMFB at the corner (ota1_curve, ota2_curve), scaled to the measured loaded gain.
-     - A model test with a known cubic term in the OTA curve gives the third harmonic that the cubic predicts within 2 dB. Row hd3_stretch at every corner, and the long transistor runs (M3).
+     - A model test with a known cubic term in the OTA curve gives the third harmonic that the cubic predicts within 2 dB. Row hd3_stretch at every corner, and the long transistor runs.
    * - D2
      - A 700 kOhm direct-path resistor at minimum width puts tens of fF of body capacitance on the summer node and is a distributed line, so the direct path arrives late and does not share the other branches' lag.
      - costs the excess-loop-delay compensation
@@ -117,13 +117,18 @@ Runs named here are ``signoff sim signoff/farloop.toml BENCH --corner CORNER`` o
    * - M1
      - The agree bench's transistor run starts from the operating point with the clock stopped, where both integrators sit at the rails, and rings out of it until about cycle 45. With the model started from zero, the first integrator's RMS swing over cycles 32 to 288 disagreed by 13.0% at tt and 12.4% at slow_cold.
      - blocks agreement
-     - The model takes up the transistors' run at cycle 32, from the node voltages and the DAC bit of the same waves (model agreement note). Agreement is then 5.2, 1.9 and 3.7%. The agree bench also prints the comparison started from reset on both sides (mod_reset's run against the model from zero state), which needs no hand-over.
-     - agree at every corner (row agreement, and its reset_ figures printed beside it).
+     - The model takes up the transistors' run at cycle 32, from the node voltages and the DAC bit of the same waves (model agreement note). Agreement is then 5.2, 1.9 and 3.7%. The agree_reset bench, outside CI, makes the comparison started from reset on both sides (mod_reset's run against the model from zero state), which needs no hand-over.
+     - agree at every corner (row agreement).
    * - M2
      - The first-integrator noise from .noise integrated at 20 points a decade reads 3.6% high against its own spectrum, so the noise the model adds would not be the noise the row reports.
      - understates the noise margin by 3.6%
      - int1_noise sweeps 200 points a decade, and the model checks the spectrum's integral against the printed figure within 2% (noise integration note).
      - int1_noise at every corner, and the model bench's check.
+   * - M3
+     - After the retimer repairs, model and transistors part 6 to 16 cycles after the hand-over; agreement 19.2% at slow_cold, 18.1% at fast_hot.
+     - row missed
+     - Three model attempts, none kept (agreement after the retimer note).
+     - agree, pending.
    * - L4
      - At every corner the OTA1 configuration stays open. Its gain bench holds bank1 and bank2 through the trim search, and neither was drawn, so the row stood on the schematic although OTA1 itself was extracted (30.95, 30.78 and 29.00 dB).
      - leaves a row pending

@@ -15,16 +15,16 @@ The loop is a cascade of integrators with feedforward. A compensated resistive s
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh clone of commit 197e431 of 2026-12-23, which differs from this one only in documents and in signoff/pending. The run's `signoff run signoff/farloop.toml -j 6` met 17 of the 18 rows of the specification, the 8 rows of the project's own for power-down, reset and DAC skew, and 4 of 4 planted faults, and missed one row: the model's agreement with the transistors at slow_cold, 10.18% against 10%. That row now stands in signoff/pending with its reason (below), so the configuration ends in SIGNOFF OPEN; the four other configurations ended in SIGNOFF PASS. Every leaf cell (OTA1, OTA2, both banks, both resistor arrays, the summer, the comparator, the retimer and the DAC switches) is simulated from its extracted layout in every bench, with the wire loads between blocks from the floorplan, and signoff names no part of the modulator as simulated from its schematic. The kit inverter that loads dout is the kit's drawn cell, extracted. The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
+The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh clone of commit 1d0c778 of 2026-12-24, which differs from this one only in documents and in signoff/pending. The run's `signoff run signoff/farloop.toml -j 8` met 17 of the 18 rows of the specification, the 8 rows of the project's own for power-down, reset and DAC skew, and 4 of 4 planted faults, and missed one row: the model's agreement with the transistors, 19.23% at slow_cold and 18.05% at fast_hot against 10%. That row stands in signoff/pending with its reason (below), so the configuration ends in SIGNOFF OPEN; the four other configurations ended in SIGNOFF PASS. Every leaf cell (OTA1, OTA2, both banks, both resistor arrays, the summer, the comparator, the retimer and the DAC switches) is simulated from its extracted layout in every bench, with the wire loads between blocks from the floorplan, and signoff names no part of the modulator as simulated from its schematic. The kit inverter that loads dout is the kit's drawn cell, extracted. The modulator transients run at reltol 1e-3 on KLU, the block benches at 1e-4 (note "Modulator transients at the default reltol"). The [datasheet](doc/datasheet.md) gives every row with its margin, the model's parameters, power by block, trim and offset.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | 65.85 | 64.06 | 65.89 | model |
-| SNDR at tt (stretch) | at least 66 dB | 65.85 | | | model |
-| HD3, -6 dBFS near 500 kHz (stretch) | at most -70 dBc | -79.1 | -73.9 | -75.8 | model |
+| SNDR, -6 dBFS near 500 kHz, 2 MHz | at least 62 dB | 65.40 | 64.50 | 65.61 | model |
+| SNDR at tt (stretch) | at least 66 dB | 65.40 | | | model |
+| HD3, -6 dBFS near 500 kHz (stretch) | at most -70 dBc | -80.1 | -72.7 | -79.0 | model |
 | bitstream mean error, +0.25 FS DC | at most 3% FS | 0.78 | 0 | 1.56 | transistors |
 | -6 dBFS 1 MHz tone gain error | at most 0.5 dB | 0.007 | | | transistors |
-| power, 1.8 V, 27 C | at most 2.4 mW | 1.85 | | | transistors |
+| power, 1.8 V, 27 C | at most 2.4 mW | 1.88 | | | transistors |
 | OTA1 DC gain, loaded | at least 28 dB | 30.95 | 30.77 | 29.01 | extracted |
 | OTA1 unity-gain frequency, loaded | at least 300 MHz | 624 | 365 | 623 | extracted |
 | OTA1 CMFB phase margin | at least 45 deg | 62.1 | 65.0 | 65.7 | extracted |
@@ -33,13 +33,13 @@ The figures below come from the CI run (`.ci/run` with an empty HOME) on a fresh
 | first-integrator loop phase margin | at least 45 deg | 88.1 | 91.5 | 88.5 | extracted |
 | second-integrator loop phase margin | at least 45 deg | 89.8 | 90.6 | 90.3 | extracted |
 | OTA2 CMFB phase margin | at least 45 deg | 80.4 | 66.2 | 83.2 | extracted |
-| start-up after a 1 us supply ramp | at most 1000 ns | 191 | 271 | 165 | transistors |
+| start-up after a 1 us supply ramp | at most 1000 ns | 191 | 303 | 165 | transistors |
 | quantizer errors on a ±5 mV pattern | 0 | 0 | 0 | 0 | extracted |
-| model and transistors, first-integrator RMS swing | within 10% | 3.9 | 10.2 (missed, pending) | 7.1 | model and transistors |
+| model and transistors, first-integrator RMS swing | within 10% | 1.6 | 19.2 (missed, pending) | 18.1 (missed, pending) | model and transistors |
 
-"Transistors" marks the modulator benches and "extracted" a block bench, both with every cell drawn and extracted. The stretch SNDR row at tt is missed by 0.15 dB, and stretch rows gate nothing. The modulator configuration (`signoff run signoff/modulator.toml`, in the same CI run) holds dc_mean on the same extracted cells: 0.78, 0 and 1.56% FS.
+"Transistors" marks the modulator benches and "extracted" a block bench, both with every cell drawn and extracted. The stretch SNDR row at tt is missed by 0.60 dB, and stretch rows gate nothing. The modulator configuration (`signoff run signoff/modulator.toml`, in the same CI run) holds dc_mean on the same extracted cells: 0.78, 0 and 1.56% FS.
 
-Against the CI run on 9a19134, before the retimer's master on q alone decided (note "DAC halves split by a decision still moving at the falling edge"), the figures that moved by more than their noise are SNDR (65.44, 63.94 and 65.64 dB before), HD3 at slow_cold (-72.9 dBc before), start-up at tt (96 ns before) and fast_hot (146 ns), the agreement (1.5, 0.2 and 7.7% before) and the pd supply current at fast_hot (7.66 uA before, now 8.13). dc_mean counts bits (one bit is 0.78% FS), and it moved by one or two bits. The agree bench hands the dc run to the model at cycle 32, while the transistors are still recovering from the clipped operating point: at slow_cold y1's RMS is 203 mV over cycles 32 to 96 and 124 mV after, and the model, taking up the same state, gives 260 mV over the first 64 cycles and about 116 mV after. The retimer moved that state (y1 -335 mV at cycle 32 at slow_cold, +1107 mV before, when the row read 0.15%), and the model's slower recovery from it takes the row to 10.18%. Started from reset on both sides, with no hand-over, model and transistors agree within 0.5, 5.2 and 8.9%. The start-up change at tt was not traced to one device.
+Against the CI run on 197e431, before the retimer's late-edge repair (note "DAC edges late after decisions near a threshold") and the move of the modulator transients to reltol 1e-3, the figures that moved by more than their noise are SNDR (65.85, 64.06 and 65.89 dB before; the model's transients keep 1e-4, so the retimer moved it), HD3 (-79.1, -73.9 and -75.8 dBc before), start-up at slow_cold (271 ns before; 267 ns in the CI run on d917022, before mod_start's longer steps), power (1.85 mW before; the references' rectified power reads higher at 1e-3) and the agreement (3.9, 10.2 and 7.1% before). At reltol 1e-4 on the present cells the agreement reads 16.29% at slow_cold and 18.04% at fast_hot, so the retimer's repair, not the step control, took fast_hot past its row. The agree bench hands the dc run to the model at cycle 32, while the transistors are still recovering from the clipped operating point; from that state the model takes the transistors' decisions for 16, 13 and 6 cycles at tt, slow_cold and fast_hot, then the patterns part, and the swing over the rest of the window follows whichever pattern each loop falls into. Three model attempts mended no corner (note "Model against transistors at slow_cold after the retimer repairs"). A shortened transistor record at slow_cold (256 + 2048 cycles, -6 dBFS at 625 kHz, no noise or jitter) gives 68.20 dB of SNDR on the present retimer against 61.21 dB before its late-edge repair (note "DAC edges late after decisions near a threshold").
 
 Every row beside the same benches on the schematics of every cell (`signoff sim signoff/farloop.toml` on every bench but ota1_mc, `--corner tt,slow_cold,fast_hot --schematic`, on the working tree of commit 3f4d4c7 with the same floorplan loads). The benches are deterministic and seeded alike, so any difference comes from the layouts. dc_mean counts bits, one bit in its 256-cycle window being 0.78% FS.
 
@@ -84,20 +84,18 @@ The plot is made by `doc/plots/plot_tone.py` from the waves of a `make mod_tone`
 
 | bench | time of one run at tt |
 |---|---|
-| mod_tone | 14.6 min |
-| mod_start | 9.6 min |
-| mod_dc | 8.6 min |
-| mod_wake, mod_recover, mod_reset | 10.5, 12.0 and 6.8 min |
-| mod_pd | 1.6 min |
-| ota1_mc | 5.3 s per sample, 40 samples (OTA1 schematic, an earlier record) |
-| quant | 29 s |
-| quant_late (quantizer configuration) | 2.3 min |
-| ota1_ac, ota1_cmfb, int1_loop, int1_noise, int2_loop, ota2_cmfb | 8 to 24 s each |
-| summer_lag, trim | 2 s or less each |
-| model | 4.8 min |
-| agree | 19.8 min, with mod_dc and mod_reset |
+| mod_tone | 33.4 min |
+| mod_start | 12.0 min |
+| mod_dc | 17.1 min |
+| mod_wake, mod_recover, mod_reset | 24.3, 27.1 and 14.7 min |
+| mod_pd | 3.8 min |
+| quant | 2.0 min |
+| ota1_ac, ota1_cmfb, int1_loop, int1_noise, int2_loop, ota2_cmfb | 0.3 to 0.9 min each |
+| summer_lag, trim | 0.1 min or less each |
+| model | 16.9 min |
+| agree | 34.1 min, with mod_dc |
 
-These are the wall times of the runs at tt in the CI run above, each ngspice run on one thread with up to eight runs on the 8 cores. They include bank trim and the post scripts. With the cores shared they run longer than alone: mod_dc at tt takes 450 s with one other run beside it.
+These are the wall times of the runs at tt in the CI run above, read from the run folders' file times, each ngspice run on one thread with ten runs of the CI and two runs outside it (the shortened slow_cold records) on the 8 cores. They include bank trim and the post scripts. Alone, mod_dc at tt took 11.5 minutes at reltol 1e-3 before KLU, and 17.5 minutes at 1e-4 with one other run beside it.
 
 ## Loop model
 
@@ -107,7 +105,8 @@ SNDR is judged on a model of the loop in `model/` (numpy and numba), whose param
 |---|---|
 | `make model` | the model bench at CORNER |
 | `make agree` | the agreement bench at CORNER |
-| `make mod_long CORNER=...` | 64 + 8192 cycles on transistors (about 165 CPU-minutes with every cell extracted) beside the model's noise-free run over the same cycles, outside CI |
+| `make agree_reset CORNER=...` | the same comparison from a start in reset on both sides (mod_reset against the model from zero state), outside CI |
+| `make mod_long CORNER=...` | 64 + 8192 cycles on transistors (163 CPU-minutes at tt with every cell extracted in the last record, made at reltol 1e-4 on a faster machine) beside the model's noise-free run over the same cycles, outside CI |
 | `make replay CORNER=...` | the first integrator on transistors driven by the model's bitstream, against the model's first integrator, outside CI |
 | `make spread CORNER=...` | the spread of one 8192-cycle record's HD3 and SNDR in the model over 40 input offsets, outside CI |
 | `make offset` | the model's untrimmed input-referred offset over 20 fixed-seed mismatch samples at tt, outside CI |
@@ -138,9 +137,9 @@ and run the tests with
 | signoff/quantizer.toml | analog | the comparator, the retimer and the DAC switches (and resistor1, which loads the DAC, and the summer, which drives the comparator in quant_late), in the same checks, quantizer_logic, the DAC skew, dac_split and late_edges (decisions that end near the falling edge) on their extractions, and a planted layout slip in the comparator |
 | signoff/modulator.toml | analog | every leaf cell in the same checks, and dc_mean on the whole modulator with every leaf cell extracted |
 
-All four analog configurations end in SIGNOFF PASS in the CI run above. OTA1's gain is 30.95, 30.77 and 29.01 dB and OTA2's CMFB phase margin 80.4, 66.2 and 83.2 degrees at tt, slow_cold and fast_hot, quantizer_logic counts no error at any corner, no input near a threshold splits the DAC (dac_split: the latest DAC crossing within 10 nV of a threshold is 0.20, 1.04 and 0.16 ns after clkq's falling edge in `signoff sim` runs on the cells of commit a027ef0, whose retimer is newer than that CI run; 1.43 ns at slow_cold before), and the late DAC edges leave 64.04 dB of SNDR with the model at slow_cold (late_edges, the same runs), and dc_mean reads 0.78, 0 and 1.56% FS. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row does not depend on the first integrator's cells. The planted layout faults are a matrix string drawn with three gates in OTA1, OTA2 drawn with OTA1's sense capacitors, and a via left where inp's track crosses the comparator's grounded dummy gate, and LVS fails on each. The four circuit faults of the models configuration are planted in the drawn views (review row B2): the comparator's input pair on the other inputs and the retimer's slave gate on the other clock phase, each in both the schematic and the layout script so that LVS still matches (quantizer_logic fails at every corner: 39 errors, and 33, 21 and 33 errors at tt, slow_cold and fast_hot, where at slow_cold the row has no value because the bench finds no DAC crossing to time), the retimer's DAC drivers without their pd and rst gating, also in both views (pd_reference fails at every corner, 27.7 to 32.9 uA), and the summer's attenuator drawn ten times too long (sndr fails at every corner, 52.8 to 58.2 dB).
+All four analog configurations end in SIGNOFF PASS in the CI run above. OTA1's gain is 30.95, 30.77 and 29.01 dB and OTA2's CMFB phase margin 80.4, 66.2 and 83.2 degrees at tt, slow_cold and fast_hot, quantizer_logic counts no error at any corner, no input near a threshold splits the DAC (dac_split: the latest DAC crossing within 10 nV of a threshold is 0.20, 1.04 and 0.16 ns after clkq's falling edge in the quantizer configuration's quant_late runs; 1.43 ns at slow_cold before the retimer's late-edge repair), and the late DAC edges leave 64.04 dB of SNDR with the model at slow_cold (late_edges), and dc_mean reads 0.78, 0 and 1.56% FS. OTA2's bench holds OTA2 with its two bank2 capacitors at the trimmed code, the drawn R_2 array from y1 held at the common mode through 500 Ohm, and kit R_s2 loads, so the row does not depend on the first integrator's cells. The planted layout faults are a matrix string drawn with three gates in OTA1, OTA2 drawn with OTA1's sense capacitors, and a via left where inp's track crosses the comparator's grounded dummy gate, and LVS fails on each. The four circuit faults of the models configuration are planted in the drawn views (review row B2): the comparator's input pair on the other inputs and the retimer's slave gate on the other clock phase, each in both the schematic and the layout script so that LVS still matches (quantizer_logic fails at every corner: 39 errors, and 33, 21 and 33 errors at tt, slow_cold and fast_hot, where at slow_cold the row has no value because the bench finds no DAC crossing to time), the retimer's DAC drivers without their pd and rst gating, also in both views (pd_reference fails at every corner, 27.7 to 32.9 uA), and the summer's attenuator drawn ten times too long (sndr fails at every corner, 52.8 to 58.2 dB).
 
-`.ci/run` on a fresh clone of commit 197e431 with an empty HOME took 3606 s (60.1 minutes) of wall time, with 303 minutes of user CPU, on the 8 cores of this machine, with nothing else running; that is over the 45 minutes aimed at. The models configuration took 57.5 minutes with six jobs (43.6 for the rows and 13.9 for the faults), and the four analog configurations ran one after another beside it with two jobs (the modulator's 16.6 minutes, the quantizer's 5.3, the others under half a minute each). Its farloop configuration ended in SIGNOFF FAIL on the agreement row alone, before that row was put in signoff/pending. The run before it, on commit 4cb524b, stopped the agree bench at its 25-minute time-out at every corner (the block decks, mod_dc and mod_reset at 8 runs on 8 cores); agree now has 45 minutes, mod_tone 35 and mod_start 30. A faster CI (the longest transients first, or eight jobs once the analog configurations are done) was not tried.
+`.ci/run` on a fresh clone of commit 1d0c778 with an empty HOME took 5651 s (94.2 minutes) of wall time, with 494 minutes of user CPU, on the 8 cores of this machine, with two shortened transistor records at slow_cold running beside it for the whole run; that is under CI's 120 minutes and over the 45 minutes aimed at. The models configuration took 70.2 minutes for the rows and 19.3 for the faults with eight jobs, and the four analog configurations ran one after another beside it with two jobs (the modulator's 31.7 minutes, the quantizer's 36.3, the others about a minute each). The CI run before it, on bd55d7d, did not end within 120 minutes: on this machine the same benches take about twice the times recorded on 197e431 (3606 s then), so the trim search, the modulator transients' step control and solver, mod_start's steps and the jobs were changed (note "Modulator transients at the default reltol"). The longest transients first was not tried.
 
 | corner | process | VDD | temperature | R and C |
 |---|---|---|---|---|
@@ -184,18 +183,18 @@ pd and rst are static 1.8 V CMOS inputs, high active. With pd high, both OTAs cu
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| vdd current in pd, clock running, mean over 64 cycles | at most 10 uA | 0.06 | -0.05 | 8.13 | mod_pd |
-| reference current in pd, both references | at most 1 uA | 7 pA | 8 pA | 5 pA | mod_pd |
+| vdd current in pd, clock running, mean over 64 cycles | at most 10 uA | 0.23 | 0.10 | 8.28 | mod_pd |
+| reference current in pd, both references | at most 1 uA | 1.7 pA | 2.9 pA | 3.4 pA | mod_pd |
 | wake-up from pd's fall | at most 1000 ns | 76 | 72 | 41 | mod_wake |
-| mean of 256 bits from the wake-up, +0.25 FS | within 3% FS | 0 | 0.78 | 0 | mod_wake |
+| mean of 256 bits from the wake-up, +0.25 FS | within 3% FS | 0 | 0 | 0 | mod_wake |
 | voltage across each bank after 8 cycles of rst, after 1.2 FS | at most 10 mV | 5.4 | 4.6 | 6.2 | mod_recover |
 | mean of 256 bits from rst's fall, after 1.2 FS | within 3% FS | 0 | 0 | 0 | mod_recover |
 | mean of 256 bits after 32 cycles from rst's fall (dc_mean from reset) | within 3% FS | 0 | 0 | 0 | mod_reset |
-| DAC skew | at most 10 ps | 1.1 | 8.5 | 8.15 | quant |
+| DAC skew | at most 10 ps | 1.3 | 6.8 | 8.3 | quant |
 
-The figures are from the CI run named under Results. The pd currents are means over cycles 32 to 96 of a run that starts in pd, with the clock running and a -6 dBFS 1 MHz tone at the input. At fast_hot most of the supply current is the subthreshold leakage of the OTAs' lvt headers (about 4.0 and 1.7 uA) and the retimer's own leakage (1.6 uA in the pd record on 9a19134's cells; the retimer's lvt keepers since add about 0.5 uA to mod_pd's 8.13 uA). Wake-up is read as mod_start reads start-up, from pd's fall until both OTAs' output common modes stay within 60 mV of mid-supply and both integrators inside their swing, and the 256 bits from that instant give the mean. mod_wake holds 384 cycles after the release, so a wake-up later than 127 cycles would leave the mean without its bits and fail that row. The reset rows read the voltage across each bank (virtual ground less output, each side) as rst falls after 8 cycles, following 256 cycles at 1.2 FS, and the 256-cycle means from rst's fall (after the overload) and from 32 cycles after it (from a start in reset). The benches that start from the operating point (mod_dc, mod_start and the agree bench's main comparison) are kept as they were.
+The figures are from the CI run named under Results. The pd currents are means over cycles 32 to 96 of a run that starts in pd, with the clock running and a -6 dBFS 1 MHz tone at the input. At fast_hot most of the supply current is the subthreshold leakage of the OTAs' lvt headers (about 4.0 and 1.7 uA) and the retimer's own leakage (1.6 uA in the pd record on 9a19134's cells; the retimer's lvt keepers since add about 0.5 uA to mod_pd's 8.28 uA; mod_pd runs at reltol 1e-3 since commit d917022, and read 8.13 uA at 1e-4). Wake-up is read as mod_start reads start-up, from pd's fall until both OTAs' output common modes stay within 60 mV of mid-supply and both integrators inside their swing, and the 256 bits from that instant give the mean. mod_wake holds 384 cycles after the release, so a wake-up later than 127 cycles would leave the mean without its bits and fail that row. The reset rows read the voltage across each bank (virtual ground less output, each side) as rst falls after 8 cycles, following 256 cycles at 1.2 FS, and the 256-cycle means from rst's fall (after the overload) and from 32 cycles after it (from a start in reset). The benches that start from the operating point (mod_dc, mod_start and the agree bench's main comparison) are kept as they were.
 
-With the DAC's gating left out of the retimer (fault dac_pd_gating_left_out, planted in both views of the retimer), one switch of each side stays on in pd and the references carry current through R_dac and R_in into the input source, which the pd_reference row catches at every corner. A slow_cold supply current of -0.05 uA is the leakage that the input source and the clock drive back into vdd through the off devices. `make pd_record` (run once on commit 9a19134's cells) gives the pd currents with the clock running and held low, at the three corners and at ff, 1.98 V, -40 C, where the lvt devices leak least and the clock's edges are fastest:
+With the DAC's gating left out of the retimer (fault dac_pd_gating_left_out, planted in both views of the retimer), one switch of each side stays on in pd and the references carry current through R_dac and R_in into the input source, which the pd_reference row catches at every corner. At reltol 1e-4 the slow_cold supply current read -0.05 uA, the leakage that the input source and the clock drive back into vdd through the off devices; at 1e-3 it reads 0.10 uA. `make pd_record` (run once on commit 9a19134's cells) gives the pd currents with the clock running and held low, at the three corners and at ff, 1.98 V, -40 C, where the lvt devices leak least and the clock's edges are fastest:
 
 | pd, vdd current (uA), reference current (pA) | tt | slow_cold | fast_hot | ff, 1.98 V, -40 C |
 |---|---|---|---|---|
@@ -311,7 +310,7 @@ The twelve placed blocks (the ten leaf cells, with bank1 and bank2 twice each) c
 
 ## Bank trim
 
-The bank bits are static pins. Every modulator bench first runs a trim search on replicas of R_in with bank1 and R_2 with bank2, in the same deck and the same mismatch sample, at 27 C. The replicas are one side of resistor1 and resistor2, so the search counts the drawn bars' ends. It keeps the code whose R*C is nearest its target and holds it at the corner's temperature, as a trimmed part would. The benches print the codes, the residual at 27 C and the RC error at the corner's temperature. The 16 codes step by 4.8% of nominal, so the residual at 27 C is at most 2.4% above a bank factor of 1 and up to 3.3% at the low end of the range.
+The bank bits are static pins. Every modulator bench first runs a trim search on replicas of R_in with bank1 and R_2 with bank2, in the same deck and the same mismatch sample, at 27 C. The replicas are one side of resistor1 and resistor2, so the search counts the drawn bars' ends. It sets each code by altering the bit pins' sources, keeps the code whose R*C is nearest its target, and holds it at the corner's temperature, as a trimmed part would. The benches print the codes, the residual at 27 C and the RC error at the corner's temperature. The 16 codes step by 4.8% of nominal, so the residual at 27 C is at most 2.4% above a bank factor of 1 and up to 3.3% at the low end of the range.
 
 ## Crossings
 

@@ -35,25 +35,25 @@ The benches drive the clock from 50 Ohm with 50 ps edges, each input through 100
 
 | row | limit | unit | tt | slow_cold | fast_hot | source | worst margin |
 |---|---|---|---|---|---|---|---|
-| sndr | at least 62 | dB | 65.85 | 64.06 | 65.89 | model | +2.06 (slow_cold) |
-| sndr_typical_stretch (stretch) | at least 66 | dB | 65.85 |  |  | model | -0.145 (tt) |
-| hd3_stretch (stretch) | at most -70 | dBc | -79.05 | -73.92 | -75.82 | model | +3.92 (slow_cold) |
+| sndr | at least 62 | dB | 65.4 | 64.5 | 65.61 | model | +2.5 (slow_cold) |
+| sndr_typical_stretch (stretch) | at least 66 | dB | 65.4 |  |  | model | -0.604 (tt) |
+| hd3_stretch (stretch) | at most -70 | dBc | -80.15 | -72.7 | -79.01 | model | +2.7 (slow_cold) |
 | dc_mean | at most 3 | % FS | 0.7812 | 0 | 1.562 | transistors | +1.44 (fast_hot) |
 | ota1_gain | at least 28 | dB | 30.95 | 30.77 | 29.01 | extracted | +1.01 (fast_hot) |
 | ota1_gbw | at least 300 | MHz | 624.4 | 365.5 | 622.7 | extracted | +65.5 (slow_cold) |
 | ota1_cmfb_pm | at least 45 | deg | 62.08 | 64.99 | 65.7 | extracted | +17.1 (tt) |
 | int1_noise | at most 120 | uVrms | 64.42 | 59.35 | 66.87 | extracted, .noise estimate | +53.1 (fast_hot) |
 | ota1_mismatch | at least 0.975 |  |  | 1 |  | extracted | +0.025 (slow_cold) |
-| power | at most 2.4 | mW | 1.855 |  |  | transistors | +0.545 (tt) |
-| agreement | at most 10 | % | 3.931 | 10.18 | 7.097 | model and transistors | -0.179 (slow_cold) |
-| tone_typical | at most 0.5 | dB | 0.006772 |  |  | transistors | +0.493 (tt) |
+| power | at most 2.4 | mW | 1.879 |  |  | transistors | +0.521 (tt) |
+| agreement | at most 10 | % | 1.587 | 19.23 | 18.05 | model and transistors | -9.23 (slow_cold) |
+| tone_typical | at most 0.5 | dB | 0.007076 |  |  | transistors | +0.493 (tt) |
 | int1_loop_pm | at least 45 | deg | 88.09 | 91.54 | 88.52 | extracted | +43.1 (tt) |
 | int2_loop_pm | at least 45 | deg | 89.83 | 90.57 | 90.29 | extracted | +44.8 (tt) |
 | ota2_cmfb_pm | at least 45 | deg | 80.4 | 66.22 | 83.2 | extracted | +21.2 (slow_cold) |
-| startup | at most 1000 | ns | 190.8 | 270.7 | 165.1 | transistors | +729 (slow_cold) |
+| startup | at most 1000 | ns | 191.1 | 302.7 | 165.5 | transistors | +697 (slow_cold) |
 | quantizer_logic | at most 0 | cycles | 0 | 0 | 0 | extracted | +0 (tt) |
 
-The table is written by `python3 doc/rows.py` from the `values.csv` of the `signoff run signoff/farloop.toml -j 6` in the CI run on a fresh clone of commit 197e431 (2026-12-23), with every leaf cell extracted; this datasheet's commit differs from it in documents and in signoff/pending. The run missed one row, the agreement at slow_cold (10.18% against 10%), a negative margin in the table, which now stands in signoff/pending with its reason: the model takes up the dc run at cycle 32, while the transistors are still recovering from their clipped start, and recovers from that state more slowly than they do (README, Results). The plots below come from earlier runs, each named on its plot, before pd and rst. The margin is taken at the worst corner, and a negative margin marks a missed row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.15 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode. The rows for power-down, reset and DAC skew are under Power-down and reset.
+The table is written by `python3 doc/rows.py` from the `values.csv` of the `signoff run signoff/farloop.toml -j 8` in the CI run on a fresh clone of commit 1d0c778 (2026-12-24), with every leaf cell extracted; this datasheet's commit differs from it in documents and in signoff/pending. The run missed one row, the agreement, at slow_cold (19.23%) and fast_hot (18.05%) against 10%, negative margins in the table; the row stands in signoff/pending with its reason (below, and note "Model against transistors at slow_cold after the retimer repairs"). The plots below come from earlier runs, each named on its plot, before pd and rst. The margin is taken at the worst corner, and a negative margin marks a missed row. The stretch rows gate nothing. SNDR at tt misses the 66 dB stretch by 0.60 dB. Quantization with the loop as measured (94 uVrms in the error budget, `python3 -m budget`), clock jitter (79 uVrms) and the first integrator's noise (64 uVrms) already add up to 139 uVrms of the 142 uVrms that 66 dB allows at -6 dBFS. The mismatch row counts 40 fixed-seed samples at slow_cold, every one of which keeps OTA1's gain and output common mode. The rows for power-down, reset and DAC skew are under Power-down and reset.
 
 ## Loop model
 
@@ -61,11 +61,11 @@ The model steps the loop's state equations at 64 fixed sub-steps a clock period 
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR, noise and jitter on (dB) | 65.85 | 64.06 | 65.89 |
-| SQNR, noise and jitter off (dB) | 69.17 | 66.09 | 68.76 |
-| HD3, noise and jitter on (dBc) | -79.1 | -73.9 | -75.8 |
-| y1 peak, differential (mV) | 284 | 382 | 249 |
-| y2 peak, differential (mV) | 207 | 268 | 180 |
+| SNDR, noise and jitter on (dB) | 65.40 | 64.50 | 65.61 |
+| SQNR, noise and jitter off (dB) | 68.48 | 66.07 | 68.63 |
+| HD3, noise and jitter on (dBc) | -80.1 | -72.7 | -79.0 |
+| y1 peak, differential (mV) | 287 | 386 | 249 |
+| y2 peak, differential (mV) | 210 | 275 | 183 |
 | OTA1 gm / go (mS / uS) | 2.54 / 45.2 | 1.38 / 15.4 | 2.99 / 76.5 |
 | OTA1 input / fitted load capacitance (fF) | 745 / 152 | 621 / 179 | 783 / 128 |
 | OTA2 gm / go (mS / uS) | 1.20 / 22.4 | 0.64 / 8.3 | 1.45 / 37.5 |
@@ -76,13 +76,13 @@ The model steps the loop's state equations at 64 fixed sub-steps a clock period 
 | comparator offset / hysteresis (mV) | -1.16 / 0.28 | -0.27 / 0.10 | -2.57 / 0.14 |
 | input-referred noise, 10 kHz to 2 MHz (uVrms) | 64.3 | 59.2 | 66.7 |
 
-The figures are from the model bench of the same signoff run, over 65536 cycles after 1024 cycles of settling with a -6 dBFS tone at 503.9 kHz (bin 129). The bench prints every parameter it used, and writes them to `parameters.json` in its run folder. It runs its ten block decks in about 3.3 CPU-minutes a corner on the extracted cells, and the loop itself at about 10000 cycles a second, against about 1 cycle a second for the transistor modulator (mod_tone, 640 cycles in 10.4 minutes at tt, in the CI run). The comparator's offset is that of its extraction (note "Comparator too slow once extracted"); it sits behind both integrators, so the loop divides it by their gain.
+The figures are from the model bench of the same signoff run, over 65536 cycles after 1024 cycles of settling with a -6 dBFS tone at 503.9 kHz (bin 129). The bench prints every parameter it used, and writes them to `parameters.json` in its run folder. It runs its ten block decks in about 11 CPU-minutes a corner on the extracted cells (the comparator's offset search about 5 of them), and the loop itself at about 4000 to 5000 cycles a second, against about 0.3 cycle a second for the transistor modulator (mod_tone, 640 cycles in 33.4 minutes at tt, with up to eleven other runs on the 8 cores), in the CI run. The comparator's offset is that of its extraction (note "Comparator too slow once extracted"); it sits behind both integrators, so the loop divides it by their gain.
 
 ![model output spectra](plots/model_spectra.png)
 
 ![SNDR against input level](plots/model_level.png)
 
-At tt the model peaks at 68.2 dB SNDR at -5.0 dBFS. SNDR reaches 0 dB at -71.0 dBFS, so the dynamic range is 71.0 dB, and the loop overloads (SNDR 6 dB under its peak) at -1.7 dBFS. Each point is a model run of 16384 cycles at 531.25 kHz with noise and jitter, made by `doc/plots/plot_level.py` from the tt parameters of the CI run named under Performance. The spectra are drawn by `doc/plots/plot_spectra.py` from the same run.
+At tt the model peaks at 68.2 dB SNDR at -5.0 dBFS. SNDR reaches 0 dB at -71.0 dBFS, so the dynamic range is 71.0 dB, and the loop overloads (SNDR 6 dB under its peak) at -1.7 dBFS. Each point is a model run of 16384 cycles at 531.25 kHz with noise and jitter, made by `doc/plots/plot_level.py` from the tt parameters of the CI run on commit 197e431 (before the retimer's late-edge repair). The spectra are drawn by `doc/plots/plot_spectra.py` from the same run.
 
 ## Model against transistors
 
@@ -98,7 +98,7 @@ At tt the model peaks at 68.2 dB SNDR at -5.0 dBFS. SNDR reaches 0 dB at -71.0 d
 
 SNDR agrees within 2 dB in every record. With OTA1 alone extracted the model was the lower of the two at tt; with every cell extracted the transistors give 1.5 dB less SNDR and 1.9 dB more HD3 than before at tt, and the model 1.9 dB more SNDR and 6.5 dB less HD3, so the two have swapped places within the same 2 dB. The transistor run's HD3 of -72.7 dBc is a single 8192-cycle reading, whose scatter is described below. The HD3 figures of one 8192-cycle record scatter by several dB. In-band quantization noise at about -68 dBc spreads over 64 bins, so the five bins of the third harmonic hold about -79 dBc of noise, within a few dB of the harmonic itself. The model's HD3 row is therefore taken over 65536 cycles, where the same five bins hold about 9 dB less noise. The transistor figures are from `signoff sim long/farloop_long.toml mod_long --corner tt,slow_cold,fast_hot` with OTA1 alone extracted, and the model's from the model bench of the signoff run of that time. The tt row with every leaf cell extracted is from `make mod_long CORNER=tt` (`signoff sim long/farloop_long.toml mod_long model --corner tt`) on the working tree that was committed as 9ff1af8, with the floorplan's loads and the kit inverter on dout from its schematic; its model figures are the model bench's noise-free run over the same cycles in that command, and the picture below is drawn by `doc/plots/plot_swings.py` from its waves. The crossing's row is from `signoff sim long/farloop_long.toml mod_long model --corner ff_hot_low_supply` with OTA1, OTA2, both banks, both resistor arrays and the DAC extracted. There the model's own 8192-cycle readings spread from -83.2 to -71.8 dBc of HD3 (median -75.8) and from 66.0 to 70.9 dB of SNDR over 40 records that differ only by input offsets of 0 to 39 uV (`make spread CORNER=ff_hot_low_supply`), so the transistors' -71.6 dBc lies 0.2 dB above the greatest of those readings, at the edge of the spread rather than 5 dB beyond the model as the single comparison suggests. A replay of the first integrator on transistors with the model's bitstream matches the model's first integrator within -93 dBc at 3f (`make replay CORNER=ff_hot_low_supply`, note "Third harmonic at ff, 1.62 V, 85 C against the model").
 
-The agreement row compares the first integrator's differential RMS swing over the mod_dc run (+0.25 FS, cycles 32 to 288, the same trim). Transistors and model give 114.8 and 116.5 mV at tt (1.5%), 188.3 and 188.0 mV at slow_cold (0.2%), and 88.4 and 95.2 mV at fast_hot (7.7%), in the CI run named under Performance. The transistor run starts from its operating point with both integrators at the rails and is still ringing out of it at cycle 32, so the model takes up the run there, from the node voltages and the DAC bit of the same waves. At cycle 32, y1 still holds 797, 1107 and 465 mV at tt, slow_cold and fast_hot. The same comparison from reset (mod_reset, the model from zero state with the DAC bit that the transistors take up at rst's fall, cycles 32 to 288 after the fall) gives 94.7 and 89.3 mV at tt (5.7%), 112.4 and 108.0 mV at slow_cold (4.0%), and 79.8 and 86.0 mV at fast_hot (7.7%), and both bitstreams average 0.25 at tt and fast_hot and differ by two bits in 256 at slow_cold.
+The agreement row compares the first integrator's differential RMS swing over the mod_dc run (+0.25 FS, cycles 32 to 288, the same trim). Transistors and model give 103.1 and 104.8 mV at tt (1.6%), 134.5 and 160.3 mV at slow_cold (19.2%) and 147.1 and 120.5 mV at fast_hot (18.1%), in the CI run named under Performance, so the row is missed at slow_cold and fast_hot and stands in signoff/pending. The transistor run starts from its operating point with both integrators at the rails and is still ringing out of it at cycle 32, so the model takes up the run there, from the node voltages and the DAC bit of the same waves; at cycle 32, y1 holds -539, -335 and -770 mV at tt, slow_cold and fast_hot. From that state the model takes the transistors' decisions for 16, 13 and 6 cycles, then the two patterns part, and the swing over the rest of the window follows whichever pattern each loop falls into (note "Model against transistors at slow_cold after the retimer repairs"). `make agree_reset` makes the same comparison from a start in reset on both sides, outside CI; on the cells of commit a027ef0 it gave 2.0% at slow_cold.
 
 ![integrator swings of the long transistor run](plots/long_swings_tt.png)
 
@@ -132,10 +132,10 @@ Each block's current is read from its own 0 V source in the supply of a copy of 
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| vdd current in power-down, clock running (uA) | at most 10 | 0.06 | -0.05 | 8.13 | mod_pd |
-| reference current in power-down (pA) | at most 1 uA | 7 | 8 | 5 | mod_pd |
+| vdd current in power-down, clock running (uA) | at most 10 | 0.23 | 0.10 | 8.28 | mod_pd |
+| reference current in power-down (pA) | at most 1 uA | 1.7 | 2.9 | 3.4 | mod_pd |
 | wake-up from pd's fall (ns) | at most 1000 | 76 | 72 | 41 | mod_wake |
-| 256-bit mean error from the wake-up, +0.25 FS (% FS) | at most 3 | 0 | 0.78 | 0 | mod_wake |
+| 256-bit mean error from the wake-up, +0.25 FS (% FS) | at most 3 | 0 | 0 | 0 | mod_wake |
 | voltage across a bank after 8 cycles of rst, after 1.2 FS (mV) | at most 10 | 5.4 | 4.6 | 6.2 | mod_recover |
 | 256-bit mean error from rst's fall, after 1.2 FS (% FS) | at most 3 | 0 | 0 | 0 | mod_recover |
 | 256-bit mean error after 32 cycles from rst's fall (% FS) | at most 3 | 0 | 0 | 0 | mod_reset |
@@ -143,7 +143,7 @@ Each block's current is read from its own 0 V source in the supply of a copy of 
 | inputs near a threshold that split the DAC, quantizer configuration | 0 | 0 | 0 | 0 | quant_late |
 | SNDR of the model with the late DAC edges of decisions near a threshold (dB), quantizer configuration | at least 62 | 65.40 | 64.04 | 65.61 | quant_late |
 
-These are rows of the project's own in `signoff/farloop.toml`, from the CI run named under Performance, with every leaf cell extracted. The DAC skew and the two quantizer-configuration rows are from `signoff sim signoff/quantizer.toml quant quant_late --corner CORNER` on the cells of commit a027ef0, whose retimer is newer than that CI run. The power-down currents are means over 64 cycles of a run that starts in power-down with the clock running and a -6 dBFS tone at the input. At fast_hot most of the supply current is the subthreshold leakage of the two OTAs' lvt headers, which reaches the input source through the summer and the input resistors, and the retimer's own leakage. pd and rst take effect at once. Wake-up needs no cycle count from the link layer beyond the 1 us row: the loop's first 256 bits after it already average to the input. Reset needs 8 cycles, and the loop then starts from zero state.
+These are rows of the project's own in `signoff/farloop.toml`, from the CI run named under Performance, with every leaf cell extracted. The DAC skew is from the models configuration's quant bench and the two quantizer-configuration rows from the quantizer configuration of the same CI run. The power-down currents are means over 64 cycles of a run that starts in power-down with the clock running and a -6 dBFS tone at the input. At fast_hot most of the supply current is the subthreshold leakage of the two OTAs' lvt headers, which reaches the input source through the summer and the input resistors, and the retimer's own leakage. pd and rst take effect at once. Wake-up needs no cycle count from the link layer beyond the 1 us row: the loop's first 256 bits after it already average to the input. Reset needs 8 cycles, and the loop then starts from zero state.
 
 ![pd and rst timing](plots/modes_tt.png)
 

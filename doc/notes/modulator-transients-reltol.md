@@ -26,3 +26,5 @@ The modulator benches set reltol to 1e-3, ngspice's default, in the deck they sh
 The reference power sums the magnitude of each reference's instantaneous power, so the looser steps' ringing in the reference currents adds to it; the power row reads up to 1.2% higher, on the safe side of its limit. The agreement row moves too, as any change of the steps moves it (its miss is chaotic, note "Model against transistors at slow_cold after the retimer repairs"): from the same model parameters, 16.29% at 1e-4 against 19.23% at 1e-3 at slow_cold, and 18.04 against 18.05% at fast_hot.
 
 The modulator benches also run on KLU (the block benches keep the default solver, because KLU breaks .noise), mod_start's transient takes steps of up to 1 ns (its ramp then takes 16 s), the comparison from reset moved out of CI to its own bench (`make agree_reset CORNER=...`), and the models configuration takes eight jobs in CI.
+
+With every change, the CI run on 1d0c778 took 94 minutes with two other transistor runs beside it for its whole length (70 minutes for the models configuration's rows, 19 for its faults). Its figures match the run on d917022 except start-up at slow_cold, 303 ns against 267 ns, which mod_start's longer steps moved.

@@ -30,3 +30,6 @@ Attempt 4. qm1 drives the upper row's complement stage alone; the lower row's co
 | to -, after | 617 | 259 | 126 | 20 | 0 | -1 | 0 | 0 | 0 |
 
 The squared shortfall is 0.0255 uV going to + and 0.0153 uV going to -, the largest shortfall 0.23 of a full-scale cycle, the late edges alone allow 74.0 dB and 64.04 dB together with the model's 64.50 dB (row late_edges), no input splits the DAC, and the latest DAC crossing after clkq's fall among the bisection's inputs is 1.04 ns (1.43 before). Within 0.1 uV of the threshold going to - the comparator itself decides within a few hundred ps of the falling edge, which no retimer can move earlier. quant at slow_cold: dac_skew 6.8 ps (8.5 before), tcq 0.269 ns (as before).
+
+## Transistor record at slow_cold
+A shortened copy of mod_long (256 + 2048 cycles, -6 dBFS at 625 kHz, bin 5, no noise or jitter, reltol 1e-3 on KLU, every cell extracted, decks edited by hand from `signoff sim long/farloop_long.toml mod_long --corner slow_cold`) gave 61.21 dB of SNDR in 2 MHz with the retimer before this fix (commit 94c9dd6's cells) and 68.20 dB after it (commit 1d0c778's cells), both run side by side with the CI run on 1d0c778. The full 8192-cycle record was not run before or after: at this machine's speed it takes about three hours a corner.
